@@ -1,0 +1,192 @@
+"""Write the datasheet and the README's table of results from a recorded sign-off run.
+
+    python3 -m analysis.results [--run build/signoff/jamix] [--label "..."]
+
+Reads the run's spec/values.csv (every judged figure, a row per corner and parameter) and
+report.json (each row's verdict), the configuration's rows (signoff/jamix.toml and the locked
+limits it includes) and signoff/pending, and writes:
+  doc/datasheet.md                        every row with its limit, its figure at each corner,
+                                          before or after trim, and its source
+  README.md, between the results markers  one line a row: worst figure, where, status
+Both say which run made them. Nothing is computed here but the worst of the printed figures.
+"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+from analysis.waves import MeasureError, run_cli
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Which code each bench runs at: the datasheet's "before or after trim".
+TRIM_STATE = {
+    "trim": "after trim (trimmed code)",
+    "stack": "before trim (code 8)",
+    "startup": "code 8",
+    "s11": "code 8",
+    "nf": "code 8",
+    "loop": "codes 0, 8, 15",
+    "lna_pol": "code 8",
+    "lna_boost": "code 8",
+    "mixer_in": "code 8",
+    "cp_ac": "all 16 codes",
+}
+SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+
+
+def load_rows(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    rows, seen = [], set()
+
+    def read(path):
+        if path in seen:
+            raise MeasureError(f"{path} is included twice")
+        seen.add(path)
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for inc in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+            read(inc)
+        rows.extend(data.get("spec", []))
+
+    read(config)
+    if not rows:
+        raise MeasureError(f"{config} has no [[spec]] rows")
+    return rows
+
+
+def load_values(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (run signoff run first)")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise MeasureError(f"{path}: unexpected columns {reader.fieldnames}")
+        values = []
+        for line in reader:
+            try:
+                number = float(line["value"])
+            except ValueError:
+                raise MeasureError(f"{path}: not a number: {line}") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{path}: not a finite number: {line}")
+            values.append((line["row"], line["where"], number, line["netlist"]))
+    return values
+
+
+def load_pending(path):
+    keys = {}
+    if os.path.isfile(path):
+        for line in open(path):
+            if line.strip() and not line.startswith("#"):
+                key, _, reason = line.strip().partition(" ")
+                keys[key] = reason.strip()
+    return keys
+
+
+def worst(row, numbers):
+    if "max" in row and "min" not in row:
+        return max(numbers)
+    return min(numbers)
+
+
+def meets(row, numbers):
+    return all(("min" not in row or x >= row["min"]) and ("max" not in row or x <= row["max"]) for x in numbers)
+
+
+def fmt(x):
+    return f"{x:.4g}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']}")
+    if "max" in row:
+        parts.append(f"<= {row['max']}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def build(run, config, pending_path, label):
+    rows = load_rows(config)
+    values = load_values(os.path.join(run, "spec", "values.csv"))
+    with open(os.path.join(run, "report.json")) as handle:
+        report = json.load(handle)
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    pending = load_pending(pending_path)
+    name = report["name"]
+    table, sheet = [], []
+    for row in rows:
+        key = row["name"]
+        bench = row["figure"].split(".")[0]
+        mine = [v for v in values if v[0] == key]
+        item = items.get(key)
+        status = item["status"] if item else "not run"
+        pend = [k for k in pending if re.fullmatch(k.replace("*", ".*"), f"{name}:spec:{key}")]
+        if row.get("stretch"):
+            status = "stretch: " + ("met" if mine and meets(row, [v[2] for v in mine]) else "missed")
+        elif status == "fail" and pend:
+            status = "pending"
+        per_corner = {}
+        for corner in CORNERS:
+            at = [v[2] for v in mine if v[1].split(" ")[0] == corner]
+            per_corner[corner] = fmt(worst(row, at)) if at else "-"
+        sources = sorted({SOURCE.get(v[3], v[3]) for v in mine}) or ["-"]
+        if mine:
+            w = worst(row, [v[2] for v in mine])
+            where = next(v[1] for v in mine if v[2] == w)
+            shown = f"{fmt(w)} {row.get('unit', '')}".strip()
+        else:
+            shown, where = "not measured", "-"
+        table.append(f"| {key} | {limit_text(row)} | {shown} | {where} | {', '.join(sources)} | {status} |")
+        sheet.append(f"| {key} | {row.get('about', '')} | {limit_text(row)} | {per_corner['tt']} | "
+                     f"{per_corner['ss_cold']} | {per_corner['ff_hot']} | {TRIM_STATE.get(bench, '-')} | "
+                     f"{', '.join(sources)} | {status} |")
+    head = (f"Generated by `python3 -m analysis.results` from {label} "
+            f"(verdict: {report['verdict']}). Do not edit by hand.")
+    readme_block = "\n".join([
+        head, "", "| row | limit | worst figure | where | source | status |", "|---|---|---|---|---|---|",
+        *table, ""])
+    datasheet = "\n".join([
+        "# jamix datasheet", "", head, "",
+        "Each figure is the worst of the run at that corner (tt: tt, 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C;",
+        "ff_hot: ff, 1.26 V, 70 C). Source: schematic = transistors with junction areas and estimated wire",
+        "loads (the core is not drawn yet). 'pending' rows stand in signoff/pending with their reason.", "",
+        "| row | what | limit | tt | ss_cold | ff_hot | trim | source | status |",
+        "|---|---|---|---|---|---|---|---|---|", *sheet, ""])
+    return readme_block, datasheet
+
+
+def replace_block(text, begin, end, block):
+    if begin not in text or end not in text:
+        raise MeasureError(f"the markers {begin} and {end} are missing")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{block}{end}{tail}"
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.results", description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff/jamix")
+    parser.add_argument("--config", default="signoff/jamix.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--label", default="the run `signoff run signoff/jamix.toml`")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    block, sheet = build(args.run, args.config, args.pending, args.label)
+    text = open(args.readme).read()
+    open(args.readme, "w").write(replace_block(text, "<!-- results:begin -->", "<!-- results:end -->", block))
+    open(args.datasheet, "w").write(sheet)
+    print(f"wrote {args.datasheet} and the results of {args.readme}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli("results", _main))

@@ -1,0 +1,93 @@
+"""Post script of the stack bench: gain, power, common-mode split and operating-point check.
+
+    python3 -m analysis.stack_post [--data F] [--emf V] [--vdd V]
+
+The deck writes $SIGNOFF_DIR/stack.dat (wrdata, wr_singlescale, wr_vecnames) with the
+vectors time v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup); i(vsup) is the supply
+source's current, negative while it delivers, bias reference branch included, LO
+sources not. Printed, one a line:
+
+    gain_i_db           fitted gain of I = v(out_ip) - v(out_in) (analysis.gainfit)
+    gain_q_db           the same for Q = v(out_qp) - v(out_qn)
+    gain_db             the lesser of the two
+    power_uw            vdd times the mean delivered supply current over the fit window, uW
+    cm_split_mv         |CM_I - CM_Q| at the end, CM_I = (v(out_ip) + v(out_in))/2, mV: the mean over
+                        the last 24 LO periods (9.84 ns, the whole number of periods nearest 10 ns,
+                        so the LO ripple cancels)
+    op_current_err_pct  DR13: |I(t = 0) - mean I over the window| / mean I, percent
+
+Any failure (missing or garbled data, a window not covered, no supply current) exits 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+from analysis import gainfit, settle
+from analysis.waves import MeasureError, number, read_wrdata, run_cli, window_mean
+
+NAMES = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)")
+CM_WINDOW = 24 / settle.F_LO
+
+
+def measure(path, emf=gainfit.EMF, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1, cm_window=CM_WINDOW):
+    """The stack bench's figures from its data file, as a dict in print order."""
+    if vdd is None or not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"the supply voltage must be positive, not {vdd!r} (give --vdd or SIGNOFF_VDD)")
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    t = waves.scale
+    ip, in_, qp, qn, isup = (waves.column(name) for name in NAMES)
+    if abs(t[0]) > 1e-15:
+        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    gain_i = gainfit.gain_db(t, ip - in_, emf, f, t0, t1)
+    gain_q = gainfit.gain_db(t, qp - qn, emf, f, t0, t1)
+    delivered = -isup
+    mean_current = window_mean(t, delivered, t0, t1)
+    if not mean_current > 0:
+        raise MeasureError(f"{path}: the supply delivers {mean_current * 1e6:.4g} uA on average over the window, "
+                           "not a positive current (is i(vsup) the supply source's current?)")
+    if cm_window >= t[-1] - t[0]:
+        raise MeasureError(f"{path}: the run is shorter than the common-mode window")
+    end = t[-1]
+    cm_i = window_mean(t, 0.5 * (ip + in_), end - cm_window, end)
+    cm_q = window_mean(t, 0.5 * (qp + qn), end - cm_window, end)
+    figures = {
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "gain_db": min(gain_i, gain_q),
+        "power_uw": vdd * mean_current * 1e6,
+        "cm_split_mv": abs(cm_i - cm_q) * 1e3,
+        "op_current_err_pct": abs(delivered[0] - mean_current) / mean_current * 100,
+    }
+    return {name: float(value) for name, value in figures.items()}
+
+
+FORMATS = {"gain_i_db": "{:.4f}", "gain_q_db": "{:.4f}", "gain_db": "{:.4f}", "power_uw": "{:.3f}",
+           "cm_split_mv": "{:.4f}", "op_current_err_pct": "{:.3f}"}
+
+
+def lines(figures, names=None):
+    """'name = number' lines, fixed-point (no exponent, so no unit prefix is in doubt)."""
+    return [f"{name} = {FORMATS[name].format(figures[name])}" for name in (names or figures)]
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.stack_post", description=__doc__.split("\n")[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    parser.add_argument("--data", default=os.path.join(folder, "stack.dat") if folder else None,
+                        help="wrdata file (default $SIGNOFF_DIR/stack.dat)")
+    parser.add_argument("--emf", default=str(gainfit.EMF), help="peak open-circuit voltage of the RF source, V (default 2e-3)")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply voltage, V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    if not args.data:
+        raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
+    figures = measure(args.data, number(args.emf, "--emf"), number(args.vdd, "the supply voltage (--vdd or SIGNOFF_VDD)"))
+    print("\n".join(lines(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli("stack_post", _main))

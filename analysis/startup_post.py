@@ -1,0 +1,71 @@
+"""Post script of the startup bench: settle time from a 100 ns supply ramp, and the
+common-mode split at the end.
+
+    python3 -m analysis.startup_post [--data F] [--final-ns 200] [--periods 4] [--f-lo 2.44e9] [--tol 0.05]
+
+The deck ramps the supply from t = 0 over 100 ns inside a 2 us run with the LO running,
+and writes $SIGNOFF_DIR/startup.dat (wrdata, wr_singlescale, wr_vecnames) with the
+vectors time i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn). Printed:
+
+    settle_ns    from t = 0 until the supply current, CM_I and CM_Q all stay within 5 % of
+                 their final values (mean over the last 200 ns), each averaged over 4 LO
+                 periods first (analysis.settle); the latest of the three
+    cm_split_mv  |CM_I - CM_Q| at the end, mV, as the stack bench takes it (the last 24 LO periods)
+
+A signal that never settles gives the run's length and a comment line saying so.
+Any failure exits 1.
+"""
+
+import argparse
+import os
+import sys
+
+from analysis import settle, stack_post
+from analysis.waves import MeasureError, number, read_wrdata, run_cli, window_mean
+
+CM_WINDOW = stack_post.CM_WINDOW
+
+
+def measure(path, final_window=200e-9, periods=4, f_lo=settle.F_LO, tol=settle.TOL, cm_window=CM_WINDOW):
+    """(figures, details): figures {settle_ns, cm_split_mv}; details {latest, per-signal results}."""
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    t = waves.scale
+    if abs(t[0]) > 1e-15:
+        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    ip, in_, qp, qn = (waves.column(name) for name in ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"))
+    signals = {"supply_current": -waves.column("i(vsup)"), "cm_i": 0.5 * (ip + in_), "cm_q": 0.5 * (qp + qn)}
+    latest, time, found = settle.worst_settle(t, signals, final_window, settle.lo_window(periods, f_lo), tol)
+    if cm_window >= t[-1] - t[0]:
+        raise MeasureError(f"{path}: the run is shorter than the common-mode window")
+    split = window_mean(t, signals["cm_i"] - signals["cm_q"], t[-1] - cm_window, t[-1])
+    return {"settle_ns": float(time * 1e9), "cm_split_mv": float(abs(split) * 1e3)}, {"latest": latest, "signals": found}
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.startup_post", description=__doc__.split("\n")[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    parser.add_argument("--data", default=os.path.join(folder, "startup.dat") if folder else None,
+                        help="wrdata file (default $SIGNOFF_DIR/startup.dat)")
+    parser.add_argument("--final-ns", default="200", help="final value: mean over this many last ns (default 200)")
+    parser.add_argument("--periods", default="4", help="averaging window in whole LO periods (default 4)")
+    parser.add_argument("--f-lo", default=str(settle.F_LO), help="LO frequency, Hz (default 2.44e9)")
+    parser.add_argument("--tol", default=str(settle.TOL), help="settle band as a fraction of the final value (default 0.05)")
+    args = parser.parse_args(argv)
+    if not args.data:
+        raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
+    periods = number(args.periods, "--periods")
+    figures, details = measure(args.data, number(args.final_ns, "--final-ns") * 1e-9, periods,
+                               number(args.f_lo, "--f-lo"), number(args.tol, "--tol"))
+    for name, found in details["signals"].items():
+        state = "settles" if found["settled"] else "never settles (the run's end is counted)"
+        print(f"# {name}: final {found['final']:.6g}, {state} at {found['time'] * 1e9:.2f} ns")
+    print(f"# latest: {details['latest']}")
+    print(f"settle_ns = {figures['settle_ns']:.2f}")
+    print(f"cm_split_mv = {figures['cm_split_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli("startup_post", _main))

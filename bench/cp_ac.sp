@@ -1,0 +1,159 @@
+cp_ac: complex-pole load small-signal: g_L per code, pole centre and bandwidth, image rejection
+* Includes
+.include circuit/bias_gen.sp
+.include circuit/cp_load.sp
+
+* Options
+.options reltol=1e-4
+
+* Parameters
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+* AC current injection, per node, into the p node; the n node gets it at phase phn
+* (180: differential, 0: common mode); aci into the I pair, acq into the Q pair
+.param aci=1 acq=0 phn=180
+
+* Sources
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vc0 code0 0 {vdd*b0}
+Vc1 code1 0 {vdd*b1}
+Vc2 code2 0 {vdd*b2}
+Vc3 code3 0 {vdd*b3}
+* mixer stand-in: four NMOS sinks of I_B/2 = 100 uA from a bench mirror, each through a 0 V meter
+Isk vdd nsk 100u
+XMsk nsk nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
+XMs_ip s_ip nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
+XMs_in s_in nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
+XMs_qp s_qp nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
+XMs_qn s_qn nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
+Vm_ip out_ip s_ip 0
+Vm_in out_in s_in 0
+Vm_qp out_qp s_qp 0
+Vm_qn out_qn s_qn 0
+* signal currents (high-impedance, as the mixer's outputs are)
+Ii_p 0 out_ip dc 0 ac {aci}
+Ii_n 0 out_in dc 0 ac {aci} {phn}
+Iq_p 0 out_qp dc 0 ac {acq}
+Iq_n 0 out_qn dc 0 ac {acq} {phn}
+
+* DUT
+Xbias iref ib_lna ib_gb ib_cp vdd 0 bias_gen
+* stand-ins for the LNA and gain-boost bias diodes on the other two bias outputs
+XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the cross pair's inputs tied to the Q outputs, as at the level
+Xload out_ip out_in out_qp out_qn out_qp out_qn code0 code1 code2 code3 ib_cp vdd 0 cp_load
+* next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
+XCn_ip out_ip 0 cap_cmim w=18.26u l=18.26u
+XCn_in out_in 0 cap_cmim w=18.26u l=18.26u
+XCn_qp out_qp 0 cap_cmim w=18.26u l=18.26u
+XCn_qn out_qn 0 cap_cmim w=18.26u l=18.26u
+XRn_i out_ip out_in 0 rppd w=0.5u l=295u
+XRn_q out_qp out_qn 0 rppd w=0.5u l=295u
+
+* Probes
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vm_ip) i(vm_in) i(vm_qp) i(vm_qn)
+
+.control
+* Method: two .ac runs per code (1 A differential into the I pair, then into the Q pair) give
+* the half-circuit impedance matrix Z (node voltage per ampere into the p node); its inverse Y
+* separates the load from the cross pairs: g_L = Re Y_II (the cross pairs sit in Y_IQ = +g_c,
+* Y_QI = -g_c), C = Im Y_II / omega. The I output for a +IF input (i_Q lags i_I by 90 deg) is
+* Z_II - j Z_IQ, for a -IF input Z_II + j Z_IQ. Sweep 5 kHz to 20 MHz in 5 kHz steps, so that
+* index 399 is 2 MHz. gl includes the next stage (13.3 uS a node) and the sinks' g_ds (13 uS).
+set vmin = 10
+set gcmmin = 1e6
+set prev = 0
+set stepmax = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$c
+  alterparam aci=1
+  alterparam acq=0
+  alterparam phn=180
+  reset
+  op
+  let vo = vector(4)
+  let vo[0] = v(out_ip)
+  let vo[1] = v(out_in)
+  let vo[2] = v(out_qp)
+  let vo[3] = v(out_qn)
+  let vlo = vecmin(vo)
+  echo * code $c: outputs $&vo V
+  if vlo < $vmin
+    set vmin = "$&vlo"
+  end
+  ac lin 4000 5k 20meg
+  set pI = $curplot
+  alterparam aci=0
+  alterparam acq=1
+  reset
+  ac lin 4000 5k 20meg
+  set pQ = $curplot
+  let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
+  let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
+  let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
+  let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
+  let det = zii*zqq - ziq*zqi
+  let yii = zqq/det
+  let yiq = -ziq/det
+  let vpos = mag(zii - j(ziq))
+  let vneg = mag(zii + j(ziq))
+  let k2 = 399
+  let gl = 1e3*real(yii[k2])
+  echo "gl_ms_c$c = $&gl"
+  * trim step: change of the +2 MHz response from the previous code
+  let zdb = 20*log10(vpos[k2])
+  if $c > 0
+    let st = abs($prev - zdb)
+    echo * code $c: +2 MHz response $&zdb dB ohm, step $&st dB
+    if st > $stepmax
+      set stepmax = "$&st"
+    end
+  else
+    let zdb0 = zdb
+    set z0 = "$&zdb0"
+  end
+  set prev = "$&zdb"
+  if ($c = 0) | ($c = 8) | ($c = 15)
+    let irr = 20*log10(vpos[k2]/vneg[k2])
+    echo "irr_db_c$c = $&irr"
+    let gcv = 1e3*real(yiq[k2])
+    let cn = 1e12*imag(yii[k2])/(2*pi*2e6)
+    echo "gc_ms_c$c = $&gcv"
+    echo "cnode_pf_c$c = $&cn"
+    * centre and -3 dB bandwidth of the +IF response: for a first-order complex pole the
+    * -3 dB points sit at f_c -+ bw/2
+    let lvl = vecmax(vpos)/sqrt(2)
+    meas ac f3lo_hz_c$c when vpos=lvl rise=1
+    meas ac f3hi_hz_c$c when vpos=lvl fall=last
+    let fcv = (f3lo_hz_c$c + f3hi_hz_c$c)/2e6
+    let bwv = (f3hi_hz_c$c - f3lo_hz_c$c)/1e6
+    echo "fc_mhz_c$c = $&fcv"
+    echo "bw_mhz_c$c = $&bwv"
+    if $c = 8
+      echo "fc_mhz = $&fcv"
+      echo "bw_mhz = $&bwv"
+    end
+    * common-mode conductance of a node (I pair driven in common mode), at 5 kHz
+    alterparam aci=1
+    alterparam acq=0
+    alterparam phn=0
+    reset
+    ac lin 4000 5k 20meg
+    let ycm = 2/(v(out_ip) + v(out_in))
+    let gcm = 1e3*real(ycm[0])
+    echo * code $c: common-mode conductance $&gcm mS a node
+    if gcm < $gcmmin
+      set gcmmin = "$&gcm"
+    end
+  end
+end
+let span = $z0 - $prev
+echo "trim_span_db = $&span"
+echo "trim_step_max_db = $stepmax"
+echo "gcm_ms_min = $gcmmin"
+echo "vout_min_v = $vmin"
+.endc
+.end

@@ -1,0 +1,77 @@
+jamix startup: 100 ns supply ramp inside a 2 us run, LO running, settle time from t = 0
+* Row: startup (settle_ns at most 1000 at every corner); project row startup_cm_split.
+* The deck writes startup.dat; analysis/startup_post.py prints settle_ns, the time from t = 0
+* until the supply current and both IF common modes stay within 5 % of their final values
+* (each averaged over 4 LO periods; final = mean over the last 200 ns), and cm_split_mv at
+* the end of the run, which shows a latched load (DR1, DR12).
+
+* ---- includes: the levels; the leaf cells are supplied by signoff from their own files
+.include circuit/jamix_rx.sp
+.include circuit/blixer_core.sp
+.include circuit/match_net.sp
+.include circuit/coil_lm.sp
+.include circuit/balun_lna.sp
+.include circuit/gain_boost.sp
+.include circuit/iq_mixer.sp
+.include circuit/cp_load.sp
+.include circuit/bias_gen.sp
+
+* ---- options
+.options method=gear reltol=1e-3
+
+* ---- parameters
+* load trim code: the default
+.param code = 8
+.param c3 = {floor(code/8)}
+.param c2 = {floor(code/4) - 2*floor(code/8)}
+.param c1 = {floor(code/2) - 2*floor(code/4)}
+.param c0 = {code - 2*floor(code/2)}
+* LO 2.44 GHz, 25 % at the 50 % level, 30 ps edges
+.param tlo = {1/2.44e9}
+.param tedge = 30p
+.param lbond = 1.5n
+
+* ---- sources
+* supply ramps from 0 to vdd in 100 ns; the bench reference ramps with it
+.param tramp = 100n
+Vsup vdd 0 PWL(0 0 {tramp} {vdd})
+Iref vdd iref PWL(0 0 {tramp} 10u)
+Vc0 code0 0 {vdd*c0}
+Vc1 code1 0 {vdd*c1}
+Vc2 code2 0 {vdd*c2}
+Vc3 code3 0 {vdd*c3}
+* LO: lo_0 high in [0, T/4) so the operating point has the stack's current path (DR13)
+Vlo0   lo0s   0 PULSE({vdd} 0 {tlo/4-tedge/2}   {tedge} {tedge} {3*tlo/4-tedge} {tlo})
+Vlo90  lo90s  0 PULSE(0 {vdd} {tlo/4-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo180 lo180s 0 PULSE(0 {vdd} {tlo/2-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo270 lo270s 0 PULSE(0 {vdd} {3*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Rlo0   lo0s   lo_0   50
+Rlo90  lo90s  lo_90  50
+Rlo180 lo180s lo_180 50
+Rlo270 lo270s lo_270 50
+* RF port: 50 ohm source, no tone (start-up is judged on the common modes and supply current)
+Vrf rfs 0 0
+Rs  rfs rfb 50
+Lbond rfb rf_in {lbond}
+
+* ---- DUT
+Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref vdd 0 jamix_rx
+
+* ---- next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
+XCip out_ip 0 cap_cmim w=18.26u l=18.26u
+XCin out_in 0 cap_cmim w=18.26u l=18.26u
+XCqp out_qp 0 cap_cmim w=18.26u l=18.26u
+XCqn out_qn 0 cap_cmim w=18.26u l=18.26u
+* 150 kohm: rppd 0.5u x 295u (577 squares with its heads)
+XRi out_ip out_in 0 rppd w=0.5u l=295u
+XRq out_qp out_qn 0 rppd w=0.5u l=295u
+
+* ---- probes and control
+.control
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
+tran 10p 2u 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+.endc
+.end

@@ -1,0 +1,149 @@
+Design review of the plan: findings and their coverage
+======================================================
+
+The plan was reviewed once before design work (findings DR1 to DR13) and a second time by
+reading (cases R2-1 and R2-2); each finding was fixed in the plan or in the design. This table
+keeps the failing case, its severity, the fix, the test or run that covers it, and its status.
+Statuses name the run that was made; "pending" points at a row of ``signoff/pending``.
+Figures marked *tt* and *3 corners* come from the ``signoff run signoff/jamix.toml`` recorded
+in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - blocker
+     - Single-PMOS I/Q cross-coupling feeds each pair's common mode into the other's with the
+       same sign: CM_I - CM_Q has negative conductance and latches one pair near vdd.
+     - Tail-fed PMOS differential pairs for Q->I and I->Q (``cp_load``); each node's
+       common-mode conductance positive at every code and corner.
+     - ``loop`` prints ``cm_loop_gain`` (row ``cm_loop``, under 1) at codes 0, 8, 15;
+       ``stack`` and ``startup`` print ``cm_split_mv`` (rows ``stack_cm_split``,
+       ``startup_cm_split``, under 20 mV); ``cp_ac`` prints ``gcm_ms_min``.
+     - @DR1@
+   * - DR2
+     - blocker
+     - vin -> inverter -> M2 with M1's gate static: CG and CS currents in phase, the DBM
+       converts only their difference (about 0 dB).
+     - M2's gate AC-coupled straight from vin; the inverting A_GB drives M1's gate.
+     - ``lna_pol`` (row ``lna_polarity``: phase of i(lna_p)/i(lna_n) within 15 deg of 180);
+       ``stack`` gain at tt; planted fault ``m2_gate_from_boost`` (M2's coupling capacitor
+       moved to the boost output) must fail ``lna_polarity``.
+     - @DR2@
+   * - DR3
+     - blocker
+     - A self-biased inverter at ss_cold has V_Tn + abs(V_Tp) close to vdd: its current and
+       the boost collapse; at ff_hot it draws about 3.9 times its typical current.
+     - A_GB's NMOS self-biased through R_F; its PMOS gate AC-coupled and biased from
+       ``bias_gen`` (ib_gb), so its current follows iref.
+     - ``lna_boost`` at the three corners and at ss/70 C and ff/0 C (outside CI) prints
+       ``inv_current_ua`` (row ``inverter_current``, at most 80 uA), ``boost_gain``,
+       ``rin_ohm``; ``stack`` and ``nf`` at ss_cold.
+     - @DR3@
+   * - DR4
+     - blocker
+     - The gain chain left out the LNA-drain loss and overstated the switch overdrive at
+       ss_cold: code 8 gave 16.2 to 17.3 dB.
+     - Chain restated with losses; switch sized for the headroom; LNA drain wire loads
+       budgeted.
+     - ``stack`` at every corner (``function_typ``, ``function_corners``); ``mixer_in``
+       prints switch current over branch current at 2.44 GHz (row ``mixer_in_loss``, at
+       least -2 dB).
+     - @DR4@
+   * - DR5
+     - major
+     - Unselected trim segments on a low-passed copy of their node either still load the
+       node at 2 MHz or are still off in the fit window.
+     - Unselected segments' gates on the pair's rppd midpoint: current sources to the
+       differential signal, diodes to common mode.
+     - ``cp_ac`` prints g_L at all 16 codes and the trim steps (row ``trim_step``); ``stack``
+       at codes 0, 8, 15 at tt (``make stack-codes``); ``startup`` at ss_cold.
+     - @DR5@
+   * - DR6
+     - major
+     - Binary trim steps linear in conductance with +-3 dB cannot keep steps under 0.5 dB;
+       at code 0 the cross-loop margin was 39 to 40 deg.
+     - g_L = g0 (1 + 0.071 code) as built (plan 0.0733); g_c/g_L from 2.25 to 1.09.
+     - ``loop`` at codes 0, 8, 15 at every corner (row ``stability``); ``cp_ac`` trim steps;
+       the fitted model gain at codes 0, 8, 15 and ``sar_landing`` come with the model.
+     - @DR6@
+   * - DR7
+     - major
+     - The engine's handshake could take several decisions from one held cmp_valid, take a
+       late pulse after a restart, re-trim forever with start held, and consume a stale cmp
+       at reset release.
+     - req per trial after a settle count; first synchronised cmp_valid while req is high;
+       start on its rising edge; reset code 8.
+     - The ``sar`` bench cases and the Icarus reset test, with the engine.
+     - not built yet: pending ``trim_engine``, ``sar_bench``; the rules are in
+       ``doc/trim_sar.md``.
+   * - DR8
+     - major
+     - The noise budget priced the load without naming the node the bench reads.
+     - The ``nf`` row reads the LNA differential output at 2.44 GHz with LO 0 held; the
+       IF-referred receiver NF is a separate datasheet estimate.
+     - ``nf`` prints per-device shares at every corner, ff_hot included.
+     - @DR8@
+   * - DR9
+     - major
+     - The model's cubic on the complex envelope puts no IM3 at +2 MHz: the IIP3 row would
+       pass for any g3.
+     - Band-pass cubic (3/4) g3 abs(v)^2 v; the load's cubic on Re z and Im z.
+     - A known-answer test of the model, then the ``iip3`` row.
+     - not built yet: pending ``model``.
+   * - DR10
+     - major
+     - LNA devices in weak inversion limit IIP3 at about -15 dBm at the port.
+     - M2 at g_m/I_D about 15; M1 linearised by the boost loop.
+     - ``model`` iip3 at every corner; the transistor two-tone at tt against the model.
+     - M2's g_m/I_D is in ``circuit/balun_lna.sp``; the iip3 row is pending with the model.
+   * - DR11
+     - minor
+     - The gain fit's settling bias is not 0.5 dB: it depends on code (bandwidth) and on the
+       tone's start phase.
+     - Bias stated per code; the model reproduces the deck's start, window and fit.
+     - ``tests/test_gainfit.py``: decaying tones at 1.7 and 3.6 MHz bandwidth and two start
+       phases against an independent quadrature.
+     - @DR11@
+   * - DR12
+     - minor
+     - The start-up bench ramped over 2 us, and its settle figure could not see a latched
+       load.
+     - 100 ns ramp inside a 2 us run, settle from t = 0; the bench also prints cm_split_mv.
+     - ``startup`` at every corner (row ``startup``); ``tests/test_settle.py`` on a synthetic
+       exponential of known tau with LO ripple.
+     - @DR12@
+   * - DR13
+     - major
+     - ngspice's operating point has every LO PULSE at 0 V: no switch conducts and every
+       transient starts far from its operating state.
+     - lo_0 high at t = 0 in every bench.
+     - ``stack`` prints ``op_current_err_pct`` (row ``stack_op_current``, within 10 %).
+     - @DR13@
+   * - R2-1
+     - major
+     - The stability bench's operating point takes the LO at t = 0: only the I nodes have a
+       path to the LNA, the Q nodes sit at vdd, the Q->I pair is off, the cross-loop gain
+       is about zero and the bench prints 180 deg; a real 45 deg miss at 0 C would ship.
+     - ``loop`` biases each of the four outputs with a transistor sink of I_B/2 and measures
+       their currents in the operating point of the .ac runs; over 10 % off, it prints a
+       phase margin of 0 instead of a measured one.
+     - ``loop`` prints ``load_bias_err_pct`` (row ``loop_bias``, at most 10) before any
+       phase margin.
+     - @R21@
+   * - R2-2
+     - major
+     - A restart during a handshake takes the previous trial's cmp (a slow tester still
+       holding cmp_valid) as the answer for 1000b: the search ends 1.5 dB or more high.
+     - On restart, finish any open handshake and wait for cmp_valid low before applying
+       1000b; never raise req while cmp_valid is high.
+     - A ``sar`` bench case with a slow tester across a restart, and a start edge while req
+       is high.
+     - not built yet: the rule is in ``doc/trim_sar.md``; pending ``sar_restart_handshake``.

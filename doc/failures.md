@@ -1,0 +1,89 @@
+# Design failures
+
+Each entry: what failed, its cause, and the fix. Figures name the bench and corner that made them
+(`signoff sim signoff/jamix.toml BENCH --corner C` unless said otherwise).
+
+## cp_load (complex-pole load)
+
+1. **No headroom for a diode-only load.** With the diodes carrying all of the node's ~70 uA,
+   reaching g_L(15) = 0.55 mS needs g_m/I_D about 7.8, i.e. V_SG 0.645 to 0.67 V at ss_cold,
+   leaving the outputs under the 0.49 V that the switches need (DR4).
+   Fix: a 15 uA strong-inversion bleeder per node; the diodes run at g_m/I_D 8.7 and the outputs
+   sit at 0.530 V at ss_cold (cp_ac, vout_min_v). The bleeder's bias branch adds about 11 uA.
+2. **Trim ratio too small.** The first draft gave g_L(15)/g_L(0) = 1.59 against the plan's 2.1:
+   67 uS of fixed conductance sat in g0 (the bench sink's output conductance, 100 kohm midpoint
+   halves and the next stage). Fix: sink L 4u in the benches, midpoint halves 200 kohm, base cut
+   from 14 to 12 units; the trim law is now g_L = g0 (1 + 0.071 code).
+3. **Cross-pair tails near triode.** At g_m/I_D 20 the pair left the tail 0.17 V of V_SD at tt,
+   with 24 uS of output conductance. Fix: pair W 160u (g_m/I_D 24), 51 uA tails; tail V_SD 0.19 V
+   at ss_cold.
+4. **Cross-loop phase margin too low.** 11 tail units gave g_c 0.665 mS and 47.6 deg at code 0
+   (loop, tt). Fix: 10 units, g_c 0.617 mS, 52.6 deg.
+5. **Pole centre low.** C_d = 25 pF put f_c at 1.92 MHz: devices and the next stage add 1.1 pF a
+   node. Fix: C_d 24 pF, f_c 2.00 MHz at tt (cp_ac).
+6. **No place to break the cross loop.** With the cross pairs inside cp_load and the planned
+   ports, Tian's probe had no break point. Fix: two more ports, xq_p and xq_n (the Q->I pair's
+   gates), tied to out_qp and out_qn at the level above.
+
+## Measurement code (analysis/)
+
+1. **cm_split bias.** A 10 ns end window is 24.4 LO periods; the opposite-phase LO ripple on CM_I
+   and CM_Q left 0.49 mV of error (caught by a unit test). Fix: average over 24 whole LO periods.
+2. **Settle blind to slow drift.** With the final value taken as the mean of the last 200 ns, a
+   common mode still creeping with tau = 1.5 us reads as settled. Fix: a latched or drifting pair
+   is judged by cm_split_mv as well; the unit test uses a persisting oscillation.
+3. **Fit error from coarse steps.** Straight lines through 20 ps samples cut the peaks of 40 mV
+   LO ripple, 1 % amplitude error where samples cluster (0.1 % at 10 ps). Fix: the decks keep a
+   10 ps maximum step; the fit integrates the piecewise-linear waveform, weighting each step by
+   its length.
+4. **Unclear trim failure.** The first trim command reported only "ngspice exited with 1" for an
+   unknown subcircuit. Fix: it quotes the first error line of the log.
+
+## balun_lna, gain_boost, match_net, iq_mixer (front end)
+
+1. **A plain self-biased inverter as the boost.** Its output pole (the inverter's own output
+   resistance against M1's gate capacitance, which the loop multiplies) sat near 0.3 GHz, so
+   the boost acted as an integrator: the CG current was 61 to 63 deg off antiphase and the input
+   looked inductive. Fix: a series R-C load at vg1 (now about 130 ohm plus heads with 2 pF);
+   the branch phase error is 4.9 to 5.5 deg (lna_pol, three corners).
+2. **Mirror with unequal fingers.** A 0.9 um diode against 6 um fingers (narrow-width effect)
+   gave 323 uA instead of 200. Fix: each mirror uses the diode's finger width, repeated.
+3. **Inverter PMOS at L 0.13 um.** DIBL between its V_SD and its diode's gave 65 to 92 uA, over
+   the 80 uA budget at ff_hot. Fix: L 0.2 um, 66 to 78 uA (lna_boost).
+4. **NF reference temperature.** A resistor instance's temp= was added to the circuit's
+   temperature in this ngspice, so the port resistor was not at 290 K and the first NF read
+   about 0.3 dB optimistic. Fix: the nf deck rescales the port resistor's noise to 290 K and
+   prints rs_temp_k as a check.
+5. **Unequal branch currents (118/294 uA) broke the gain measurement.** The split had been
+   chosen for NF; with lo_0 held at t = 0 (DR13) out_ip carried M1's DC current and out_in M2's,
+   a 208 mV differential offset of the I pair that the complex pole rotated at its own 2 MHz and
+   that decayed with tau about 115 ns: 17 mV still at 200 ns, on a 10 mV IF tone. The stack read
+   I and Q 6.7 dB apart (stack, tt). Fix: equal branches by construction, as the plan and the
+   reference have them: M1 and M2 the same device, both gates biased from one diode, M1
+   AC-coupled from vg1; imbalance 1.0 to 1.2 % (lna_boost, row branch_balance), op offset
+   under 1 mV, I and Q within 0.3 dB.
+6. **NF over 7 dB with balanced branches.** With W 10u switches NF was 8.8 dB at tt: the held
+   switch carries a whole branch and its channel noise at the LNA output dominated (59 %).
+   Fix: switches W 2.5u, M1/M2 at 50 fingers, gate-bias resistors 20.6 kohm: 5.8 to 6.7 dB at the
+   three corners, 6.86 dB at ss/1.14 V/70 C. The price is the LNA drains' headroom: 0.235 V at
+   ss_cold with LO 0 held (M1 and M2 still saturated).
+7. **Match detuned by the new LNA input.** C_in rose from 0.14 to 0.21 pF; ss_cold with a 0.5 nH
+   bondwire fell to -10.35 dB. Fix: C_M 1.75 pF, C_p 1.25 pF; worst S11 -17.8 dB at 1.5 nH.
+8. **The wanted tone on the image side of the load.** With lo_90 steering lna_p to out_qp, Q led
+   I by 90 deg for a tone above the LO (lo_0's window is centred at T/8, lo_90's at 3T/8), so
+   z = v_I + j v_Q turned at -2 MHz while cp_load's pole sits at +2 MHz: gain 16.9/23.6 dB (I/Q)
+   in the first stack run, the tone about 10 dB down. Fix: the Q quad's outputs swapped in
+   iq_mixer (lo_90 steers lna_p to out_qn); the sign convention is written in the cell.
+9. **Start-up over 1 us at ss_cold.** The LNA's gate-bias network (C_D 1 pF, C1 1 pF, C2 3.5 pF)
+   charged to V_GS from ib_lna's 5 uA alone: the supply current reached its final value only
+   at 1144 ns (startup, ss_cold; 935 ns at tt). Fix: ib_lna 10 uA (bias_gen two output units,
+   the diode two fingers: the same 25:1 current density), bias branches 35 uA.
+
+## Benches and run time
+
+1. **A 600 ns stack run took 8 minutes.** 128 PSP devices with reltol 1e-4 needed about 150,000
+   time points, set by the LO's PULSE breakpoints rather than the step limit. Fix: reltol 1e-3 in
+   the transient decks: 94,000 points, 4 minutes at tt; the fitted gain moved by 0.02 dB
+   (18.633/18.929 dB at 1e-4 against 18.653/18.948 dB at 1e-3, I/Q, same cells, tt).
+2. **A negligible cm_split read as a unit error.** signoff took 0.026 mV against a 20 mV bar for a
+   missing prefix. Fix: the stack and startup benches name cm_split_mv in as_printed.
