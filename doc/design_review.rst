@@ -27,7 +27,7 @@ in the README's table of results.
      - ``loop`` prints ``cm_loop_gain`` (row ``cm_loop``, under 1) at codes 0, 8, 15;
        ``stack`` and ``startup`` print ``cm_split_mv`` (rows ``stack_cm_split``,
        ``startup_cm_split``, under 20 mV); ``cp_ac`` prints ``gcm_ms_min``.
-     - @DR1@
+     - held for the plan; fixed. cm_loop_gain 0.027 to 0.029, cm_split_mv at most 0.03 (stack) and 0.0 (startup), common-mode conductance at least 0.51 mS a node, three corners (README run).
    * - DR2
      - blocker
      - vin -> inverter -> M2 with M1's gate static: CG and CS currents in phase, the DBM
@@ -36,7 +36,7 @@ in the README's table of results.
      - ``lna_pol`` (row ``lna_polarity``: phase of i(lna_p)/i(lna_n) within 15 deg of 180);
        ``stack`` gain at tt; planted fault ``m2_gate_from_boost`` (M2's coupling capacitor
        moved to the boost output) must fail ``lna_polarity``.
-     - @DR2@
+     - held for the plan; fixed. Phase error 4.9 to 5.5 deg at three corners, 4.3 and 6.0 deg at ss/70 C and ff/0 C; the planted fault is caught (118.9 deg); stack gain at tt 18.65 dB (README run).
    * - DR3
      - blocker
      - A self-biased inverter at ss_cold has V_Tn + abs(V_Tp) close to vdd: its current and
@@ -46,7 +46,7 @@ in the README's table of results.
      - ``lna_boost`` at the three corners and at ss/70 C and ff/0 C (outside CI) prints
        ``inv_current_ua`` (row ``inverter_current``, at most 80 uA), ``boost_gain``,
        ``rin_ohm``; ``stack`` and ``nf`` at ss_cold.
-     - @DR3@
+     - held for the plan; fixed. Inverter 66 to 78 uA over the three corners and the two crossings, R_in 227 to 269 ohm; stack at ss_cold 18.64 dB, nf at ss_cold 5.80 dB (README run; crossings by signoff sim).
    * - DR4
      - blocker
      - The gain chain left out the LNA-drain loss and overstated the switch overdrive at
@@ -56,7 +56,7 @@ in the README's table of results.
      - ``stack`` at every corner (``function_typ``, ``function_corners``); ``mixer_in``
        prints switch current over branch current at 2.44 GHz (row ``mixer_in_loss``, at
        least -2 dB).
-     - @DR4@
+     - held for the plan; fixed. Stack 18.62 to 18.65 dB at code 8 on three corners (17.70 dB at ss/1.14 V/70 C, signoff sim); LNA-drain loss -0.33 to -0.66 dB (-0.70 dB at ss/70 C). With LO 0 held the LNA drains sit at 0.235 V at ss_cold, under the plan's 0.25 V, M1 and M2 still saturated.
    * - DR5
      - major
      - Unselected trim segments on a low-passed copy of their node either still load the
@@ -65,7 +65,7 @@ in the README's table of results.
        differential signal, diodes to common mode.
      - ``cp_ac`` prints g_L at all 16 codes and the trim steps (row ``trim_step``); ``stack``
        at codes 0, 8, 15 at tt (``make stack-codes``); ``startup`` at ss_cold.
-     - @DR5@
+     - held for the plan; fixed. Stack at tt: 21.33, 18.65 and 16.76 dB at codes 0, 8, 15 (make stack-codes); g_L 0.274 to 0.567 mS at tt (cp_ac); startup at ss_cold 792.7 ns (README run).
    * - DR6
      - major
      - Binary trim steps linear in conductance with +-3 dB cannot keep steps under 0.5 dB;
@@ -73,7 +73,7 @@ in the README's table of results.
      - g_L = g0 (1 + 0.071 code) as built (plan 0.0733); g_c/g_L from 2.25 to 1.09.
      - ``loop`` at codes 0, 8, 15 at every corner (row ``stability``); ``cp_ac`` trim steps;
        the fitted model gain at codes 0, 8, 15 and ``sar_landing`` come with the model.
-     - @DR6@
+     - held for the plan; fixed in the circuit, part pending. Cross-loop margin at code 0: 51.9 to 54.9 deg (three corners), 51.1 to 54.9 deg at the crossings; steps at most 0.60 dB; the model rows are pending.
    * - DR7
      - major
      - The engine's handshake could take several decisions from one held cmp_valid, take a
@@ -90,7 +90,7 @@ in the README's table of results.
      - The ``nf`` row reads the LNA differential output at 2.44 GHz with LO 0 held; the
        IF-referred receiver NF is a separate datasheet estimate.
      - ``nf`` prints per-device shares at every corner, ff_hot included.
-     - @DR8@
+     - held for the plan; fixed for the LNA-output row. nf 5.80 to 6.65 dB with shares at three corners (README run); the receiver NF estimate is pending (receiver_nf_estimate).
    * - DR9
      - major
      - The model's cubic on the complex envelope puts no IM3 at +2 MHz: the IIP3 row would
@@ -111,7 +111,7 @@ in the README's table of results.
      - Bias stated per code; the model reproduces the deck's start, window and fit.
      - ``tests/test_gainfit.py``: decaying tones at 1.7 and 3.6 MHz bandwidth and two start
        phases against an independent quadrature.
-     - @DR11@
+     - held for the plan; the measurement states its bias. The unit tests pass (pytest); the model side comes with the model.
    * - DR12
      - minor
      - The start-up bench ramped over 2 us, and its settle figure could not see a latched
@@ -119,14 +119,14 @@ in the README's table of results.
      - 100 ns ramp inside a 2 us run, settle from t = 0; the bench also prints cm_split_mv.
      - ``startup`` at every corner (row ``startup``); ``tests/test_settle.py`` on a synthetic
        exponential of known tau with LO ripple.
-     - @DR12@
+     - held for the plan; fixed. settle_ns 792.7 (ss_cold) and under at the three corners; the unit test passes. The first cut missed at ss_cold (1144 ns, doc/failures.md) and was mended.
    * - DR13
      - major
      - ngspice's operating point has every LO PULSE at 0 V: no switch conducts and every
        transient starts far from its operating state.
      - lo_0 high at t = 0 in every bench.
      - ``stack`` prints ``op_current_err_pct`` (row ``stack_op_current``, within 10 %).
-     - @DR13@
+     - held for the plan; fixed. op_current_err_pct at most 1.02 % at three corners (README run).
    * - R2-1
      - major
      - The stability bench's operating point takes the LO at t = 0: only the I nodes have a
@@ -137,7 +137,7 @@ in the README's table of results.
        phase margin of 0 instead of a measured one.
      - ``loop`` prints ``load_bias_err_pct`` (row ``loop_bias``, at most 10) before any
        phase margin.
-     - @R21@
+     - held for the plan; fixed. load_bias_err_pct 0.61 to 2.97 % at three corners; a copy of the bench with the Q sinks off printed 100 % and a margin of 0 (a check made while building the bench, not a planted fault).
    * - R2-2
      - major
      - A restart during a handshake takes the previous trial's cmp (a slow tester still
