@@ -105,6 +105,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "gl_ms_c$c = $&gl"
   * trim step: change of the +2 MHz response from the previous code
   let zdb = 20*log10(vpos[k2])
+  echo "zpos_db_c$c = $&zdb"
   if $c > 0
     let st = abs($prev - zdb)
     echo * code $c: +2 MHz response $&zdb dB ohm, step $&st dB
