@@ -29,7 +29,7 @@ XM1 lna_p g1 vin vss sg13_lv_nmos w=45u l=0.13u ng=50 ad=8.55p as=8.82p pd=64u p
 * (DR10: IIP3), G_m,CS 3 mS (the plan's); narrow fingers keep the gate resistance low
 XM2 lna_n g2 vss vss sg13_lv_nmos w=45u l=0.13u ng=50 ad=8.55p as=8.82p pd=64u ps=66.4u
 * MD: bias diode of both M1 and M2, two fingers of theirs at 10 uA (ib_lna): 25:1 each
-XMD ib_lna ib_lna vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u
+XMD ib_lna ib_lna vss vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=1.026p as=1.296p pd=7.68u ps=10.08u
 * C_D: 1 pF on the diode (65 ohm at 2.44 GHz): the two gate-bias resistors meet there, so it
 * keeps vin's signal on g2 from reaching g1 through R_B2 and R_B1
 XCD ib_lna vss cap_cmim w=25.8u l=25.8u

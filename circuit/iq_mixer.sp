@@ -24,13 +24,13 @@
 * there (DR4); ad/as/pd/ps are the kit's ng=2 values with z1 0.34u (outer), z2 0.38u (inner).
 .subckt iq_mixer lna_p lna_n lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn vss
 * I quad
-XS1 lna_p lo_0   out_ip vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS2 lna_p lo_180 out_in vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS3 lna_n lo_0   out_in vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS4 lna_n lo_180 out_ip vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+XS1 lna_p lo_0   out_ip vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS2 lna_p lo_180 out_in vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS3 lna_n lo_0   out_in vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS4 lna_n lo_180 out_ip vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 * Q quad
-XS5 lna_p lo_90  out_qn vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS6 lna_p lo_270 out_qp vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS7 lna_n lo_90  out_qp vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS8 lna_n lo_270 out_qn vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+XS5 lna_p lo_90  out_qn vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS6 lna_p lo_270 out_qp vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS7 lna_n lo_90  out_qp vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XS8 lna_n lo_270 out_qn vss sg13_lv_nmos w=12.0u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 .ends iq_mixer
