@@ -319,18 +319,17 @@ def _main(argv=None):
 
     def stack(code, why):
         if code in runs:
-            print(f"# code {code} ({code:04b}b) was run already: its gain {runs[code]['gain_db']:.3f} dB stands", flush=True)
-            return runs[code]
-        deck = build_deck(deck_text, code, header, netlist, cells, root, held)
-        folder, start = work / f"run{len(runs) + 1}_code{code}", _child_cpu()
-        figures = stack_post.measure(run_stack(folder, deck, spiceinit, minutes=minutes), emf, vdd)
-        cpu = _child_cpu() - start
-        runs[code] = figures
+            figures, run = runs[code], f"code {code} ({code:04b}b) was run already, not run again"
+        else:
+            deck = build_deck(deck_text, code, header, netlist, cells, root, held)
+            folder, start = work / f"run{len(runs) + 1}_code{code}", _child_cpu()
+            figures = stack_post.measure(run_stack(folder, deck, spiceinit, minutes=minutes), emf, vdd)
+            runs[code] = figures
+            run = f"run {len(runs)} at {corner} (ngspice CPU {_child_cpu() - start:.1f} s): code {code} ({code:04b}b)"
         gain = figures["gain_db"]
         expected = gain if predicted is None else predicted[code]
-        print(f"# run {len(runs)} at {corner}: code {code} ({code:04b}b): gain {gain:.3f} dB "
-              f"(I {figures['gain_i_db']:.3f}, Q {figures['gain_q_db']:.3f}), predicted {expected:.3f} dB, "
-              f"{'above' if gain > target else 'not above'} {target:g} dB: {why(gain)} (ngspice CPU {cpu:.1f} s)", flush=True)
+        print(f"# {run}: gain {gain:.3f} dB (I {figures['gain_i_db']:.3f}, Q {figures['gain_q_db']:.3f}), "
+              f"predicted {expected:.3f} dB, {'above' if gain > target else 'not above'} {target:g} dB: {why(gain)}", flush=True)
         return figures
 
     gain8 = stack(middle, lambda gain: "the reference of the prediction")["gain_db"]

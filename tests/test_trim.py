@@ -370,6 +370,15 @@ class Command(unittest.TestCase):
         self.assertTrue(any("landing confirmed at code 8 (one below the predicted code 9)" in line for line in comments))
         self.assertEqual(made, ["cp_ac", "run1_code8", "run2_code9"])
 
+    def test_predicted_code_8_is_not_run_twice(self):
+        # stack 20.2 dB at 8 and 19.8 at 9, as the load predicts
+        comments, printed, made = self.finished(self.run_trim(stand_in(23.4, 0.4)))
+        self.assertEqual(printed["code"], "8")
+        self.assertIn("# predicted landing: code 8 (1000b)", comments)
+        self.assertTrue(any("code 8 (1000b) was run already" in line and "its neighbour is code 9" in line for line in comments))
+        self.assertTrue(any("landing confirmed at code 8 (as predicted)" in line for line in comments))
+        self.assertEqual(made, ["cp_ac", "run1_code8", "run2_code9"])
+
     def test_clamped_at_code_0(self):
         # every code under 20 dB: the predicted code 0 is confirmed with no neighbour run
         comments, printed, made = self.finished(self.run_trim(stand_in(15.0, 0.4)))
@@ -377,6 +386,13 @@ class Command(unittest.TestCase):
         self.assertAlmostEqual(float(printed["gain_db"]), 15.0, delta=1e-3)
         self.assertTrue(any("clamped at code 0" in line for line in comments))
         self.assertEqual(made, ["cp_ac", "run1_code8", "run2_code0"])
+
+    def test_clamped_at_code_15(self):
+        # every code above 20 dB: the predicted code 15 is confirmed with no neighbour run
+        comments, printed, made = self.finished(self.run_trim(stand_in(30.0, 0.4)))
+        self.assertEqual(printed["code"], "15")
+        self.assertTrue(any("clamped at code 15" in line for line in comments))
+        self.assertEqual(made, ["cp_ac", "run1_code8", "run2_code15"])
 
     def test_failed_simulation_fails(self):
         done = self.run_trim(STAND_IN.replace("X2 vdd 0 fake_level", "X2 vdd 0 no_such_cell"))
