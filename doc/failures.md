@@ -87,3 +87,32 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    (18.633/18.929 dB at 1e-4 against 18.653/18.948 dB at 1e-3, I/Q, same cells, tt).
 2. **A negligible cm_split read as a unit error.** signoff took 0.026 mV against a 20 mV bar for a
    missing prefix. Fix: the stack and startup benches name cm_split_mv in as_printed.
+
+## Second stage: noise node, switch size, bias area and gain centring
+
+1. **NF read at the wrong node.** The nf row read v(lna_p, lna_n), where the held switch's channel
+   noise appears in full although the LNA drain feeds the switch as a current source; that figure
+   rewarded narrow switches. Fix: nf_db reads v(out_ip, out_in) with the load's and the next
+   stage's own noise left out by instance (analysis/nf_post.py), the receiver estimate printed
+   beside it. Both nodes at both widths, circuits of the first stage (nf, lna_boost, tt / ss_cold):
+
+   | switch | nf at the load pair | nf at the LNA drains | LNA drains (LO 0 held) |
+   |---|---|---|---|
+   | W 2.5 um | 5.39 / 5.39 dB | 6.16 / 5.80 dB | 0.310 / 0.239 V |
+   | W 8 um | 4.97 / 4.87 dB | 7.81 / 7.23 dB | 0.399 / 0.326 V |
+
+   The load-pair figure falls by 0.08 dB more from 8 to 12 um (4.92 dB at tt); the switches are
+   8 um (4 fingers of 2 um, plan 8 to 12 um).
+2. **Branch current up with the wider switches.** The higher LNA drains cut the DIBL shortfall
+   of M1 and M2 against their diode (V_DS 0.40 V against the diode's 0.47 V at tt): 218 and 223 uA
+   at tt instead of 196 and 200. Fix: the new bias ratio below sets 196 and 200 uA again.
+3. **LNA bias diode too small for its job (R3-5).** MD was two fingers (0.23 um^2) at 25:1, so its
+   V_T draw (sigma 8 mV, g_m/I_D 15) moved both branches by 12 % sigma together. Fix: MD six
+   fingers (0.70 um^2, sigma 4.7 mV) at 25 uA, 8.3:1; bias_gen's ib_lna output 10 units over a
+   two-unit diode. The price is 15 uA of bias current (18 uW).
+4. **Gain off centre (R3-2, R4-4).** Code 8 gave 18.65 dB at tt. Lowering g_L alone would raise the
+   diodes' V_SG by about 70 mV against 40 mV of headroom at ss_cold. Fix: g_L, g_c and C_d scaled
+   together by 0.75 (same f_c and cross-loop margin), the diodes' current moved into the bleeders
+   (15 to 35 uA a node, diodes 60 to 45 uA at the same V_SG): the load's +2 MHz response at code 8
+   rose by 2.1 dB (cp_ac, tt), the outputs stay at 0.528 V at ss_cold, and the stack at code 8
+   gives 20.79 dB at tt on the schematic (stack, tt).
