@@ -54,25 +54,41 @@ XRn_i out_ip out_in 0 rppd w=0.5u l=295u
 XRn_q out_qp out_qn 0 rppd w=0.5u l=295u
 
 * Probes
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vm_ip) i(vm_in) i(vm_qp) i(vm_qn)
+.save v(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vm_ip) i(vm_in) i(vm_qp) i(vm_qn)
 
 .control
 * Method: two .ac runs per code (1 A differential into the I pair, then into the Q pair) give
 * the half-circuit impedance matrix Z (node voltage per ampere into the p node); its inverse Y
 * separates the load from the cross pairs: g_L = Re Y_II (the cross pairs sit in Y_IQ = +g_c,
 * Y_QI = -g_c), C = Im Y_II / omega. The I output for a +IF input (i_Q lags i_I by 90 deg) is
-* Z_II - j Z_IQ, for a -IF input Z_II + j Z_IQ. Sweep 5 kHz to 20 MHz in 5 kHz steps, so that
-* index 399 is 2 MHz. gl includes the next stage (13.3 uS a node) and the sinks' g_ds (13 uS).
+* Z_II - j Z_IQ, for a -IF input Z_II + j Z_IQ. gl includes the next stage (13.3 uS a node) and
+* the sinks' g_ds (13 uS). I/Q balance (under mismatch): the Q output for a +IF input is
+* Z_QI - j Z_QQ, ideally -j times the I output; its gain and phase error against that, and the
+* image rejection of the I and of the Q output.
+* Cost: codes and drives change by alter on the sources, with no reset (a reset rebuilds every
+* device); codes 0, 8 and 15 sweep 5 kHz to 20 MHz in 5 kHz steps (index 399 is 2 MHz) for the
+* pole centre and bandwidth, the others need only 2 MHz (index 0 of three points: ngspice makes one point of lin 2).
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
 set vmin = 10
 set gcmmin = 1e6
 set prev = 0
 set stepmax = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code=$c
-  alterparam aci=1
-  alterparam acq=0
-  alterparam phn=180
-  reset
+  let vb0 = $vh*($c - 2*floor($c/2))
+  let vb1 = $vh*(floor($c/2) - 2*floor($c/4))
+  let vb2 = $vh*(floor($c/4) - 2*floor($c/8))
+  let vb3 = $vh*floor($c/8)
+  alter vc0 dc = $&vb0
+  alter vc1 dc = $&vb1
+  alter vc2 dc = $&vb2
+  alter vc3 dc = $&vb3
+  alter @ii_p[acmag] = 1
+  alter @ii_n[acmag] = 1
+  alter @ii_n[acphase] = 180
+  alter @iq_p[acmag] = 0
+  alter @iq_n[acmag] = 0
   op
   let vo = vector(4)
   let vo[0] = v(out_ip)
@@ -84,12 +100,26 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if vlo < $vmin
     set vmin = "$&vlo"
   end
-  ac lin 4000 5k 20meg
+  set full = 0
+  if ($c = 0) | ($c = 8) | ($c = 15)
+    set full = 1
+  end
+  if $full = 1
+    ac lin 4000 5k 20meg
+  else
+    ac lin 3 2meg 4meg
+  end
   set pI = $curplot
-  alterparam aci=0
-  alterparam acq=1
-  reset
-  ac lin 4000 5k 20meg
+  alter @ii_p[acmag] = 0
+  alter @ii_n[acmag] = 0
+  alter @iq_p[acmag] = 1
+  alter @iq_n[acmag] = 1
+  alter @iq_n[acphase] = 180
+  if $full = 1
+    ac lin 4000 5k 20meg
+  else
+    ac lin 3 2meg 4meg
+  end
   set pQ = $curplot
   let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
   let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
@@ -100,7 +130,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let yiq = -ziq/det
   let vpos = mag(zii - j(ziq))
   let vneg = mag(zii + j(ziq))
-  let k2 = 399
+  let k2 = 0
+  if $full = 1
+    let k2 = 399
+  end
   let gl = 1e3*real(yii[k2])
   echo "gl_ms_c$c = $&gl"
   * trim step: change of the +2 MHz response from the previous code
@@ -117,9 +150,27 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set z0 = "$&zdb0"
   end
   set prev = "$&zdb"
-  if ($c = 0) | ($c = 8) | ($c = 15)
+  if $full = 1
     let irr = 20*log10(vpos[k2]/vneg[k2])
     echo "irr_db_c$c = $&irr"
+    * I/Q balance at 2 MHz; irr_load_db and the balance errors are printed at each code and
+    * judged at each
+    let vqpos = zqi - j(zqq)
+    let vqneg = zqi + j(zqq)
+    let irrq = 20*log10(mag(vqpos[k2])/mag(vqneg[k2]))
+    echo "irr_q_db_c$c = $&irrq"
+    let irv = vector(2)
+    let irv[0] = irr
+    let irv[1] = irrq
+    let irrw = vecmin(irv)
+    echo "irr_load_db = $&irrw"
+    let iqr = vqpos[k2]/(zii[k2] - j(ziq[k2]))
+    let gerr = 100*abs(mag(iqr) - 1)
+    let perr = abs(180/pi*ph(iqr) + 90)
+    echo "iq_gain_err_pct_c$c = $&gerr"
+    echo "iq_phase_err_deg_c$c = $&perr"
+    echo "iq_gain_err_pct = $&gerr"
+    echo "iq_phase_err_deg = $&perr"
     let gcv = 1e3*real(yiq[k2])
     let cn = 1e12*imag(yii[k2])/(2*pi*2e6)
     echo "gc_ms_c$c = $&gcv"
@@ -133,16 +184,18 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bwv = (f3hi_hz_c$c - f3lo_hz_c$c)/1e6
     echo "fc_mhz_c$c = $&fcv"
     echo "bw_mhz_c$c = $&bwv"
+    echo "fc_pole_mhz = $&fcv"
     if $c = 8
       echo "fc_mhz = $&fcv"
       echo "bw_mhz = $&bwv"
     end
     * common-mode conductance of a node (I pair driven in common mode), at 5 kHz
-    alterparam aci=1
-    alterparam acq=0
-    alterparam phn=0
-    reset
-    ac lin 4000 5k 20meg
+    alter @ii_p[acmag] = 1
+    alter @ii_n[acmag] = 1
+    alter @ii_n[acphase] = 0
+    alter @iq_p[acmag] = 0
+    alter @iq_n[acmag] = 0
+    ac lin 3 5k 15k
     let ycm = 2/(v(out_ip) + v(out_in))
     let gcm = 1e3*real(ycm[0])
     echo * code $c: common-mode conductance $&gcm mS a node

@@ -114,6 +114,13 @@ echo "out_q_v = $&voq"
 echo "lna_p_v = $&vlp"
 echo "lna_n_v = $&vln"
 echo "vg1_dc_v = $&vg1dc"
+* the stack's t = 0 state: the I pair's offset, which the complex pole turns onto the IF tone,
+* and the supply power (Vsup feeds every block and the bench reference; the LO is held by its own
+* sources, which draw no DC)
+let t0off = 1e3*(v(out_ip) - v(out_in))
+let pop = -1e6*v(vdd)*i(vsup)
+echo "t0_offset_mv = $&t0off"
+echo "op_power_uw = $&pop"
 ac lin 1 2.44e9 2.44e9
 let bg = mag(v(vg1)/v(vin))
 let bph = 180/pi*ph(v(vg1)/v(vin))

@@ -80,18 +80,59 @@ XRi out_ip out_in 0 rppd w=0.5u l=295u
 XRq out_qp out_qn 0 rppd w=0.5u l=295u
 
 * ---- control
+* each LO phase held in turn (the others at 0): its two switches carry the branches. Ratios in dB,
+* named by phase and by the LNA drain that feeds the switch (p: M1, n: M2). I quad: lo_0 steers
+* lna_p into out_ip (meter vsp) and lna_n into out_in (vsn), lo_180 the reverse; Q quad: lo_90
+* steers lna_p into out_qn (vsq2) and lna_n into out_qp (vsq1), lo_270 the reverse.
+* mixer_quad_spread_db: largest minus smallest of the eight, the quads' balance under mismatch.
 .control
-ac lin 1 2.44e9 2.44e9
-let rp = abs(i(vsp))/abs(i(vbp))
-let rn = abs(i(vsn))/abs(i(vbn))
-let lp = db(rp)
-let ln = db(rn)
-echo "mixer_in_p_db = $&lp"
-echo "mixer_in_n_db = $&ln"
-if lp < ln
-  echo "mixer_in_loss_db = $&lp"
-else
-  echo "mixer_in_loss_db = $&ln"
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+set rmin = 100
+set rmax = -100
+foreach ph 0 90 180 270
+  alter vlo0 dc = 0
+  alter vlo90 dc = 0
+  alter vlo180 dc = 0
+  alter vlo270 dc = 0
+  alter vlo$ph dc = $vh
+  ac lin 1 2.44e9 2.44e9
+  if $ph = 0
+    let sp = i(vsp)
+    let sn = i(vsn)
+  end
+  if $ph = 180
+    let sp = i(vsn)
+    let sn = i(vsp)
+  end
+  if $ph = 90
+    let sp = i(vsq2)
+    let sn = i(vsq1)
+  end
+  if $ph = 270
+    let sp = i(vsq1)
+    let sn = i(vsq2)
+  end
+  let lp = db(abs(sp)/abs(i(vbp)))
+  let ln = db(abs(sn)/abs(i(vbn)))
+  echo "mixer_in_lo{$ph}_p_db = $&lp"
+  echo "mixer_in_lo{$ph}_n_db = $&ln"
+  if lp < $rmin
+    set rmin = "$&lp"
+  end
+  if ln < $rmin
+    set rmin = "$&ln"
+  end
+  if lp > $rmax
+    set rmax = "$&lp"
+  end
+  if ln > $rmax
+    set rmax = "$&ln"
+  end
 end
+let spread = $rmax - $rmin
+echo "mixer_in_loss_db = $rmin"
+echo "mixer_quad_spread_db = $&spread"
 .endc
 .end
