@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stack stack-codes test unit signoff bench clean
+.PHONY: all stack stack-codes crossings test unit signoff bench clean
 
 all: stack
 
@@ -12,9 +12,31 @@ all: stack
 stack:
 	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt
 
-# DR5: the stack at codes 0, 8 and 15 at tt (outside CI: three 600 ns runs)
+# the corners of the lock and the crossings (crossings/jamix.toml, outside CI)
+CROSSINGS := ff_lv_hot ss_cold_bcs ff_hot_wcs ss_hot ff_cold
+CORNERS   := tt ss_cold ff_hot $(CROSSINGS)
+comma     := ,
+empty     :=
+space     := $(empty) $(empty)
+
+# DR5: the stack at codes 0, 8 and 15 at every corner and crossing (outside CI: 24 runs of
+# 600 ns, about 4 min each, two at a time); make stack-codes SC=tt for the lock's typical alone
+SC ?= $(CORNERS)
 stack-codes:
-	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at code=0,8,15
+	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j 2 --out build/stack-codes
+
+# each block's shortest bench and start-up at each crossing, two runs at a time (start-up about
+# 10 min a corner, so it goes first); then build/crossings/summary.md. Narrow it with
+# XB (benches), XC (corners) and XS (start-up's corners): make crossings XS=ss_hot
+XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop
+XC ?= $(CROSSINGS)
+XS ?= $(CROSSINGS)
+crossings:
+	@mkdir -p build/crossings
+	@( for c in $(XS); do echo startup $$c; done; \
+	   for b in $(XB); do for c in $(XC); do echo $$b $$c; done; done ) | \
+	  SIGNOFF=$(SIGNOFF) xargs -P 2 -L 1 sh crossings/run.sh
+	$(PYTHON) -m analysis.crossings build/crossings --config crossings/jamix.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -67,7 +67,8 @@ XRn_q out_qp out_qn 0 rppd w=0.5u l=295u
 * image rejection of the I and of the Q output.
 * Cost: codes and drives change by alter on the sources, with no reset (a reset rebuilds every
 * device); codes 0, 8 and 15 sweep 5 kHz to 20 MHz in 5 kHz steps (index 399 is 2 MHz) for the
-* pole centre and bandwidth, the others need only 2 MHz (index 0 of three points: ngspice makes one point of lin 2).
+* pole centre and bandwidth, the others need only 2 MHz: index 0 of three points (ngspice makes
+* one point of lin 2).
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
