@@ -1,10 +1,13 @@
 # jamix: make runs the main job (the whole stack at typical, printing the conversion gain);
-# make test runs the unit tests and signoff run on each configuration in signoff/.
+# make test runs the unit tests and signoff run on each configuration in signoff/;
+# make layout writes build/gds/blixer_core.gds, make layout-png its picture in doc/.
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stack stack-codes test unit signoff bench clean
+.PHONY: all stack stack-codes test unit signoff bench layout layout-png clean
 
 all: stack
 
@@ -29,6 +32,14 @@ B ?= stack
 C ?= tt
 bench:
 	$(SIGNOFF) sim signoff/jamix.toml $(B) --corner $(C)
+
+# the drawn core (Magic on the kit's generators), then EXTBlock over its rppd
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/blixer_core.tcl
+	$(PYTHON_EXE) layout/extblock.py build/gds/blixer_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/blixer_core.gds doc/blixer_core_layout.png
 
 clean:
 	rm -rf build

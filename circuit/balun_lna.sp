@@ -24,12 +24,22 @@
 .subckt balun_lna vin vg1 lna_p lna_n ib_lna vss
 * M1, CG: 50 fingers of 0.9 um, L 0.13 um, M2's twin (one mirror of MD with it: same finger);
 * 200 uA at g_m/I_D 15, g_m 3 mS; R_in = 1/(g_m (1 + A)): 240 ohm with the boost at tt
-XM1 lna_p g1 vin vss sg13_lv_nmos w=45u l=0.13u ng=50 ad=8.55p as=8.82p pd=64u ps=66.4u
+* drawn as 5 units of 10 fingers (drains on the inner diffusions), interdigitated with M2's
+XM1a lna_p g1 vin vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM1b lna_p g1 vin vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM1c lna_p g1 vin vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM1d lna_p g1 vin vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM1e lna_p g1 vin vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
 * M2, CS: 50 fingers of 0.9 um, L 0.13 um (least C_gs for its g_m); 200 uA at g_m/I_D 15
 * (DR10: IIP3), G_m,CS 3 mS (the plan's); narrow fingers keep the gate resistance low
-XM2 lna_n g2 vss vss sg13_lv_nmos w=45u l=0.13u ng=50 ad=8.55p as=8.82p pd=64u ps=66.4u
-* MD: bias diode of both M1 and M2, two fingers of theirs at 10 uA (ib_lna): 25:1 each
-XMD ib_lna ib_lna vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u
+* drawn as 5 units of 10 fingers, as M1
+XM2a lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM2b lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM2c lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM2d lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+XM2e lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
+* MD: bias diode of both M1 and M2, six fingers of theirs (50:6 each), between their units
+XMD ib_lna ib_lna vss vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=1.026p as=1.296p pd=7.68u ps=10.08u
 * C_D: 1 pF on the diode (65 ohm at 2.44 GHz): the two gate-bias resistors meet there, so it
 * keeps vin's signal on g2 from reaching g1 through R_B2 and R_B1
 XCD ib_lna vss cap_cmim w=25.8u l=25.8u
@@ -39,14 +49,13 @@ XC1 g1 vg1 cap_cmim w=25.8u l=25.8u
 * R_B1: 20.6 kohm (80 squares at 0.5 um): with C1, 21 ns of bias settling (DR12); at 2.44 GHz it
 * sees vg1's low impedance through C1, so its noise at the gate is small
 XRB1 ib_lna g1 vss rppd w=0.5u l=40u b=0
-* C2: vin to M2's gate, 3.5 pF (48 um square): 98 % of vin reaches the gate past C_gs2;
-* bottom plate on vin, the driven side
-XC2 g2 vin cap_cmim w=48u l=48u
+* C2: vin to M2's gate, 3.5 pF (4 units of 24 um square): 98 % of vin reaches the gate past
+* C_gs2; bottom plates on vin, the driven side
+XC2a g2 vin cap_cmim w=24u l=24u
+XC2b g2 vin cap_cmim w=24u l=24u
+XC2c g2 vin cap_cmim w=24u l=24u
+XC2d g2 vin cap_cmim w=24u l=24u
 * R_B2: 20.6 kohm (80 squares at 0.5 um): with C2, 72 ns of bias settling (DR12, <= 100 ns); its
 * noise at the gate is filtered 1000 times at 2.44 GHz (all rppd: 4 % of the output noise)
 XRB2 ib_lna g2 vss rppd w=0.5u l=40u b=0
-* estimated parasitics of the bottom plates (Metal5 over substrate, 0.01 fF/um^2): C2's
-* (2300 um^2) on vin, C1's (670 um^2) on vg1
-XPC2 vin vss cparasitic c=23f
-XPC1 vg1 vss cparasitic c=7f
 .ends balun_lna

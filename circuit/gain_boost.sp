@@ -39,10 +39,9 @@ XRBP ib_gb gp vss rppd w=0.5u l=40u b=0
 * C_DP: 0.15 pF (10 um square) across the diode against supply and LO coupling
 XCDP ib_gb vdd cap_cmim w=10u l=10u
 * R_L, C_L: the output load. R_L 0.5 squares at 2 um (about 130 ohm plus heads): sets the boost's
-* gain and phase above; C_L 2 pF (36.5 um square) blocks DC, so the self-bias is untouched (32 ohm
-* at 2.44 GHz); its bottom plate on vss
+* gain and phase above; C_L 2 pF (2 units of 25.8 um square) blocks DC, so the self-bias is untouched (32 ohm
+* at 2.44 GHz); its bottom plates on vss
 XRL vg1 vl vss rppd w=2u l=1u b=0
-XCL vl vss cap_cmim w=36.5u l=36.5u
-* estimated parasitic of CN's and CP's bottom plates (1300 um^2 of Metal5 over substrate) on vin
-XPCN vin vss cparasitic c=13f
+XCLa vl vss cap_cmim w=25.8u l=25.8u
+XCLb vl vss cap_cmim w=25.8u l=25.8u
 .ends gain_boost

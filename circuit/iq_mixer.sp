@@ -20,17 +20,17 @@
 * output noise at every corner). The floor is headroom: the LNA drains sit at 0.24 V at ss_cold (held, a
 * whole branch in each I output), 0.31 V at tt. Gate about 4 fF a switch: light for a 50 ohm LO
 * source with 30 ps edges. Minimum L for the least capacitance on the LNA drains (DR4).
-* ng=2: the two fingers share the inner diffusion, put on the LNA drain (d) to halve the junction
-* there (DR4); ad/as/pd/ps are the kit's ng=2 values with z1 0.34u (outer), z2 0.38u (inner).
+* Drawn: W 8 um in 4 fingers of 2 um; the LNA drain (d) on the two inner diffusions (DR4);
+* ad/as/pd/ps are the kit's ng=4 values with z1 0.34u (outer), z2 0.38u (inner).
 .subckt iq_mixer lna_p lna_n lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn vss
 * I quad
-XS1 lna_p lo_0   out_ip vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS2 lna_p lo_180 out_in vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS3 lna_n lo_0   out_in vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS4 lna_n lo_180 out_ip vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+XS1 lna_p lo_0   out_ip vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS2 lna_p lo_180 out_in vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS3 lna_n lo_0   out_in vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS4 lna_n lo_180 out_ip vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 * Q quad
-XS5 lna_p lo_90  out_qn vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS6 lna_p lo_270 out_qp vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS7 lna_n lo_90  out_qp vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XS8 lna_n lo_270 out_qn vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+XS5 lna_p lo_90  out_qn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS6 lna_p lo_270 out_qp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS7 lna_n lo_90  out_qp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XS8 lna_n lo_270 out_qn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 .ends iq_mixer
