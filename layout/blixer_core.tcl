@@ -144,7 +144,8 @@ foreach name $lna {
         A {
             comb $name [even $nf] 0 1.15 [lindex $b_vin 1]
             tap2 $name [even $nf] {*}$b_vin
-            comb $name [odd $nf] 0 [lindex $b_lp 0] -1.15
+            # as long as M2's, which cross the lna_p bus: the pair stays balanced
+            comb $name [odd $nf] 0 [lindex $b_ln 0] -1.15
             tap2 $name [odd $nf] {*}$b_lp
             gate $xc $yt [expr {([lindex $b_g1 0] + [lindex $b_g1 1])/2.0}]
         }
