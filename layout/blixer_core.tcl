@@ -38,8 +38,8 @@ proc p {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
-proc ph {layer y w x1 x2} {p $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]}
 proc pv {layer x w y1 y2} {p $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2}
+proc mid {b} {expr {([lindex $b 0] + [lindex $b 1])/2.0}}
 # via stack from metal a up to metal b, centred at x y
 proc via {x y a b} {
     for {set i $a} {$i < $b} {incr i} {
@@ -147,14 +147,14 @@ foreach name $lna {
             # as long as M2's, which cross the lna_p bus: the pair stays balanced
             comb $name [odd $nf] 0 [lindex $b_ln 0] -1.15
             tap2 $name [odd $nf] {*}$b_lp
-            gate $xc $yt [expr {([lindex $b_g1 0] + [lindex $b_g1 1])/2.0}]
+            gate $xc $yt [mid $b_g1]
         }
         B {
             comb $name [even $nf] 0 1.15 [lindex $b_vss 1]
             tap2 $name [even $nf] {*}$b_vss
             comb $name [odd $nf] 0 [lindex $b_ln 0] -1.15
             tap2 $name [odd $nf] {*}$b_ln
-            gate $xc $yt [expr {([lindex $b_g2 0] + [lindex $b_g2 1])/2.0}]
+            gate $xc $yt [mid $b_g2]
         }
         MD {
             comb $name [even $nf] 0 1.15 [lindex $b_vss 1]
@@ -164,7 +164,7 @@ foreach name $lna {
             set xd [kx $name [lindex [odd $nf] 1]]
             p m1 [expr {$xd - 0.2}] -1.25 [expr {$xd + 0.2}] -$yt
             p via1 [expr {$xd - 0.2}] -1.25 [expr {$xd + 0.2}] -0.85
-            gate $xc $yt [expr {([lindex $b_ib 0] + [lindex $b_ib 1])/2.0}]
+            gate $xc $yt [mid $b_ib]
         }
     }
 }
@@ -181,7 +181,7 @@ p m3 -1.8 [lindex $b_g2 0] [expr {$x_lna - 0.5}] [lindex $b_g2 1]
 # vss bus onto the ring at both ends
 foreach xv [list 1.45 [expr {$xr_lna - 0.45}]] {
     p m1 [expr {$xv - 0.45}] [lindex $b_vss 0] [expr {$xv + 0.45}] [lindex $b_vss 1]
-    via $xv [expr {([lindex $b_vss 0] + [lindex $b_vss 1])/2.0}] 1 3
+    via $xv [mid $b_vss] 1 3
 }
 
 # ---- mixer quads: rows of D S S D, 2 x 2 cross-coupled (rows share the LNA drain, columns the
@@ -196,12 +196,10 @@ set pt_sw [expr {$l_sw + 0.38}]
 set wd_sw [expr {$nf_sw * $pt_sw + 0.3}]
 set wd_d [expr {2 * $pt_sw + 0.3}]
 set y_pin {6.6 8.0}
-proc mid {b} {expr {([lindex $b 0] + [lindex $b 1])/2.0}}
 # quad at x: {lo_a lo_b out_left out_right}, lo_a on the upper left and lower right switch
 proc quad {q x lo_a lo_b out_l out_r} {
     global y_r1 y_r2 b_lp b_ln b_la1 b_lb1 b_la2 b_lb2 nf_sw wf_sw l_sw wd_sw wd_d y_pin
     set h [expr {$wf_sw/2.0 + 0.22}]
-    set xs {}
     set xd0 [expr {$x + $wd_d/2.0}]
     set xl [expr {$x + $wd_d + 0.8 + $wd_sw/2.0}]
     set xr [expr {$xl + $wd_sw + 0.8}]
@@ -261,6 +259,7 @@ foreach b [list $b_lp $b_ln] {p m3 2.0 [lindex $b 0] [expr {$xe_q + 0.5}] [linde
 
 # the LNA ring onto the first quad ring
 p m1 $xr_lna 4.4 [expr {$x_i - 2.2}] 5.2
+# inner nets that the benches probe
 box values 10um -1.9um 11um -1.3um
 label lna_p c m3
 box values 10um -2.9um 11um -2.3um
@@ -282,7 +281,7 @@ p m6 [expr {$x_c2 + 0.8}] [expr {$y_c2 + 0.8}] [expr {-3.6 - 0.8}] [expr {$y_top
 set cnw [expr {$c_n + 1.2}]
 set cpw [expr {$c_p + 1.2}]
 set x_cn [expr {-1.6 - $cnw}]
-dev cap_cmim cn [expr {-1.6 - $cnw}] [expr {$y_top2 + 0.2}] w $c_n l $c_n doports 0
+dev cap_cmim cn $x_cn [expr {$y_top2 + 0.2}] w $c_n l $c_n doports 0
 dev cap_cmim cp [expr {$x_cn - 0.2 - $cpw}] [expr {$y_top2 + 0.2}] w $c_p l $c_p doports 0
 p m5 [expr {$x_cn - 0.2 - $cpw}] $y_top2 -1.6 [expr {$y_top2 + 0.2}]
 p m5 [expr {$x_cn - 0.2}] [expr {$y_top2 + 0.2}] $x_cn [expr {$y_top2 + 0.2 + $cpw}]
@@ -425,7 +424,6 @@ p m6 [expr {$x_cl + 1.5}] 36.0 [expr {$x_cl + 3.5}] 53.7
 via 55.0 [mid $t_vg1] 3 5
 p m5 54.6 [expr {$y_cb + $c1w - 0.2}] 55.4 [mid $t_vg1]
 # C_DP: ib_gb on top, vdd below
-set cdpw [expr {$c_dp + 1.2}]
 dev cap_cmim cdp 30.0 57.5 w $c_dp l $c_dp doports 0
 p m6 34.1 54.7 35.9 59.0
 via 35.0 55.6 4 6 ; drop 35.0 55.6 [mid $t_ibg] ; via 35.0 [mid $t_ibg] 3 4
