@@ -21,8 +21,8 @@ blixer_core core_rc: loss of the LNA drain nets through the held switch at 2.44 
 
 * ---- sources
 Vsup vdd 0 {vdd}
-* bias: 20 uA into ib_lna (MD), 5 uA out of ib_gb (MPD)
-Iln vdd ib_lna 20u
+* bias as bias_gen gives it: 25 uA into ib_lna (MD), 5 uA out of ib_gb (MPD)
+Iln vdd ib_lna 25u
 Igb ib_gb 0 5u
 * LO 0 held on, through the bench's 50 ohm
 Vlo0   lo0s   0 {vdd}

@@ -38,7 +38,7 @@ XM2b lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u
 XM2c lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
 XM2d lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
 XM2e lna_n g2 vss vss sg13_lv_nmos w=9u l=0.13u ng=10 ad=1.71p as=1.98p pd=12.8u ps=15.2u
-* MD: bias diode of both M1 and M2, six fingers of theirs (50:6 each), between their units
+* MD: bias diode of both M1 and M2, six fingers of theirs at 25 uA (ib_lna): 50:6 each
 XMD ib_lna ib_lna vss vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=1.026p as=1.296p pd=7.68u ps=10.08u
 * C_D: 1 pF on the diode (65 ohm at 2.44 GHz): the two gate-bias resistors meet there, so it
 * keeps vin's signal on g2 from reaching g1 through R_B2 and R_B1
