@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stack stack-codes crossings test unit signoff bench layout layout-png clean
+.PHONY: all stack stack-codes crossings test unit signoff bench layout extract layout-png clean
 
 all: stack
 
@@ -47,7 +47,7 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-test: layout unit signoff
+test: layout extract unit signoff
 
 # one bench at one corner while designing: make bench B=s11 C=ss_cold
 B ?= stack
@@ -59,6 +59,10 @@ bench:
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/blixer_core.tcl
 	$(PYTHON_EXE) layout/extblock.py build/gds/blixer_core.gds
+
+# the core's extracted netlist, for tests/test_core_wires.py
+extract: layout
+	$(SIGNOFF) extract signoff/blixer_core.toml
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/blixer_core.gds doc/blixer_core_layout.png

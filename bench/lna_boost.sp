@@ -22,6 +22,7 @@ jamix lna_boost: the gain-boost amplifier and the LNA input at 2.44 GHz, LO 0 he
 .include circuit/iq_mixer.sp
 .include circuit/cp_load.sp
 .include circuit/bias_gen.sp
+.include circuit/core_wires.sp
 
 * ---- options
 .options method=gear reltol=1e-4
@@ -67,11 +68,8 @@ Vbp lna_p lna_pd 0
 Vbn lna_n lna_nd 0
 XMIX lna_p lna_n lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn 0 iq_mixer
 XBIAS iref ib_lna ib_gb_b ib_cp vdd 0 bias_gen
-* estimated wire loads, as in blixer_core
-XWlp lna_p 0 cparasitic c=25f
-XWln lna_n 0 cparasitic c=25f
-XWvin vin 0 cparasitic c=30f
-XWvg1 vg1 0 cparasitic c=10f
+* the drawn core's wiring on the nets that this bench cuts open
+XWC lna_p lna_n vin vg1 0 core_wires
 * ---- the real load and the next stage, as in jamix_rx: cp_load at code 8 (code3 high), its
 * tail bias from bias_gen's ib_cp, xq_p/xq_n tied to the Q outputs; the level's wire loads
 XLOAD out_ip out_in out_qp out_qn out_qp out_qn code0 code1 code2 code3 ib_cp vdd 0 cp_load

@@ -7,6 +7,7 @@ loop: stability of the complex-pole load's I/Q cross loop (Tian's probe), differ
 .include circuit/balun_lna.sp
 .include circuit/gain_boost.sp
 .include circuit/iq_mixer.sp
+.include circuit/core_wires.sp
 
 * Options
 .options reltol=1e-4
@@ -104,12 +105,8 @@ Vb_bp b_lna_p b_lna_pd 0
 Vb_bn b_lna_n b_lna_nd 0
 Xb_MIX b_lna_p b_lna_n b_lo_0 b_lo_90 b_lo_180 b_lo_270 b_out_ip b_out_in b_out_qp b_out_qn 0 iq_mixer
 Xb_BIAS b_iref b_ib_lna b_ib_gb b_ib_cp b_vdd 0 bias_gen
-* estimated wire loads, as in blixer_core
-Xb_Wlp b_lna_p 0 cparasitic c=25f
-Xb_Wln b_lna_n 0 cparasitic c=25f
-Xb_Wvin b_vin 0 cparasitic c=30f
-* vg1's wire load on the amplifier's side of the break, where the wire starts
-Xb_Wvg1 b_vg1a 0 cparasitic c=10f
+* the drawn core's wiring on its inner nets; vg1's on the amplifier's side of the break
+Xb_WC b_lna_p b_lna_n b_vin b_vg1a 0 core_wires
 * ---- the real load and the next stage, as in jamix_rx: cp_load at code 8 (code3 high), its
 * tail bias from bias_gen's ib_cp, xq_p/xq_n tied to the Q outputs; the level's wire loads
 Xb_LOAD b_out_ip b_out_in b_out_qp b_out_qn b_out_qp b_out_qn b_code0 b_code1 b_code2 b_code3 b_ib_cp b_vdd 0 cp_load

@@ -13,6 +13,7 @@ jamix mixer_in: LNA-drain loss, switch current over branch current at 2.44 GHz (
 .include circuit/iq_mixer.sp
 .include circuit/cp_load.sp
 .include circuit/bias_gen.sp
+.include circuit/core_wires.sp
 
 * ---- options
 .options method=gear reltol=1e-4
@@ -62,11 +63,8 @@ Vsq1 sw_qp out_qp 0
 Vsq2 sw_qn out_qn 0
 XLOAD out_ip out_in out_qp out_qn out_qp out_qn code0 code1 code2 code3 ib_cp vdd 0 cp_load
 XBIAS iref ib_lna ib_gb ib_cp vdd 0 bias_gen
-* the same estimated wire loads as blixer_core and jamix_rx
-XWlp lna_p 0 cparasitic c=25f
-XWln lna_n 0 cparasitic c=25f
-XWvin vin 0 cparasitic c=30f
-XWvg1 vg1 0 cparasitic c=10f
+* the drawn core's wiring on the nets that this bench cuts open
+XWC lna_p lna_n vin vg1 0 core_wires
 XWip out_ip 0 cparasitic c=15f
 XWin out_in 0 cparasitic c=15f
 XWqp out_qp 0 cparasitic c=15f
