@@ -10,7 +10,7 @@ the tone amplitude times (1 - 10^(-loss/20)), on the worse of I and Q.
 
 Defaults: a 10 mV tone (20 dB on the 1 mV incident wave, the trim's landing), 2 dB of
 loss (down to the 18 dB gain limit), and the load's code-8 pole at tt from bench cp_ac
-(cnode_pf_c8 49.15 pF, gl_ms_c8 0.4302 mS, fc_mhz_c8 2.001).
+(cnode_pf_c8 28.81 pF, gl_ms_c8 0.2651 mS, fc_mhz_c8 1.999).
 """
 
 import argparse
@@ -24,9 +24,9 @@ from analysis.waves import MeasureError, number, run_cli
 
 TONE = 10e-3
 LOSS_DB = 2.0
-C_NODE = 49.15e-12
-G_L = 0.4302e-3
-F_C = 2.00135e6
+C_NODE = 28.81e-12
+G_L = 0.2651e-3
+F_C = 1.99871e6
 STEP = 0.25e-9
 
 

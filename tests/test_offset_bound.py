@@ -11,11 +11,11 @@ TAU = C_NODE / G_L
 
 class Bound(unittest.TestCase):
     def test_row_bound(self):
-        # the row t0_offset holds |t0_offset_mv| to 27
+        # the row t0_offset holds |t0_offset_mv| to 30
         bound = bound_v(TAU, F_C)
         print(f"t0_offset bound {bound * 1e3:.2f} mV (tau {TAU * 1e9:.1f} ns)")
-        self.assertGreater(bound, 27e-3)
-        self.assertLess(bound, 27.6e-3)
+        self.assertGreater(bound, 30e-3)
+        self.assertLess(bound, 31e-3)
 
     def test_costs_two_db_at_the_worst_phase(self):
         bound = bound_v(TAU, F_C)
