@@ -23,10 +23,11 @@ empty     :=
 space     := $(empty) $(empty)
 
 # DR5: the stack at codes 0, 8 and 15 at every corner and crossing (outside CI: 24 runs of
-# 600 ns, about 4 min each, two at a time); make stack-codes SC=tt for the lock's typical alone
+# 600 ns, about 7 min each, SJ at a time, default 2); make stack-codes SC=tt for the typical alone
 SC ?= $(CORNERS)
+SJ ?= 2
 stack-codes:
-	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j 2 --out build/stack-codes
+	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
 
 # each block's shortest bench and start-up at each crossing, two runs at a time (start-up about
 # 10 min a corner, so it goes first); then build/crossings/summary.md. Narrow it with
