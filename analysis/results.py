@@ -156,8 +156,11 @@ def build(run, config, pending_path, label):
     datasheet = "\n".join([
         "# jamix datasheet", "", head, "",
         "Each figure is the worst of the run at that corner (tt: tt, 1.20 V, 27 C; ss_cold: ss, 1.14 V, 0 C;",
-        "ff_hot: ff, 1.26 V, 70 C). Source: schematic = transistors with junction areas and estimated wire",
-        "loads (the core is not drawn yet). 'pending' rows stand in signoff/pending with their reason.", "",
+        "ff_hot: ff, 1.26 V, 70 C); a row with 30 mismatch samples gives its worst sample at tt. Source:",
+        "extracted layout = the drawn core (blixer_core) extracted with its capacitance, the rest of the",
+        "macro as schematics with junction areas and estimated wire loads; schematic = a bench that cuts",
+        "nets inside the core and so simulates its cells as schematics, with the core's extracted wiring",
+        "on those nets (circuit/core_wires.sp). 'pending' rows stand in signoff/pending with their reason.", "",
         "| row | what | limit | tt | ss_cold | ff_hot | trim | source | status |",
         "|---|---|---|---|---|---|---|---|---|", *sheet, ""])
     return readme_block, datasheet

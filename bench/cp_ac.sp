@@ -176,13 +176,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let cn = 1e12*imag(yii[k2])/(2*pi*2e6)
     echo "gc_ms_c$c = $&gcv"
     echo "cnode_pf_c$c = $&cn"
-    * centre and -3 dB bandwidth of the +IF response: for a first-order complex pole the
-    * -3 dB points sit at f_c -+ bw/2
-    let lvl = vecmax(vpos)/sqrt(2)
-    meas ac f3lo_hz_c$c when vpos=lvl rise=1
-    meas ac f3hi_hz_c$c when vpos=lvl fall=last
-    let fcv = (f3lo_hz_c$c + f3hi_hz_c$c)/2e6
-    let bwv = (f3hi_hz_c$c - f3lo_hz_c$c)/1e6
+    * the pole's centre and -3 dB bandwidth from its admittance at 2 MHz: s = (-g_L + j g_c)/C,
+    * so f_c = g_c/(2 pi C) and bw = g_L/(pi C); read this way they hold where g_c/g_L(15) is
+    * near 1 and the +IF response has no lower -3 dB point
+    let fcv = 1e3*gcv/(2*pi*cn)
+    let bwv = 1e6*real(yii[k2])/(pi*cn)
     echo "fc_mhz_c$c = $&fcv"
     echo "bw_mhz_c$c = $&bwv"
     echo "fc_pole_mhz = $&fcv"

@@ -87,6 +87,13 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    (18.633/18.929 dB at 1e-4 against 18.653/18.948 dB at 1e-3, I/Q, same cells, tt).
 2. **A negligible cm_split read as a unit error.** signoff took 0.026 mV against a 20 mV bar for a
    missing prefix. Fix: the stack and startup benches name cm_split_mv in as_printed.
+3. **`ac lin 2 f1 f2` gives one point** in ngspice, and indexing it fails. Fix: `lin 3`, whose first
+   point is f1.
+4. **cp_ac took 17 s a run**, about 8 minutes for 30 samples: alterparam and reset for every code
+   rebuild every device. Fix: `alter` on the source values without reset, full sweeps only where
+   the bandwidth is measured: 3.2 to 3.7 s.
+5. **Vectors belong to the plot that made them** in a .control block: a `let` from the op plot is
+   gone after an ac run. Fix: values carried in `set` variables.
 
 ## Second stage: noise node, switch size, bias area and gain centring
 
@@ -112,7 +119,54 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    two-unit diode. The price is 15 uA of bias current (18 uW).
 4. **Gain off centre (R3-2, R4-4).** Code 8 gave 18.65 dB at tt. Lowering g_L alone would raise the
    diodes' V_SG by about 70 mV against 40 mV of headroom at ss_cold. Fix: g_L, g_c and C_d scaled
-   together by 0.75 (same f_c and cross-loop margin), the diodes' current moved into the bleeders
-   (15 to 35 uA a node, diodes 60 to 45 uA at the same V_SG): the load's +2 MHz response at code 8
-   rose by 2.1 dB (cp_ac, tt), the outputs stay at 0.528 V at ss_cold, and the stack at code 8
-   gives 20.79 dB at tt on the schematic (stack, tt).
+   together (same f_c and cross-loop margin), the diodes' current moved into the bleeders at the
+   same V_SG. The first step (0.75) gave 20.79 dB at tt on the schematic, but only 19.37 dB on the
+   extracted core with 8 um switches (stack, tt): the drawn drain and input nets and the LNA's own
+   output conductance at the IF, which shunts the higher load, took 1.4 dB. Two more steps (to
+   0.60 of the first circuit's g_L, g_c and C_d; bleeders 45 to 50 uA, diodes about 35 uA a node)
+   give 21.13 dB at tt extracted, with the outputs at 0.527 V at ss_cold (cp_ac).
+5. **g_c/g_L(15) near 1 at ff_hot.** With the bleeders' output conductance in g0 and the cross
+   pairs' g_m falling with temperature, g_c/g_L(15) fell to 0.98 at ff_hot after the second
+   scaling step: the +IF response at code 15 had no lower -3 dB point and cp_ac's bandwidth measure
+   failed. Fix: the tails kept 8 % above the straight scaling, C_d with them (f_c 2.0 MHz at tt);
+   g_c/g_L(15) 1.01 at ff_hot, load IRR at code 15 at least 7.06 dB (cp_ac, three corners).
+6. **Branch currents under mismatch (R3-5, second part).** With MD at six fingers, 30 samples of
+   lna_boost still gave 767 uW at the t = 0 operating point in one sample: bias_gen's ib_lna was
+   11 % high there (one W 1u L 2u NMOS set the PMOS leg) and MD's V_T draw added the rest. Fix:
+   bias_gen's units W 3u L 6u (NMOS) and W 4u L 4u (PMOS) at the same current density; worst
+   sample 660 uW (lna_boost, 30 samples, tt).
+7. **t = 0 offset under mismatch.** One L draw for a 50-finger device: the kit draws dl once an
+   instance (2 nm, 1.5 % of 0.13 um), and a sample with M1 and M2 4 nm apart gave a 28 mV offset
+   of the I pair. Fix: M1 and M2 as five repeated 10-finger units each, as drawn; worst sample
+   21.5 mV against the 30 mV bound (lna_boost, 30 samples, tt).
+8. **Match detuned by the drawn core.** The extracted vin net holds 89 fF of wiring and bottom
+   plates (the schematic's estimate was 66 fF). Fix: C_M 1.75 to 1.5 pF; S11 at most -17.7 dB at
+   1.5 nH on three corners (s11, extracted core).
+9. **NF up by 1 dB once drawn.** nf at tt: 4.99 dB on the schematic core, 5.60 dB with the
+   extracted wiring as grounded capacitance, 5.99 dB extracted (lna_p couples 15 fF to vin and
+   15 fF to lna_n). Not mended: the row holds (at most 7 dB); nf_stretch (5.5 dB) is missed.
+
+## Layout (layout/blixer_core.tcl)
+
+1. **Nothing placed on the first device.** In batch Magic, `magic::gencell` needs an existing box.
+   Fix: the script sets the box before each device, then moves it into place.
+2. **Contact rules where two substrate rings shared a segment.** Overlapping psc paint put contacts
+   too close to the active and pSD edges (Cnt.c, Cnt.g2). Fix: rings 0.6 um apart, joined in Metal1.
+3. **TopVia1 enclosure (TV1.d, 42 places).** Magic cuts TopVia1 0.1 um inside the via area, so a
+   1.8 um area left too little TopMetal1 round the cut. Fix: a 1.0 um via area inside 1.8 um of
+   Metal5 and TopMetal1.
+4. **LVS found no resistors.** Magic writes no EXTBlock (111/0) over the generated rppd, and covering
+   the heads alone still failed. Fix: layout/extblock.py adds EXTBlock over heads and body.
+5. **Drain balance 4.2 % at first.** M2's drain collectors passed under the lna_p bus to reach the
+   outer lna_n bus; M1's did not. Fix: M1's collectors drawn to the same length (52.4 and 52.9 fF).
+6. **Drain C from the impedance drifts threefold over corners** (core_rc, 26 to 82 fF extracted):
+   the LNA devices' output conductance is comparable to omega C there, so the deck's C is an
+   effective value; the extracted netlist's sum gives the wiring. The row is on omega R_sw C itself.
+
+## Trim command
+
+1. **The prediction runs high below code 8.** G8 plus the load's steady |Z(+2 MHz)| ignores the
+   start-up transient in the fit window, which grows as the code falls (narrower pole): 0.5 to
+   0.7 dB high at codes 3 and 4 on the first circuit (trim, tt). Fix: the confirming runs take the
+   neighbour across 20 dB, which catches a one-code miss; a larger miss is reported as not
+   confirmed. The landing now lies near code 8, where the prediction is anchored.

@@ -1,9 +1,11 @@
 # trim_sar: the successive-approximation trim engine (not built yet)
 
-Status: not built. Until it is, the `trim` command bench searches the 4-bit load code on the
-transistors itself (one stack run per decision, then the chosen code confirmed); the rows
-`model_agreement` and `sar_landing` and the `sar` and `flow` benches stand in `signoff/pending`.
-This page is the description that the engine is to be built to.
+Status: not built. Until it is, the `trim` command bench predicts the code from one stack run
+at code 8 and the load's own response at every code at the same corner (the engine's successive
+approximation applied to the predicted gains), then confirms the predicted code and its
+neighbour across 20 dB on transistors: three stack runs a corner. The rows `model_agreement`
+and `sar_landing` and the `sar` and `flow` benches stand in `signoff/pending`. This page is the
+description that the engine is to be built to.
 
 ## Interface (`rtl/trim_sar.sv`)
 
