@@ -1,12 +1,14 @@
 Design review of the plan: findings and their coverage
 ======================================================
 
-The plan was reviewed once before design work (findings DR1 to DR13) and a second time by
-reading (cases R2-1 and R2-2); each finding was fixed in the plan or in the design. This table
+The plan was reviewed once before design work (findings DR1 to DR13), a second time by
+reading (cases R2-1 and R2-2); the first circuit was reviewed (R3-1 to R3-5) and the revised
+plan once more (R4-1 to R4-5); each finding was fixed in the plan or in the design. This table
 keeps the failing case, its severity, the fix, the test or run that covers it, and its status.
 Statuses name the run that was made; "pending" points at a row of ``signoff/pending``.
 Figures marked *tt* and *3 corners* come from the ``signoff run signoff/jamix.toml`` recorded
-in the README's table of results.
+in the README's table of results (the README run); the DR and R2 statuses give the figures of
+the first circuit's run where they say so, the R3 and R4 statuses those of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +149,107 @@ in the README's table of results.
      - A ``sar`` bench case with a slow tester across a restart, and a start edge while req
        is high.
      - not built yet: the rule is in ``doc/trim_sar.md``; pending ``sar_restart_handshake``.
+   * - R3-1
+     - major
+     - The nf row read the LNA drains, where the held switch's channel noise counts in full
+       although the drain feeds the switch as a current source; the 2.5 um switches were chosen
+       on that node, at the cost of headroom and drain loss.
+     - ``nf_db`` reads v(out_ip, out_in) at 2.44 GHz with LO 0 held, the noise of cp_load's
+       devices and of the next stage left out by instance (``analysis/nf_post.py``, which fails
+       on a missing group); the receiver estimate ``nf_rx_db`` printed beside it; switches
+       re-sized to 8 um.
+     - ``nf`` at three corners with shares by instance group; both nodes at both widths in
+       ``doc/failures.md``.
+     - fixed. Switches 8 um: 4.97 dB against 5.39 dB (2.5 um) at the load pair, 7.81 against
+       6.16 dB at the LNA drains, drains 0.326 against 0.239 V at ss_cold (schematic, first
+       load). On the extracted core nf is 5.89 to 6.06 dB at three corners (README run);
+       nf_stretch is missed.
+   * - R3-2
+     - major
+     - The trim was off centre: code 8 gave 18.6 dB, code 0 left about 0.4 dB of reach above
+       20 dB at the ss/70 C crossing.
+     - Code 8 brought to 21.1 dB at tt on the extracted core (R4-4's fix).
+     - The stack at codes 0, 8 and 15 at every corner and crossing on the extracted core
+       (``make stack-codes``), recorded in the README.
+     - open in part (see R4-4): code 8 is centred at tt, but the reach misses at the extreme
+       crossings (pending ``trim_reach``).
+   * - R3-3
+     - major
+     - The 5-run transistor search of the trim would push the sign-off run past CI's time on a
+       2-core machine once the core is extracted.
+     - The trim predicts the code from one code-8 stack run and the load's own |Z(+2 MHz,
+       code)| (cp_ac) at the same corner, then confirms it and its neighbour: at most 3 stack
+       runs a corner.
+     - The README's CPU table and the run's total core-minutes.
+     - fixed; the whole run's CPU is in the README's CPU table.
+   * - R3-4
+     - minor
+     - The cells carried design history in long comment blocks.
+     - Short reasons beside the devices, bare labels over groups; history in
+       ``doc/failures.md``.
+     - Read at the next review.
+     - done in every cell; to be read at the next review.
+   * - R3-5
+     - major
+     - Both LNA branches mirror one 2-finger diode, so its V_T draw moves them together: 30
+       samples gave 164 to 290 uA a branch and about 830 uW in the worst sample.
+     - MD six fingers at 25 uA (8.3:1); bias_gen's units with area for matching (W 3u L 6u,
+       W 4u L 4u); M1 and M2 as five repeated units each, as drawn.
+     - ``lna_boost`` at 30 samples: rows ``op_power`` (at most 720 uW at the t = 0 operating
+       point, the power limit less the stack's 5.6 % above it), ``branch_balance_mm`` (3 %)
+       and ``t0_offset``; the nominal ``branch_balance`` row at three corners.
+     - fixed. Worst of 30 samples: 660 uW at t = 0 (about 697 uW with the stack's 5.6 %),
+       branches 164 to 210 uA, imbalance 2.91 %, R_in 222 to 259 ohm; branch_balance 0.92 to
+       1.00 % at three corners (README run).
+   * - R4-1
+     - blocker
+     - A loose bound on the LNA drain nets (0.15 pF) costs about 6 dB; a floorplan with the
+       boost between LNA and mixer adds 20 fF a drain.
+     - Floorplan from the RF side to the LO side with the quads against the LNA drains; M1 and
+       M2 interdigitated about MD; each drain net bounded by omega R_sw C <= 0.75.
+     - ``signoff/blixer_core.toml``: rows ``drain_loss`` (omega R_sw C from the impedance into
+       the outputs through the held switch, at most 0.75) and ``drain_balance`` (at most 5 %) on
+       the extracted core at three corners; the extracted C of lna_p and lna_n recorded.
+     - fixed. drain_loss 0.20 to 0.52, drain_balance at most 3.8 % (SIGNOFF PASS); wiring C of
+       lna_p and lna_n 52.4 and 52.9 fF (extraction).
+   * - R4-2
+     - major
+     - Benches that cut nets inside the core would still see the schematic, and the nf deck's
+       device names vanish after extraction.
+     - s11, nf, stack, startup and trim simulate the extracted core; lna_pol, lna_boost,
+       mixer_in and the boost half of loop simulate the core's cells with its extracted wiring
+       on the cut nets (``circuit/core_wires.sp``, held to the extraction within 5 % by
+       ``tests/test_core_wires.py``); nf sums its shares by instance prefix outside the core.
+     - Each bench's view named in the README; nf on the extracted core at three corners.
+     - fixed (README run).
+   * - R4-3
+     - major
+     - The t = 0 state (LO 0 held) leaves the branch difference on the I pair, which the pole
+       rotates into the fit window; under mismatch the worst of 30 costs 1.4 to 2.9 dB.
+     - ``lna_boost`` prints the I pair's t = 0 offset (``t0_offset_mv``), the state that the
+       model will start from; M1 and M2 in repeated units, so the kit's per-instance L draw
+       averages.
+     - Row ``t0_offset`` at 30 samples, bounded at 30 mV (2 dB of fitted gain at the worst
+       start phase, ``analysis/offset_bound.py``); the nominal ``branch_balance`` row stays.
+     - fixed for the circuit: worst sample 21.5 mV (README run); the model's start state is
+       pending with the model.
+   * - R4-4
+     - major
+     - The window "code 8 within 1 dB of 20 dB" cannot leave 1.5 dB of reach at code 0, and
+       g_L alone cannot pay for the gain at ss_cold.
+     - Code 8 at 20.5 to 21.5 dB at tt on the extracted core: wider switches, and g_L, g_c and
+       C_d scaled together with the diodes' current moved into the bleeders (the outputs keep
+       their V_SG).
+     - The stack at codes 0, 8 and 15 at every corner and crossing on the extracted core
+       (``make stack-codes``).
+     - open in part: code 8 gives 21.13 dB at tt (make stack-codes); code 0 gives 21.11 dB at
+       ff_hot_wcs (1.11 dB of reach) and code 15 stays above 20 dB at ss_cold and ss_cold_bcs
+       (20.80, 20.94 dB): code 8 spreads 3.1 dB over the corners and crossings against a
+       3.7 dB trim span (pending ``trim_reach``, ``doc/failures.md``).
+   * - R4-5
+     - major
+     - With extraction, samples, faults and the 5-run trim the sign-off run nears 180 to 235
+       core-minutes, past CI's time on 2 cores.
+     - The trim's 3-run predictor; start-up recorded as CPU; faults aimed at short benches.
+     - The README's CPU table and the run's total core-minutes.
+     - fixed; totals in the README's CPU table.

@@ -145,6 +145,18 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
 9. **NF up by 1 dB once drawn.** nf at tt: 4.99 dB on the schematic core, 5.60 dB with the
    extracted wiring as grounded capacitance, 5.99 dB extracted (lna_p couples 15 fF to vin and
    15 fF to lna_n). Not mended: the row holds (at most 7 dB); nf_stretch (5.5 dB) is missed.
+10. **Trim reach at the corners (R3-2, R4-4), open.** With code 8 at 21.13 dB at tt on the
+    extracted core, the stack at codes 0, 8 and 15 over the corners and crossings (make
+    stack-codes) gives code 0 at 21.11 dB at ff_hot_wcs (1.11 dB of reach above 20 dB, the
+    target 1.5 dB) and code 15 at 20.80 and 20.94 dB at ss_cold and ss_cold_bcs (target below
+    20 dB). Cause: code 8 spreads 3.1 dB from ff_hot_wcs (cold mobility and bcs/wcs C_d move the
+    gain and the pole) while the trim spans 3.6 to 3.7 dB, because the drain nets' switched
+    capacitance and the LNA's output conductance add about 13 diode units of fixed conductance
+    at the IF. The span cannot grow enough inside the cross loop's margin: g_c/g_L(0) at most
+    about 2.45 (48 deg) gives 4.7 dB at best, against about 5 dB needed. Attempts so far: the
+    load scaled in three steps with the diodes' current moved into the bleeders (centres code 8,
+    does not widen the span). Next: a C_d or g_c trim that follows the corner, or a bias that
+    tracks temperature.
 
 ## Layout (layout/blixer_core.tcl)
 
