@@ -38,6 +38,23 @@ TRIM_STATE = {
     "cp_ac": "all 16 codes",
 }
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+# the drawn core in a bench's simulated cells: Magic's extraction heads its netlist with this
+EXTRACTED_CORE = re.compile(r"^\* blixer_core, extracted by Magic\s*$", re.M)
+
+
+def core_view(run, bench):
+    """The core's view in a bench's runs: 'extracted layout' where every run's cells.spice holds
+    the extracted blixer_core, 'schematic' where none does. Fails where the runs disagree or
+    none has a cells.spice."""
+    folder = os.path.join(run, "spec", bench)
+    cells = [os.path.join(folder, each, "cells.spice") for each in sorted(os.listdir(folder))] if os.path.isdir(folder) else []
+    cells = [path for path in cells if os.path.isfile(path)]
+    if not cells:
+        raise MeasureError(f"{folder}: no run of bench {bench} has a cells.spice")
+    views = {bool(EXTRACTED_CORE.search(open(path).read())) for path in cells}
+    if len(views) != 1:
+        raise MeasureError(f"{folder}: some runs of bench {bench} simulate the extracted core and some do not")
+    return "extracted layout" if views.pop() else "schematic"
 
 
 def load_rows(config):
@@ -138,6 +155,8 @@ def build(run, config, pending_path, label):
             at = [v[2] for v in mine if v[1].split(" ")[0] == corner]
             per_corner[corner] = fmt(worst(row, at)) if at else "-"
         sources = sorted({SOURCE.get(v[3], v[3]) for v in mine}) or ["-"]
+        if mine and sources == ["schematic"]:
+            sources = [core_view(run, bench)]
         if mine:
             w = worst(row, [v[2] for v in mine])
             where = next(v[1] for v in mine if v[2] == w)

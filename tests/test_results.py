@@ -1,0 +1,49 @@
+"""analysis.results.core_view: the core's view of a bench, read from its runs' cells.spice."""
+
+import tempfile
+import unittest
+from pathlib import Path
+
+from conftest import ROOT  # noqa: F401  (the project's root on sys.path)
+from analysis.results import core_view
+from analysis.waves import MeasureError
+
+EXTRACTED = "* blixer_core, extracted by Magic\n.subckt blixer_core vin\n.ends\n"
+SCHEMATIC = ".subckt blixer_core vin\nXLNA vin balun_lna\n.ends\n"
+
+
+def runs(folder, texts):
+    for corner, text in texts.items():
+        path = Path(folder) / "spec" / "nf" / corner
+        path.mkdir(parents=True)
+        if text is not None:
+            (path / "cells.spice").write_text(text)
+
+
+class CoreView(unittest.TestCase):
+    def test_views(self):
+        cases = {"extracted layout": {"tt": EXTRACTED, "ss_cold": EXTRACTED},
+                 "schematic": {"tt": SCHEMATIC, "ff_hot": SCHEMATIC}}
+        for want, texts in cases.items():
+            with tempfile.TemporaryDirectory() as folder, self.subTest(want):
+                runs(folder, texts)
+                self.assertEqual(core_view(folder, "nf"), want)
+
+    def test_mixed_runs_fail(self):
+        for texts in ({"tt": EXTRACTED, "ss_cold": SCHEMATIC}, {"tt": SCHEMATIC, "ss_cold": EXTRACTED}):
+            with tempfile.TemporaryDirectory() as folder, self.subTest(sorted(texts.values())):
+                runs(folder, texts)
+                with self.assertRaises(MeasureError):
+                    core_view(folder, "nf")
+
+    def test_no_cells_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                core_view(folder, "nf")
+            runs(folder, {"tt": None})
+            with self.assertRaises(MeasureError):
+                core_view(folder, "nf")
+
+
+if __name__ == "__main__":
+    unittest.main()
