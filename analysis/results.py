@@ -107,7 +107,11 @@ def load_pending(path):
 
 
 def worst(row, numbers):
-    if "max" in row and "min" not in row:
+    """The figure nearest its bound: the largest under a lone max, the smallest under a lone
+    min, the one with the least margin to either bound under both."""
+    if "max" in row and "min" in row:
+        return min(numbers, key=lambda x: min(x - row["min"], row["max"] - x))
+    if "max" in row:
         return max(numbers)
     return min(numbers)
 

@@ -181,7 +181,8 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        code)| (cp_ac) at the same corner, then confirms it and its neighbour: at most 3 stack
        runs a corner.
      - The README's CPU table and the run's total core-minutes.
-     - fixed; the whole run's CPU is in the README's CPU table.
+     - fixed: the trim takes 3 stack runs and cp_ac, 21 to 22 minutes of CPU a corner; the
+       whole ``.ci/run`` 162 core-minutes (README's CPU table).
    * - R3-4
      - minor
      - The cells carried design history in long comment blocks.
@@ -252,4 +253,5 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        core-minutes, past CI's time on 2 cores.
      - The trim's 3-run predictor; start-up recorded as CPU; faults aimed at short benches.
      - The README's CPU table and the run's total core-minutes.
-     - fixed; totals in the README's CPU table.
+     - fixed: 162 core-minutes for the whole ``.ci/run``, start-up about 23 minutes of CPU a
+       corner (README's CPU table); the planted faults aim at lna_polarity and at LVS.

@@ -47,3 +47,14 @@ class CoreView(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Worst(unittest.TestCase):
+    def test_each_kind_of_bound(self):
+        from analysis.results import worst
+        self.assertEqual(worst({"max": 3}, [1.0, 2.5, 2.0]), 2.5)
+        self.assertEqual(worst({"min": 6}, [9.0, 7.0, 8.0]), 7.0)
+        # both bounds, unequal margins in both orders
+        self.assertEqual(worst({"min": -30, "max": 30}, [-17.6, 21.5, 3.0]), 21.5)
+        self.assertEqual(worst({"min": -30, "max": 30}, [21.5, -25.0, 3.0]), -25.0)
+        self.assertEqual(worst({"min": 1.6, "max": 2.45}, [1.96, 2.03]), 1.96)

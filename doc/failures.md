@@ -185,7 +185,7 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
 2. **The prediction overstates the gain's change with the code.** cp_ac's load leaves out the
    LNA's output conductance at the IF, which the stack has in parallel with the load: on the
    extracted core the measured change from code 8 is 0.62 to 0.68 of the predicted one at tt,
-   ss_cold and ff_hot (trim, the `.ci/run` of commit 9daa975). At ff_hot the neighbour run
+   ss_cold and ff_hot (trim, the `.ci/run` of commit 9ddfbab). At ff_hot the neighbour run
    caught a one-code miss (code 6, 20.21 dB); at tt codes 11 and 12 both read above 20 dB, so
    code 12 (20.20 dB) is reported as not confirmed. Not mended: the engine on the model, which
    carries the stack's own conductances, replaces the prediction with the next stage.
