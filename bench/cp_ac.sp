@@ -66,9 +66,8 @@ XRn_q out_qp out_qn 0 rppd w=0.5u l=295u
 * Z_QI - j Z_QQ, ideally -j times the I output; its gain and phase error against that, and the
 * image rejection of the I and of the Q output.
 * Cost: codes and drives change by alter on the sources, with no reset (a reset rebuilds every
-* device); codes 0, 8 and 15 sweep 5 kHz to 20 MHz in 5 kHz steps (index 399 is 2 MHz) for the
-* pole centre and bandwidth, the others need only 2 MHz: index 0 of three points (ngspice makes
-* one point of lin 2).
+* device); every figure is read at 2 MHz, index 0 of three points (ngspice makes one point of
+* lin 2); codes 0, 8 and 15 add the pole, balance and common-mode figures.
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
@@ -105,22 +104,14 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if ($c = 0) | ($c = 8) | ($c = 15)
     set full = 1
   end
-  if $full = 1
-    ac lin 4000 5k 20meg
-  else
-    ac lin 3 2meg 4meg
-  end
+  ac lin 3 2meg 4meg
   set pI = $curplot
   alter @ii_p[acmag] = 0
   alter @ii_n[acmag] = 0
   alter @iq_p[acmag] = 1
   alter @iq_n[acmag] = 1
   alter @iq_n[acphase] = 180
-  if $full = 1
-    ac lin 4000 5k 20meg
-  else
-    ac lin 3 2meg 4meg
-  end
+  ac lin 3 2meg 4meg
   set pQ = $curplot
   let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
   let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
@@ -132,9 +123,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vpos = mag(zii - j(ziq))
   let vneg = mag(zii + j(ziq))
   let k2 = 0
-  if $full = 1
-    let k2 = 399
-  end
   let gl = 1e3*real(yii[k2])
   echo "gl_ms_c$c = $&gl"
   * trim step: change of the +2 MHz response from the previous code

@@ -220,7 +220,7 @@ from the ngspice CPU that it prints for each of its runs in the `.ci/run` of com
 | stack | extracted | 470 s (600 ns; 93,712 time points) |
 | startup | extracted | 1,376 s (2 us; 313,135 time points) |
 | trim | extracted | 1,279 s at tt, 1,265 s at ss_cold, 1,333 s at ff_hot (three stack runs and cp_ac) |
-| cp_ac | load alone | 3.9 s; 94 s with its 30 samples |
+| cp_ac | load alone | 2.7 s; 56 s with its 30 samples |
 | loop | schematic | 8.9 s |
 | s11 | extracted | 3.6 s (three bondwires) |
 | nf | extracted | 2.7 s |

@@ -90,8 +90,9 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
 3. **`ac lin 2 f1 f2` gives one point** in ngspice, and indexing it fails. Fix: `lin 3`, whose first
    point is f1.
 4. **cp_ac took 17 s a run**, about 8 minutes for 30 samples: alterparam and reset for every code
-   rebuild every device. Fix: `alter` on the source values without reset, full sweeps only where
-   the bandwidth is measured: 3.2 to 3.7 s.
+   rebuild every device. Fix: `alter` on the source values without reset, and every figure read
+   at 2 MHz from a three-point sweep (the pole's centre and bandwidth from its admittance there):
+   2.7 s.
 5. **Vectors belong to the plot that made them** in a .control block: a `let` from the op plot is
    gone after an ac run. Fix: values carried in `set` variables.
 
