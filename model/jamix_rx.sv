@@ -1,0 +1,170 @@
+`timescale 1ns/1ps
+// jamix_rx real-number model: the complex envelope about the LO (I + jQ), one step every STEP_NS.
+//   balun-LNA      d = g1 a + (3/4) g3 |a|^2 a                       (branch current difference)
+//   mixer          x = c_m d;  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
+//   load           C dv/dt = -(g_L(code) - j g_c) v - (k_L - j k_c)(Re(v)^3 + j Im(v)^3) + i
+//   outputs        out_i + j out_q = 2 v
+// a is the incident wave at rf_in (EMF/2, V peak); v the pairs' differential-mode node voltage
+// (half the pair's difference) and i the differential-mode current into them, as cp_ac reads
+// them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
+// Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
+// (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
+// state v0; run's rising edge is the stack's t = 0.
+module jamix_rx_model #(parameter real STEP_NS = 0.1) (
+    input  wire  [3:0] code,
+    input  wire        run,
+    input  real        a_re,
+    input  real        a_im,
+    output real        out_i,
+    output real        out_q
+);
+    real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im, v0_re, v0_im;
+    real gl [0:15];
+    real gc [0:15];
+    real cl [0:15];
+    real kl [0:15];
+    real kc [0:15];
+
+    real v_re, v_im;
+    real p, d_re, d_im, x_re, x_im, i_re, i_im, c3_re, c3_im, f_re, f_im;
+    real h, s_re, s_im, m, w_re, w_im, u_re, u_im, q_re, q_im;
+    integer k;
+
+    initial begin
+        read_params();
+        v_re = v0_re;
+        v_im = v0_im;
+        out_i = 2.0 * v_re;
+        out_q = 2.0 * v_im;
+    end
+
+    always #(STEP_NS) begin
+        if (!run) begin
+            v_re = v0_re;
+            v_im = v0_im;
+        end else begin
+            k = code;
+            // balun-LNA: band-pass cubic
+            p = a_re * a_re + a_im * a_im;
+            d_re = g1_re * a_re - g1_im * a_im + 0.75 * p * (g3_re * a_re - g3_im * a_im);
+            d_im = g1_re * a_im + g1_im * a_re + 0.75 * p * (g3_re * a_im + g3_im * a_re);
+            // mixer and its I/Q errors
+            x_re = cm_re * d_re - cm_im * d_im;
+            x_im = cm_re * d_im + cm_im * d_re;
+            i_re = x_re + i0_re;
+            i_im = (1.0 + e) * (x_im * $cos(t) - x_re * $sin(t)) + i0_im;
+            // load: the cubic of each pair and of the cross pairs, on the real node voltages
+            c3_re = v_re * v_re * v_re;
+            c3_im = v_im * v_im * v_im;
+            f_re = i_re - (kl[k] * c3_re + kc[k] * c3_im);
+            f_im = i_im - (kl[k] * c3_im - kc[k] * c3_re);
+            // the complex pole s = -(g_L - j g_c)/C, exact over a step for a held drive:
+            // v' = v e^(s h) + (e^(s h) - 1)/s * f/C
+            h = STEP_NS * 1e-9;
+            s_re = -gl[k] / cl[k];
+            s_im = gc[k] / cl[k];
+            m = $exp(s_re * h);
+            w_re = m * $cos(s_im * h);
+            w_im = m * $sin(s_im * h);
+            u_re = ((w_re - 1.0) * s_re + w_im * s_im) / (s_re * s_re + s_im * s_im);
+            u_im = (w_im * s_re - (w_re - 1.0) * s_im) / (s_re * s_re + s_im * s_im);
+            q_re = w_re * v_re - w_im * v_im + (u_re * f_re - u_im * f_im) / cl[k];
+            q_im = w_re * v_im + w_im * v_re + (u_re * f_im + u_im * f_re) / cl[k];
+            v_re = q_re;
+            v_im = q_im;
+        end
+        out_i = 2.0 * v_re;
+        out_q = 2.0 * v_im;
+    end
+
+    // the parameter file: every name exactly once; lines that start with # are comments
+    task automatic read_params;
+        integer fd, n, c, slot;
+        reg [1023:0] path;
+        reg [8*256-1:0] line;
+        reg [8*24-1:0] name, key;
+        real value;
+        reg [0:12 + 5 * 16 - 1] seen;
+        begin
+            seen = '0;
+            if (!$value$plusargs("jamix_params=%s", path)) begin
+                $display("model: error: no +jamix_params=PATH given");
+                $fatal(1);
+            end
+            fd = $fopen(path, "r");
+            if (fd == 0) begin
+                $display("model: error: can't open the parameter file %0s", path);
+                $fatal(1);
+            end
+            while ($fgets(line, fd)) begin
+                name = "";
+                n = is_comment(line) ? 0 : $sscanf(line, "%s %f", name, value);
+                if (n == 2) begin
+                    slot = -1;
+                    case (name)
+                        "g1_re": begin g1_re = value; slot = 0; end
+                        "g1_im": begin g1_im = value; slot = 1; end
+                        "g3_re": begin g3_re = value; slot = 2; end
+                        "g3_im": begin g3_im = value; slot = 3; end
+                        "cm_re": begin cm_re = value; slot = 4; end
+                        "cm_im": begin cm_im = value; slot = 5; end
+                        "e":     begin e = value;     slot = 6; end
+                        "t":     begin t = value;     slot = 7; end
+                        "i0_re": begin i0_re = value; slot = 8; end
+                        "i0_im": begin i0_im = value; slot = 9; end
+                        "v0_re": begin v0_re = value; slot = 10; end
+                        "v0_im": begin v0_im = value; slot = 11; end
+                        default: ;
+                    endcase
+                    for (c = 0; c < 16; c = c + 1) begin
+                        $sformat(key, "gl_%0d", c); if (name == key) begin gl[c] = value; slot = 12 + c; end
+                        $sformat(key, "gc_%0d", c); if (name == key) begin gc[c] = value; slot = 28 + c; end
+                        $sformat(key, "c_%0d", c);  if (name == key) begin cl[c] = value; slot = 44 + c; end
+                        $sformat(key, "kl_%0d", c); if (name == key) begin kl[c] = value; slot = 60 + c; end
+                        $sformat(key, "kc_%0d", c); if (name == key) begin kc[c] = value; slot = 76 + c; end
+                    end
+                    if (slot < 0) begin
+                        $display("model: error: unknown parameter %0s in %0s", name, path);
+                        $fatal(1);
+                    end
+                    if (seen[slot]) begin
+                        $display("model: error: %0s is given twice in %0s", name, path);
+                        $fatal(1);
+                    end
+                    seen[slot] = 1'b1;
+                end else if (!is_comment(line)) begin
+                    $display("model: error: a garbled line in %0s: %0s", path, line);
+                    $fatal(1);
+                end
+            end
+            $fclose(fd);
+            if (~&seen) begin
+                $display("model: error: %0s lacks %0d of its %0d parameters", path, $countones(~seen), $bits(seen));
+                $fatal(1);
+            end
+            for (c = 0; c < 16; c = c + 1)
+                if (!(cl[c] > 0.0)) begin
+                    $display("model: error: c_%0d must be positive", c);
+                    $fatal(1);
+                end
+        end
+    endtask
+
+    // a blank line or one whose first non-blank character is #
+    function automatic bit is_comment(input reg [8*256-1:0] text);
+        integer b;
+        reg [7:0] ch;
+        reg found;
+        begin
+            is_comment = 1'b1;
+            found = 1'b0;
+            for (b = 255; b >= 0; b = b - 1) begin
+                ch = text[8*b +: 8];
+                if (!found && ch != 0 && ch != " " && ch != "\t" && ch != "\n" && ch != "\r") begin
+                    is_comment = (ch == "#");
+                    found = 1'b1;
+                end
+            end
+        end
+    endfunction
+endmodule
