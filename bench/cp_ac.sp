@@ -97,6 +97,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vo[3] = v(out_qn)
   let vlo = vecmin(vo)
   echo * code $c: outputs $&vo V
+  if $c = 8
+    let vcm = mean(vo)
+    echo "vout_cm_v_c8 = $&vcm"
+  end
   if vlo < $vmin
     set vmin = "$&vlo"
   end
@@ -158,6 +162,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let perr = abs(180/pi*ph(iqr) + 90)
     echo "iq_gain_err_pct_c$c = $&gerr"
     echo "iq_phase_err_deg_c$c = $&perr"
+    let iqdb = db(mag(iqr))
+    let iqdeg = 180/pi*ph(iqr) + 90
+    echo "iq_ratio_db_c$c = $&iqdb"
+    echo "iq_ratio_deg_c$c = $&iqdeg"
     echo "iq_gain_err_pct = $&gerr"
     echo "iq_phase_err_deg = $&perr"
     let gcv = 1e3*real(yiq[k2])

@@ -9,7 +9,7 @@
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
 // Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
 // (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
-// state v0; run's rising edge is the stack's t = 0.
+// state (v0i + j v0q at the code); run's rising edge is the stack's t = 0.
 module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     input  wire  [3:0] code,
     input  wire        run,
@@ -18,12 +18,14 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     output real        out_i,
     output real        out_q
 );
-    real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im, v0_re, v0_im;
+    real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im;
     real gl [0:15];
     real gc [0:15];
     real cl [0:15];
     real kl [0:15];
     real kc [0:15];
+    real v0i [0:15];
+    real v0q [0:15];
 
     real v_re, v_im;
     real p, d_re, d_im, x_re, x_im, i_re, i_im, c3_re, c3_im, f_re, f_im;
@@ -32,16 +34,16 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
 
     initial begin
         read_params();
-        v_re = v0_re;
-        v_im = v0_im;
+        v_re = v0i[code];
+        v_im = v0q[code];
         out_i = 2.0 * v_re;
         out_q = 2.0 * v_im;
     end
 
     always #(STEP_NS) begin
         if (!run) begin
-            v_re = v0_re;
-            v_im = v0_im;
+            v_re = v0i[code];
+            v_im = v0q[code];
         end else begin
             k = code;
             // balun-LNA: band-pass cubic
@@ -84,7 +86,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         reg [8*256-1:0] line;
         reg [8*24-1:0] name, key;
         real value;
-        reg [0:12 + 5 * 16 - 1] seen;
+        reg [0:10 + 7 * 16 - 1] seen;
         begin
             seen = '0;
             if (!$value$plusargs("jamix_params=%s", path)) begin
@@ -112,16 +114,16 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                         "t":     begin t = value;     slot = 7; end
                         "i0_re": begin i0_re = value; slot = 8; end
                         "i0_im": begin i0_im = value; slot = 9; end
-                        "v0_re": begin v0_re = value; slot = 10; end
-                        "v0_im": begin v0_im = value; slot = 11; end
                         default: ;
                     endcase
                     for (c = 0; c < 16; c = c + 1) begin
-                        $sformat(key, "gl_%0d", c); if (name == key) begin gl[c] = value; slot = 12 + c; end
-                        $sformat(key, "gc_%0d", c); if (name == key) begin gc[c] = value; slot = 28 + c; end
-                        $sformat(key, "c_%0d", c);  if (name == key) begin cl[c] = value; slot = 44 + c; end
-                        $sformat(key, "kl_%0d", c); if (name == key) begin kl[c] = value; slot = 60 + c; end
-                        $sformat(key, "kc_%0d", c); if (name == key) begin kc[c] = value; slot = 76 + c; end
+                        $sformat(key, "gl_%0d", c);  if (name == key) begin gl[c] = value;  slot = 10 + c; end
+                        $sformat(key, "gc_%0d", c);  if (name == key) begin gc[c] = value;  slot = 26 + c; end
+                        $sformat(key, "c_%0d", c);   if (name == key) begin cl[c] = value;  slot = 42 + c; end
+                        $sformat(key, "kl_%0d", c);  if (name == key) begin kl[c] = value;  slot = 58 + c; end
+                        $sformat(key, "kc_%0d", c);  if (name == key) begin kc[c] = value;  slot = 74 + c; end
+                        $sformat(key, "v0i_%0d", c); if (name == key) begin v0i[c] = value; slot = 90 + c; end
+                        $sformat(key, "v0q_%0d", c); if (name == key) begin v0q[c] = value; slot = 106 + c; end
                     end
                     if (slot < 0) begin
                         $display("model: error: unknown parameter %0s in %0s", name, path);

@@ -1,0 +1,228 @@
+"""The model's parameters from the block benches of one corner and seed.
+
+Every quantity is in SI units and in the model's terms (model/jamix_rx.sv): the complex envelope
+about the LO, a the incident wave at rf_in (EMF/2), v the pairs' differential-mode node voltage
+(half the pair's difference) and i the differential-mode current into them, as cp_ac reads them.
+Phasors refer to cos; the decks' RF sources are SIN, whose envelope is amp e^(-j pi/2).
+
+    load_ac     cp_ac's log: g_L per code, g_c and C at codes 0, 8 and 15, the load's I/Q ratio at
+                code 8, the outputs' common mode at code 8
+    load_cubic  cp_dc's sweeps: the pair's cubic k_L and the cross pairs' k_c at codes 0, 8, 15
+    lna_g1      mixer_in's log: g1, the branch current difference per incident volt, LO 0 held
+    core        model_rf's runs at two RF levels: the RF-to-IF transfer G = g1 c_m and its cubic,
+                the mixer's I/Q ratio, the IF output admittance (2 x 2) and the offset current
+    t0_state    the stack deck's operating point at every code: v0 of each pair, and the EMF
+    assemble    all of it as the model's parameter table
+
+A missing, repeated or garbled figure raises MeasureError.
+"""
+
+import cmath
+import math
+import re
+
+import numpy as np
+
+from analysis import gainfit
+from analysis.waves import MeasureError, read_wrdata
+
+CODES = 16
+ENDS = (0, 8, 15)
+R_S = 50.0
+# model_rf: the RF tone's offset from the LO and the IF test tones on the I and Q pairs
+F_RF, F_I, F_Q = 20e6, 40e6, 60e6
+WINDOW = (20e-9, 70e-9)
+_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def printed(text, names):
+    """The values of 'name = number' lines for the given names, each exactly once."""
+    wanted, found = set(names), {}
+    for number_, line in enumerate(text.split("\n"), 1):
+        match = _LINE.match(line)
+        if not match or match[1] not in wanted:
+            continue
+        if match[1] in found:
+            raise MeasureError(f"{match[1]} is printed twice (line {number_} again)")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"line {number_} is not a number: {line.strip()[:120]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number_} is not finite: {line.strip()[:120]}")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no line for {', '.join(missing[:6])}{' and more' if len(missing) > 6 else ''}")
+    return found
+
+
+def interpolate(ends, code):
+    """The value at a code, linear between the values at codes 0, 8 and 15."""
+    if code <= 8:
+        return ends[0] + (ends[8] - ends[0]) * code / 8
+    return ends[8] + (ends[15] - ends[8]) * (code - 8) / 7
+
+
+def load_ac(text):
+    """cp_ac's figures: {gl, gc, c: lists by code (S, S, F), iq: complex Q/(-j I) ratio at code 8,
+    vcm: the outputs' common mode at code 8 (V)}."""
+    names = [f"gl_ms_c{code}" for code in range(CODES)]
+    names += [f"{key}_c{code}" for code in ENDS for key in ("gc_ms", "cnode_pf")]
+    names += ["iq_ratio_db_c8", "iq_ratio_deg_c8", "vout_cm_v_c8"]
+    got = printed(text, names)
+    gc = {code: got[f"gc_ms_c{code}"] * 1e-3 for code in ENDS}
+    c = {code: got[f"cnode_pf_c{code}"] * 1e-12 for code in ENDS}
+    if min(c.values()) <= 0:
+        raise MeasureError("cp_ac gives a node capacitance that is not positive")
+    return {
+        "gl": [got[f"gl_ms_c{code}"] * 1e-3 for code in range(CODES)],
+        "gc": [interpolate(gc, code) for code in range(CODES)],
+        "c": [interpolate(c, code) for code in range(CODES)],
+        "iq": 10 ** (got["iq_ratio_db_c8"] / 20) * cmath.exp(1j * math.radians(got["iq_ratio_deg_c8"])),
+        "vcm": got["vout_cm_v_c8"],
+    }
+
+
+def odd_fit(v, i):
+    """(a1, a3) of i ~ a1 v + a3 v^3 + a5 v^5 + b0 + b2 v^2 over the sweep."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    if v.size < 7 or v.shape != i.shape or not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise MeasureError("a sweep of fewer than 7 finite points")
+    basis = np.column_stack([v, v**3, v**5, np.ones_like(v), v**2])
+    solution, _, rank, _ = np.linalg.lstsq(basis, i, rcond=None)
+    if rank < 5:
+        raise MeasureError("the sweep does not span enough voltages for a fifth-order fit")
+    return float(solution[0]), float(solution[1])
+
+
+def load_cubic(sweeps):
+    """sweeps: {code: wrdata path} for codes 0, 8, 15 of cp_dc (v-sweep, i(vdi), i(vsq)). The I
+    pair's injected current -i(vdi) = g_L v + k_L v^3, the Q short's -i(vsq) = -g_c v - k_c v^3,
+    v = V/2. Returns {kl, kc: lists by code (A/V^3), gl, gc: {code: S} for a cross-check}."""
+    if sorted(sweeps) != list(ENDS):
+        raise MeasureError(f"cp_dc's sweeps are for codes {sorted(sweeps)}, not {list(ENDS)}")
+    kl, kc, gl, gc = {}, {}, {}, {}
+    for code, path in sweeps.items():
+        waves = read_wrdata(path)
+        v = waves.scale / 2
+        gl[code], kl[code] = odd_fit(v, -waves.column("i(vdi)"))
+        a1, a3 = odd_fit(v, -waves.column("i(vsq)"))
+        gc[code], kc[code] = -a1, -a3
+        if not (gl[code] > 0 and gc[code] > 0):
+            raise MeasureError(f"cp_dc at code {code}: g_L {gl[code]:.4g} S, g_c {gc[code]:.4g} S, not both positive")
+    return {"kl": [interpolate(kl, code) for code in range(CODES)],
+            "kc": [interpolate(kc, code) for code in range(CODES)], "gl": gl, "gc": gc}
+
+
+def lna_g1(text):
+    """g1 from mixer_in's 'g1_re_ms' and 'g1_im_ms' lines (S, complex)."""
+    got = printed(text, ["g1_re_ms", "g1_im_ms"])
+    g1 = complex(got["g1_re_ms"], got["g1_im_ms"]) * 1e-3
+    if abs(g1) == 0:
+        raise MeasureError("mixer_in gives g1 = 0")
+    return g1
+
+
+def fit_phasors(t, y, freqs, t0, t1):
+    """Continuous least squares of y over [t0, t1] on cos and sin at each frequency, a constant
+    and a drift (the quadrature of analysis.gainfit). Returns ({f: phasor a - j b}, mean)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(f"the data ({t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns) do not cover {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns")
+    nodes, weights = gainfit._nodes(t, t0, t1, min(1e-9, 0.01 / max(freqs)))
+    values = np.interp(nodes, t, y)
+    middle, half = 0.5 * (t0 + t1), 0.5 * (t1 - t0)
+    columns = []
+    for f in freqs:
+        columns += [np.cos(2 * math.pi * f * nodes), np.sin(2 * math.pi * f * nodes)]
+    columns += [np.ones_like(nodes), (nodes - middle) / half]
+    basis = np.column_stack(columns)
+    root = np.sqrt(weights)
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the phasor fit is singular")
+    return {f: complex(solution[2 * k], -solution[2 * k + 1]) for k, f in enumerate(freqs)}, float(solution[-2])
+
+
+def _dm_currents(path):
+    waves = read_wrdata(path)
+    cols = [waves.column(name) for name in ("i(vip)", "i(vin)", "i(vqp)", "i(vqn)")]
+    return waves.scale, (cols[0] - cols[1]) / 2, (cols[2] - cols[3]) / 2
+
+
+def core(small, large, emf_small, emf_large, vt):
+    """model_rf's two runs (wrdata paths) at source EMFs emf_small and emf_large (V peak) with IF
+    test tones of vt (V, each node; the pair's differential-mode voltage is vt). Returns {G, G3,
+    iq, y (2 x 2 complex admittance, S, at F_I for its I column and F_Q for its Q column), i0}.
+
+    The core's IF current into a pair is i = G a + (3/4) G3 |a|^2 a - y v + i0: G and G3 from the
+    RF tone on the I pair at the two levels; iq = j i_Q/i_I for the RF tone, the mixer's own Q
+    current against -j times its I current; y from the IF test tones (i = -y v)."""
+    if not (emf_large > emf_small > 0 and vt > 0):
+        raise MeasureError("model_rf's levels must be positive, the large one above the small one")
+    t, i_i, i_q = _dm_currents(small)
+    pi, mean_i = fit_phasors(t, i_i, (F_RF, F_I, F_Q), *WINDOW)
+    pq, mean_q = fit_phasors(t, i_q, (F_RF, F_I, F_Q), *WINDOW)
+    a_small = emf_small / 2 * cmath.exp(-0.5j * math.pi)
+    g = pi[F_RF] / a_small
+    if abs(g) == 0 or abs(pi[F_RF]) == 0:
+        raise MeasureError("model_rf shows no IF current from the RF tone")
+    tl, i_il, _ = _dm_currents(large)
+    pl, _ = fit_phasors(tl, i_il, (F_RF, F_I, F_Q), *WINDOW)
+    a_large = emf_large / 2 * cmath.exp(-0.5j * math.pi)
+    g_large = pl[F_RF] / a_large
+    # G(a) = G + (3/4) G3 |a|^2 at both levels
+    g3 = (g_large - g) / (0.75 * (abs(a_large) ** 2 - abs(a_small) ** 2))
+    g = g - 0.75 * g3 * abs(a_small) ** 2
+    v = -0.5j * vt  # vt sin: phasor -j vt
+    y = np.array([[-pi[F_I] / v, -pi[F_Q] / v], [-pq[F_I] / v, -pq[F_Q] / v]])
+    return {"G": g, "G3": g3, "iq": 1j * pq[F_RF] / pi[F_RF], "y": y, "i0": complex(mean_i, mean_q),
+            "w": (2 * math.pi * F_I, 2 * math.pi * F_Q)}
+
+
+def t0_state(text):
+    """The stack deck's operating point: {v0i, v0q: lists by code (V), emf (V)} from lines
+    v0i_cN, v0q_cN (each pair's differential-mode voltage) and emf."""
+    names = [f"v0{pair}_c{code}" for code in range(CODES) for pair in "iq"] + ["emf"]
+    got = printed(text, names)
+    if not got["emf"] > 0:
+        raise MeasureError(f"the stack deck's EMF is {got['emf']}, not positive")
+    return {"v0i": [got[f"v0i_c{code}"] for code in range(CODES)],
+            "v0q": [got[f"v0q_c{code}"] for code in range(CODES)], "emf": got["emf"]}
+
+
+def assemble(load, cubic, g1, rf, state):
+    """The model's parameter table (an ordered list of (name, value)).
+
+    g_L, g_c and C of the model's pole are the load's (cp_ac, next stage included) plus the core's
+    IF output admittance: its symmetric conductance (y_II + y_QQ)/2, its antisymmetric cross part
+    (y_IQ - y_QI)/2 as g_c (the load's convention: y_IQ = +g_c), its capacitance. c_m = G/g1 and
+    g3 = G3/c_m, so that g1 c_m is the extracted core's transfer. e and t: the mixer's and the
+    load's I/Q ratios together, (1 + e) e^(-j t) = iq_mixer iq_load."""
+    y, (w_i, w_q) = rf["y"], rf["w"]
+    g_o = 0.5 * (y[0, 0].real + y[1, 1].real)
+    gc_o = 0.5 * (y[0, 1].real - y[1, 0].real)
+    c_o = 0.5 * (y[0, 0].imag / w_i + y[1, 1].imag / w_q)
+    cm = rf["G"] / g1
+    g3 = rf["G3"] / cm
+    ratio = rf["iq"] * load["iq"]
+    table = [("g1_re", g1.real), ("g1_im", g1.imag), ("g3_re", g3.real), ("g3_im", g3.imag),
+             ("cm_re", cm.real), ("cm_im", cm.imag), ("e", abs(ratio) - 1), ("t", -cmath.phase(ratio)),
+             ("i0_re", rf["i0"].real), ("i0_im", rf["i0"].imag)]
+    for code in range(CODES):
+        c = load["c"][code] + c_o
+        if not c > 0:
+            raise MeasureError(f"the pole's capacitance at code {code} is not positive")
+        table += [(f"gl_{code}", load["gl"][code] + g_o), (f"gc_{code}", load["gc"][code] + gc_o), (f"c_{code}", c),
+                  (f"kl_{code}", cubic["kl"][code]), (f"kc_{code}", cubic["kc"][code]),
+                  (f"v0i_{code}", state["v0i"][code]), (f"v0q_{code}", state["v0q"][code])]
+    return table
+
+
+def write_params(path, table, comment):
+    """The parameter file that the model reads: comment lines, then 'name value' lines."""
+    lines = [f"# {line}" for line in comment.split("\n")] + [f"{name} {value:.9e}" for name, value in table]
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
