@@ -27,7 +27,6 @@ from analysis.waves import MeasureError, check_scale, number, read_wrdata, run_c
 
 F_IF = 2e6
 T0, T1 = 200e-9, 600e-9
-EMF = 2e-3
 _GAUSS_X, _GAUSS_W = np.polynomial.legendre.leggauss(3)
 
 
@@ -86,7 +85,7 @@ def fit_tone(t, y, f=F_IF, t0=T0, t1=T1):
     }
 
 
-def gain_db(t, y, emf=EMF, f=F_IF, t0=T0, t1=T1):
+def gain_db(t, y, emf, f=F_IF, t0=T0, t1=T1):
     """20 log10 of the fitted amplitude over EMF/2 (the incident wave of the port)."""
     if not (math.isfinite(emf) and emf > 0):
         raise MeasureError(f"the source EMF must be positive, not {emf!r}")
@@ -102,7 +101,7 @@ def _main(argv=None):
     parser.add_argument("data")
     parser.add_argument("plus", help="vector name, e.g. v(out_ip)")
     parser.add_argument("minus", nargs="?", help="vector name, e.g. v(out_in); omit for a single-ended fit")
-    parser.add_argument("--emf", default=str(EMF), help="peak open-circuit voltage of the RF source, V")
+    parser.add_argument("--emf", required=True, help="peak open-circuit voltage of the RF source, V")
     parser.add_argument("--f", default=str(F_IF), help="IF frequency, Hz")
     parser.add_argument("--t0", default=str(T0), help="window start, s")
     parser.add_argument("--t1", default=str(T1), help="window end, s")

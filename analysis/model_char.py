@@ -104,15 +104,28 @@ def load_cubic(sweeps):
         raise MeasureError(f"cp_dc's sweeps are for codes {sorted(sweeps)}, not {list(ENDS)}")
     kl, kc, gl, gc = {}, {}, {}, {}
     for code, path in sweeps.items():
-        waves = read_wrdata(path)
-        v = waves.scale / 2
-        gl[code], kl[code] = odd_fit(v, -waves.column("i(vdi)"))
-        a1, a3 = odd_fit(v, -waves.column("i(vsq)"))
+        sweep = _dc_sweep(path)
+        v = sweep[:, 0] / 2
+        gl[code], kl[code] = odd_fit(v, -sweep[:, 1])
+        a1, a3 = odd_fit(v, -sweep[:, 2])
         gc[code], kc[code] = -a1, -a3
         if not (gl[code] > 0 and gc[code] > 0):
             raise MeasureError(f"cp_dc at code {code}: g_L {gl[code]:.4g} S, g_c {gc[code]:.4g} S, not both positive")
     return {"kl": [interpolate(kl, code) for code in range(CODES)],
             "kc": [interpolate(kc, code) for code in range(CODES)], "gl": gl, "gc": gc}
+
+
+def _dc_sweep(path, names=("v-sweep", "i(vdi)", "i(vsq)")):
+    """A wrdata file of a .dc sweep: the columns named, as an array (rows: points)."""
+    try:
+        with open(path) as data:
+            header = data.readline().split()
+            rows = np.loadtxt(data, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read the sweep {path}: {error}") from None
+    if [name.lower() for name in header] != list(names) or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: the columns are {header}, not {list(names)}")
+    return rows
 
 
 def lna_g1(text):
@@ -153,14 +166,15 @@ def _dm_currents(path):
 
 
 def core(small, large, emf_small, emf_large, vt):
-    """model_rf's two runs (wrdata paths) at source EMFs emf_small and emf_large (V peak) with IF
+    """model_rf's two runs (wrdata paths; large None: no cubic, G3 = 0) at source EMFs emf_small
+    and emf_large (V peak) with IF
     test tones of vt (V, each node; the pair's differential-mode voltage is vt). Returns {G, G3,
     iq, y (2 x 2 complex admittance, S, at F_I for its I column and F_Q for its Q column), i0}.
 
     The core's IF current into a pair is i = G a + (3/4) G3 |a|^2 a - y v + i0: G and G3 from the
     RF tone on the I pair at the two levels; iq = j i_Q/i_I for the RF tone, the mixer's own Q
     current against -j times its I current; y from the IF test tones (i = -y v)."""
-    if not (emf_large > emf_small > 0 and vt > 0):
+    if not (emf_small > 0 and vt > 0 and (large is None or emf_large > emf_small)):
         raise MeasureError("model_rf's levels must be positive, the large one above the small one")
     t, i_i, i_q = _dm_currents(small)
     pi, mean_i = fit_phasors(t, i_i, (F_RF, F_I, F_Q), *WINDOW)
@@ -169,14 +183,16 @@ def core(small, large, emf_small, emf_large, vt):
     g = pi[F_RF] / a_small
     if abs(g) == 0 or abs(pi[F_RF]) == 0:
         raise MeasureError("model_rf shows no IF current from the RF tone")
-    tl, i_il, _ = _dm_currents(large)
-    pl, _ = fit_phasors(tl, i_il, (F_RF, F_I, F_Q), *WINDOW)
-    a_large = emf_large / 2 * cmath.exp(-0.5j * math.pi)
-    g_large = pl[F_RF] / a_large
-    # G(a) = G + (3/4) G3 |a|^2 at both levels
-    g3 = (g_large - g) / (0.75 * (abs(a_large) ** 2 - abs(a_small) ** 2))
-    g = g - 0.75 * g3 * abs(a_small) ** 2
-    v = -0.5j * vt  # vt sin: phasor -j vt
+    g3 = 0j
+    if large is not None:
+        tl, i_il, _ = _dm_currents(large)
+        pl, _ = fit_phasors(tl, i_il, (F_RF, F_I, F_Q), *WINDOW)
+        a_large = emf_large / 2 * cmath.exp(-0.5j * math.pi)
+        g_large = pl[F_RF] / a_large
+        # G(a) = G + (3/4) G3 |a|^2 at both levels
+        g3 = (g_large - g) / (0.75 * (abs(a_large) ** 2 - abs(a_small) ** 2))
+        g = g - 0.75 * g3 * abs(a_small) ** 2
+    v = -1j * vt  # the pair's differential-mode voltage vt sin: phasor -j vt
     y = np.array([[-pi[F_I] / v, -pi[F_Q] / v], [-pq[F_I] / v, -pq[F_Q] / v]])
     return {"G": g, "G3": g3, "iq": 1j * pq[F_RF] / pi[F_RF], "y": y, "i0": complex(mean_i, mean_q),
             "w": (2 * math.pi * F_I, 2 * math.pi * F_Q)}

@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from analysis.gainfit import T0, T1, fit_tone, gain_db
+from analysis.gainfit import T0, T1, fit_tone
 from analysis.waves import MeasureError, number, run_cli
 
 TONE = 10e-3
@@ -54,14 +54,15 @@ def bound_v(tau, f_c, tone=TONE, loss_db=LOSS_DB, t0=T0, t1=T1):
 
 
 def worst_gain_db(v0, tau, f_c, tone=TONE, phases=360, t0=T0, t1=T1):
-    """Least fitted gain over the tone's start phase, on I and Q, with the offset wave added."""
+    """Least fitted gain over the tone's start phase, on I and Q, with the offset wave added: the
+    tone alone reads 20 dB (the trim's landing), the offset's residue moves it."""
     t = times(t1)
     w = 2 * math.pi * 2e6
     worst = math.inf
     for phase in np.linspace(0, 2 * math.pi, phases, endpoint=False):
         for quad in (False, True):
             y = tone * np.cos(w * t + phase) + offset_wave(t, v0, tau, f_c, quad)
-            worst = min(worst, gain_db(t, y, t0=t0, t1=t1))
+            worst = min(worst, 20 + 20 * math.log10(fit_tone(t, y, t0=t0, t1=t1)["amplitude"] / tone))
     return worst
 
 

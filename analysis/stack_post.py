@@ -1,11 +1,12 @@
 """Post script of the stack bench: gain, power, common-mode split and operating-point check.
 
-    python3 -m analysis.stack_post [--data F] [--emf V] [--vdd V]
+    python3 -m analysis.stack_post [--data F] [--vdd V]
 
 The deck writes $SIGNOFF_DIR/stack.dat (wrdata, wr_singlescale, wr_vecnames) with the
-vectors time v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup); i(vsup) is the supply
+vectors time v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) emf; i(vsup) is the supply
 source's current, negative while it delivers, bias reference branch included, LO
-sources not. Printed, one a line:
+sources not; emf is the RF source's peak open-circuit voltage, the deck's one copy of it
+(constant and positive, or the run fails). Printed, one a line:
 
     gain_i_db           fitted gain of I = v(out_ip) - v(out_in) (analysis.gainfit)
     gain_q_db           the same for Q = v(out_qp) - v(out_qn)
@@ -24,15 +25,28 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from analysis import gainfit, settle
 from analysis.waves import MeasureError, number, read_wrdata, run_cli, window_mean
 
 NAMES = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)")
+EMF_NAME = "emf"
 CM_WINDOW = 24 / settle.F_LO
 
 
-def measure(path, emf=gainfit.EMF, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1, cm_window=CM_WINDOW):
-    """The stack bench's figures from its data file, as a dict in print order."""
+def source_emf(waves, path):
+    """The RF source's EMF as the deck wrote it: its emf column, one positive value."""
+    column = waves.column(EMF_NAME)
+    emf = float(column[0])
+    if not (math.isfinite(emf) and emf > 0) or np.any(column != column[0]):
+        raise MeasureError(f"{path}: the emf column is not one positive value")
+    return emf
+
+
+def measure(path, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1, cm_window=CM_WINDOW):
+    """The stack bench's figures from its data file, as a dict in print order, and the EMF
+    that the deck wrote (key emf_v, not printed)."""
     if vdd is None or not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"the supply voltage must be positive, not {vdd!r} (give --vdd or SIGNOFF_VDD)")
     waves = read_wrdata(path)
@@ -40,6 +54,7 @@ def measure(path, emf=gainfit.EMF, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=g
         raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
     t = waves.scale
     ip, in_, qp, qn, isup = (waves.column(name) for name in NAMES)
+    emf = source_emf(waves, path)
     if abs(t[0]) > 1e-15:
         raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
     gain_i = gainfit.gain_db(t, ip - in_, emf, f, t0, t1)
@@ -62,7 +77,7 @@ def measure(path, emf=gainfit.EMF, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=g
         "cm_split_mv": abs(cm_i - cm_q) * 1e3,
         "op_current_err_pct": abs(delivered[0] - mean_current) / mean_current * 100,
     }
-    return {name: float(value) for name, value in figures.items()}
+    return {name: float(value) for name, value in figures.items()} | {"emf_v": emf}
 
 
 FORMATS = {"gain_i_db": "{:.4f}", "gain_q_db": "{:.4f}", "gain_db": "{:.4f}", "power_uw": "{:.3f}",
@@ -71,7 +86,7 @@ FORMATS = {"gain_i_db": "{:.4f}", "gain_q_db": "{:.4f}", "gain_db": "{:.4f}", "p
 
 def lines(figures, names=None):
     """'name = number' lines, fixed-point (no exponent, so no unit prefix is in doubt)."""
-    return [f"{name} = {FORMATS[name].format(figures[name])}" for name in (names or figures)]
+    return [f"{name} = {FORMATS[name].format(figures[name])}" for name in (names or FORMATS)]
 
 
 def _main(argv=None):
@@ -79,12 +94,11 @@ def _main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR")
     parser.add_argument("--data", default=os.path.join(folder, "stack.dat") if folder else None,
                         help="wrdata file (default $SIGNOFF_DIR/stack.dat)")
-    parser.add_argument("--emf", default=str(gainfit.EMF), help="peak open-circuit voltage of the RF source, V (default 2e-3)")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply voltage, V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     if not args.data:
         raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
-    figures = measure(args.data, number(args.emf, "--emf"), number(args.vdd, "the supply voltage (--vdd or SIGNOFF_VDD)"))
+    figures = measure(args.data, number(args.vdd, "the supply voltage (--vdd or SIGNOFF_VDD)"))
     print("\n".join(lines(figures)))
     return 0
 

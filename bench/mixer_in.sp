@@ -99,6 +99,12 @@ foreach ph 0 90 180 270
   if $ph = 0
     let sp = i(vsp)
     let sn = i(vsn)
+    * the model's g1: the branch current difference per volt of incident wave (EMF 1 V: 0.5 V)
+    let g1 = (i(vbp) - i(vbn))/0.5
+    let g1r = 1e3*real(g1)
+    let g1i = 1e3*imag(g1)
+    echo "g1_re_ms = $&g1r"
+    echo "g1_im_ms = $&g1i"
   end
   if $ph = 180
     let sp = i(vsn)

@@ -1,6 +1,6 @@
 jamix stack: whole receiver at one code, 600 ns transient, conversion gain to the 2 MHz IF
 * Rows: function_typ (tt), function_corners (every corner); project rows stack_cm_split, stack_op_current.
-* The deck writes stack.dat; analysis/stack_post.py fits a cos + b sin + c + d t at 2 MHz over
+* The deck writes stack.dat (with the source's EMF); analysis/stack_post.py fits a cos + b sin + c + d t at 2 MHz over
 * 200 to 600 ns on each differential output and prints gain_i_db, gain_q_db, gain_db (lesser),
 * power_uw, cm_split_mv and op_current_err_pct (DR13: stack current at t = 0 against the window's mean).
 
@@ -28,9 +28,13 @@ jamix stack: whole receiver at one code, 600 ns transient, conversion gain to th
 * LO 2.44 GHz, 25 % at the 50 % level, 30 ps edges; RF tone at LO + 2 MHz
 .param tlo = {1/2.44e9}
 .param tedge = 30p
-* -50 dBm available from 50 ohm: EMF = sqrt(8 * 50 * 1e-8) = 2 mV peak
+* -50 dBm available from 50 ohm: EMF = sqrt(8 * 50 * 1e-8) = 2 mV peak. The one copy of the EMF:
+* the deck writes it with its waveforms, and the post script, the trim and the model read it there
 .param emf = 2m
+.csparam emf_v = {emf}
 .param lbond = 1.5n
+* RF tone at LO + 2 MHz (LO - 2 MHz for the image)
+.param f_rf = 2.442e9
 
 * ---- sources
 Vsup vdd 0 {vdd}
@@ -50,7 +54,7 @@ Rlo90  lo90s  lo_90  50
 Rlo180 lo180s lo_180 50
 Rlo270 lo270s lo_270 50
 * RF: tone at 2.442 GHz, phase 0 at t = 0, 50 ohm source, bondwire to the pad
-Vrf rfs 0 SIN(0 {emf} 2.442e9 0 0 0)
+Vrf rfs 0 SIN(0 {emf} {f_rf} 0 0 0)
 Rs  rfs rfb 50
 Lbond rfb rf_in {lbond}
 
@@ -72,6 +76,7 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
 tran 10p 600n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata stack.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
+let emf = emf_v + 0*time
+wrdata stack.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) emf
 .endc
 .end

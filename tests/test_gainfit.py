@@ -60,17 +60,18 @@ class KnownAnswer(unittest.TestCase):
         # 10 mV differential for EMF 2 mV (incident 1 mV): exactly 20 dB, not 14 (EMF) nor 26 (EMF/4)
         y = 10e-3 * np.sin(W_IF * self.t + 1.0)
         self.assertAlmostEqual(gain_db(self.t, y, emf=2e-3), 20.0, delta=1e-4)
-        self.assertAlmostEqual(gain_db(self.t, y), 20.0, delta=1e-4)
+        with self.assertRaises(TypeError):
+            gain_db(self.t, y)  # no default EMF: the deck's own copy is the only one
         # half the amplitude is 6.02 dB less: the fit is tight enough to see a factor of 2
-        self.assertAlmostEqual(gain_db(self.t, y / 2), 20.0 - 20 * math.log10(2), delta=1e-4)
+        self.assertAlmostEqual(gain_db(self.t, y / 2, 2e-3), 20.0 - 20 * math.log10(2), delta=1e-4)
 
     def test_differential_sign_does_not_change_amplitude(self):
         plus = 0.6 + 5e-3 * np.cos(W_IF * self.t + 0.3)
         minus = 0.6 - 5e-3 * np.cos(W_IF * self.t + 0.3)
-        self.assertAlmostEqual(gain_db(self.t, plus - minus), gain_db(self.t, minus - plus), delta=1e-9)
-        self.assertAlmostEqual(gain_db(self.t, plus - minus), 20.0, delta=1e-4)
+        self.assertAlmostEqual(gain_db(self.t, plus - minus, 2e-3), gain_db(self.t, minus - plus, 2e-3), delta=1e-9)
+        self.assertAlmostEqual(gain_db(self.t, plus - minus, 2e-3), 20.0, delta=1e-4)
         with self.assertRaises(MeasureError):  # the sum of the legs holds no tone
-            gain_db(self.t, (plus + minus) - 1.2)
+            gain_db(self.t, (plus + minus) - 1.2, 2e-3)
 
     def test_wrong_frequency_is_seen(self):
         y = 10e-3 * np.cos(W_IF * self.t + 0.3)

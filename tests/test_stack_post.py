@@ -18,29 +18,30 @@ from conftest import CASES, F_LO, ROOT, W_IF, simulator_times, write_wrdata
 from analysis.stack_post import measure
 from analysis.waves import MeasureError
 
-NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)"]
+NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)", "emf"]
 FILES = Path(tempfile.mkdtemp(prefix="stack_post_test_"))
 atexit.register(shutil.rmtree, FILES, True)
 
 
-def stack_data(folder, amp_i, amp_q, cm_i=0.60, cm_q=0.62, sign=-1.0):
+def stack_data(folder, amp_i, amp_q, cm_i=0.60, cm_q=0.62, sign=-1.0, emf=2e-3):
     """A stack.dat in folder: differential amplitudes amp_i, amp_q (V peak), Q lagging I by
     90 deg, LO ripple on every node, a supply current of 400 uA whose value at t = 0 is 5 %
-    above it and decays within a few ns. Written once per set of values, then copied."""
+    above it and decays within a few ns, and the source's EMF column. Written once per set of
+    values, then copied."""
     path = Path(folder) / "stack.dat"
-    shutil.copyfile(_stack_file(amp_i, amp_q, cm_i, cm_q, sign), path)
+    shutil.copyfile(_stack_file(amp_i, amp_q, cm_i, cm_q, sign, emf), path)
     return path
 
 
 @functools.lru_cache(maxsize=None)
-def _stack_file(amp_i, amp_q, cm_i, cm_q, sign, current=400e-6, start_excess=0.05):
+def _stack_file(amp_i, amp_q, cm_i, cm_q, sign, emf, current=400e-6, start_excess=0.05):
     t = simulator_times(600e-9, 5e-12, 40e-12, seed=2)
     lo = np.sin(2 * np.pi * F_LO * t)
     tone_i, tone_q = np.cos(W_IF * t + 0.4), np.sin(W_IF * t + 0.4)
     columns = [t,
                cm_i + amp_i / 2 * tone_i + 20e-3 * lo, cm_i - amp_i / 2 * tone_i + 20e-3 * lo,
                cm_q + amp_q / 2 * tone_q - 20e-3 * lo, cm_q - amp_q / 2 * tone_q - 20e-3 * lo,
-               sign * current * (1 + start_excess * np.exp(-t / 3e-9)) * (1 + 0.3 * lo)]
+               sign * current * (1 + start_excess * np.exp(-t / 3e-9)) * (1 + 0.3 * lo), np.full_like(t, emf)]
     return write_wrdata(FILES / f"stack{len(list(FILES.iterdir()))}.dat", NAMES, columns)
 
 
@@ -53,8 +54,9 @@ class Figures(unittest.TestCase):
         self.folder.cleanup()
 
     def test_known_answers(self):
-        figures = measure(stack_data(self.dir, 10e-3, 8e-3), emf=2e-3, vdd=1.2)
-        self.assertEqual(list(figures), ["gain_i_db", "gain_q_db", "gain_db", "power_uw", "cm_split_mv", "op_current_err_pct"])
+        figures = measure(stack_data(self.dir, 10e-3, 8e-3), vdd=1.2)
+        self.assertEqual(list(figures), ["gain_i_db", "gain_q_db", "gain_db", "power_uw", "cm_split_mv", "op_current_err_pct", "emf_v"])
+        self.assertEqual(figures["emf_v"], 2e-3)
         self.assertAlmostEqual(figures["gain_i_db"], 20.0, delta=2e-3)
         self.assertAlmostEqual(figures["gain_q_db"], 20 * math.log10(8), delta=2e-3)
         self.assertEqual(figures["gain_db"], figures["gain_q_db"])
@@ -75,9 +77,8 @@ class Figures(unittest.TestCase):
             self.assertAlmostEqual(figures["cm_split_mv"], 30.0, delta=0.1)
 
     def test_emf_and_vdd_scale(self):
-        path = stack_data(self.dir, 10e-3, 10e-3)
-        base = measure(path, emf=2e-3, vdd=1.2)
-        other = measure(path, emf=4e-3, vdd=1.14)
+        base = measure(stack_data(self.dir, 10e-3, 10e-3), vdd=1.2)
+        other = measure(stack_data(self.dir, 10e-3, 10e-3, emf=4e-3), vdd=1.14)
         self.assertAlmostEqual(base["gain_db"] - other["gain_db"], 20 * math.log10(2), delta=1e-6)
         self.assertAlmostEqual(other["power_uw"], base["power_uw"] * 1.14 / 1.2, delta=1e-6)
 
@@ -90,15 +91,26 @@ class Figures(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "supply voltage"):
             measure(stack_data(self.dir, 10e-3, 10e-3), vdd=None)
 
+    def test_emf_column_missing_varying_or_not_positive_fails(self):
+        t = np.linspace(0, 600e-9, 6001)
+        nodes = [np.full_like(t, 0.6) for _ in range(4)]
+        path = write_wrdata(self.dir / "stack.dat", NAMES[:6], [t, *nodes, -4e-4 + 0 * t])
+        with self.assertRaisesRegex(MeasureError, "no vector 'emf'"):
+            measure(path, vdd=1.2)
+        for emf in (np.where(t < 300e-9, 2e-3, 2.1e-3), np.zeros_like(t), np.full_like(t, -2e-3)):
+            path = write_wrdata(self.dir / "stack.dat", NAMES, [t, *nodes, -4e-4 + 0 * t, emf])
+            with self.assertRaisesRegex(MeasureError, "emf column is not one positive value"):
+                measure(path, vdd=1.2)
+
     def test_short_run_fails(self):
         t = np.linspace(0, 500e-9, 5001)
-        path = write_wrdata(self.dir / "stack.dat", NAMES, [t, *(np.full_like(t, 0.6) for _ in range(4)), -4e-4 + 0 * t])
+        path = write_wrdata(self.dir / "stack.dat", NAMES, [t, *(np.full_like(t, 0.6) for _ in range(4)), -4e-4 + 0 * t, 2e-3 + 0 * t])
         with self.assertRaisesRegex(MeasureError, "not covered"):
             measure(path, vdd=1.2)
 
     def test_a_missing_vector_fails(self):
         t = np.linspace(0, 600e-9, 6001)
-        path = write_wrdata(self.dir / "stack.dat", NAMES[:5] + ["i(vdd)"], [t, *(np.full_like(t, 0.6) for _ in range(4)), -4e-4 + 0 * t])
+        path = write_wrdata(self.dir / "stack.dat", NAMES[:5] + ["i(vdd)", "emf"], [t, *(np.full_like(t, 0.6) for _ in range(4)), -4e-4 + 0 * t, 2e-3 + 0 * t])
         with self.assertRaisesRegex(MeasureError, "no vector 'i\\(vsup\\)'"):
             measure(path, vdd=1.2)
 

@@ -1,0 +1,151 @@
+"""Decks rebuilt for a command bench's own runs, and those runs.
+
+A command bench (trim, model) simulates its decks itself: each run is its deck rebuilt in its
+own folder: the deck's title line, .include of SIGNOFF_HEADER and SIGNOFF_NETLIST, then its body
+with the code parameter set, its .include lines of listed cells dropped (the netlist carries
+them), its other relative .include lines made absolute from the project's root, and its own
+.param lines for what the header sets (vdd) taken out, so the corner's value holds; a deck's
+.control block can be swapped for another. Each folder gets a .spiceinit (one thread, the kit's
+OSDI models). A run fails on a non-zero exit or a log line with "Error" or "error:" (or a
+time-step or abort message).
+"""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from pathlib import Path
+
+from analysis.waves import MeasureError
+
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+_INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+(["']?)([^"'\s]+)\1\s*$""", re.I)
+_PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
+_ASSIGN = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)""")
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+_END = re.compile(r"^\s*\.end\s*$", re.I)
+_CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*$", re.I | re.M | re.S)
+_LOG_FAILURE = re.compile(r"Error|error:|FATAL|Fatal|Timestep too small|timestep too small|simulation\(s\) aborted|"
+                          r"Unable to open|Undefined parameter|no such command|Too (?:few|many) parameters")
+
+
+def cell_names(netlist_text):
+    """The lower-case names of the .subckt definitions in a netlist."""
+    names = {name.lower() for name in _SUBCKT.findall(netlist_text)}
+    if not names:
+        raise MeasureError("SIGNOFF_NETLIST defines no .subckt, so no cell is supplied")
+    return names
+
+
+def header_params(header_text):
+    """The lower-case names that the header's .param lines set (vdd and the corner's own)."""
+    names = set()
+    for line in header_text.split("\n"):
+        match = _PARAM.match(line)
+        if match:
+            names |= {name.lower() for name, _ in _ASSIGN.findall(match[1])}
+    return names
+
+
+def build_deck(deck_text, code, header, netlist, cells, root, held=("vdd",), what="the stack deck"):
+    """A deck (what) at one code, for one run (see the module's text). Returns the deck's text."""
+    lines = deck_text.replace("\r\n", "\n").split("\n")
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{what} has no title line")
+    title, body, code_lines = lines[0], [], 0
+    held = {name.lower() for name in held}
+    for number_, line in enumerate(lines[1:], 2):
+        if _END.match(line):
+            break
+        include = _INCLUDE.match(line)
+        param = _PARAM.match(line)
+        if include:
+            path = Path(include[2])
+            if path.is_absolute():
+                body.append(line)
+            elif path.stem.lower() in cells:
+                body.append(f"* trim: dropped, SIGNOFF_NETLIST has {path.stem}: {line.strip()}")
+            else:
+                whole = (Path(root) / path).resolve()
+                if not whole.is_file():
+                    raise MeasureError(f"{what}'s line {number_} includes {path}, which is not in {root}")
+                body.append(f'.include "{whole}"')
+        elif param and {name.lower() for name, _ in _ASSIGN.findall(param[1])} & (held | {"code"}):
+            kept = []
+            for name, value in _ASSIGN.findall(param[1]):
+                if name.lower() == "code":
+                    code_lines += 1
+                    kept.append(f"code = {code}")
+                elif name.lower() not in held:
+                    kept.append(f"{name} = {value}")
+            body.append(f".param {' '.join(kept)}" if kept else f"* trim: the header sets this: {line.strip()}")
+        else:
+            body.append(line)
+    if code_lines != 1:
+        raise MeasureError(f"{what} sets the parameter code {code_lines} times; trim needs one line '.param code = 8'")
+    return "\n".join([title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
+                      f"* trim: load code {code} ({code:04b}b)", *body, ".end", ""])
+
+
+def spiceinit_text(pdk_root):
+    """A run folder's .spiceinit: one thread, enough digits for wrdata, the kit's OSDI models."""
+    folder = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        path = folder / f"{name}.osdi"
+        if not path.is_file():
+            raise MeasureError(f"the kit's model {path} is missing")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def log_failures(text):
+    """The lines of an ngspice log that void its run."""
+    return [line.strip() for line in text.split("\n") if _LOG_FAILURE.search(line)]
+
+
+def run_deck(folder, deck, spiceinit, ngspice="ngspice", minutes=20.0):
+    """Run one deck in a fresh folder; returns its log's text (run.log), or raises MeasureError."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([ngspice, "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise MeasureError(f"{ngspice} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice had not finished after {minutes:g} minutes in {folder}") from None
+    (folder / "ngspice.out").write_bytes(done.stdout)
+    log = folder / "run.log"
+    text = (log.read_text(errors="replace") if log.is_file() else "") + done.stdout.decode(errors="replace")
+    failures = log_failures(text)
+    if done.returncode != 0 or failures:
+        said = f": {failures[0][:160]}" + (f" (and {len(failures) - 1} more)" if len(failures) > 1 else "") if failures else ""
+        raise MeasureError(f"ngspice reported in {folder} (exit code {done.returncode}){said}; see run.log")
+    return text
+
+
+def child_cpu():
+    """User and system CPU seconds of the finished child processes (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: signoff runs this command with it")
+    return value
+
+def with_control(deck_text, control):
+    """The deck with its one .control ... .endc block replaced by control (its own lines)."""
+    blocks = _CONTROL.findall(deck_text)
+    if len(blocks) != 1:
+        raise MeasureError(f"the deck has {len(blocks)} .control blocks, not one")
+    return _CONTROL.sub(lambda _: control.strip("\n"), deck_text)

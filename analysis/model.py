@@ -1,0 +1,311 @@
+"""The model command bench: jamix_rx's real-number model at one corner and seed.
+
+    python3 -m analysis.model [--minutes 20]
+
+signoff runs it once per corner and mismatch sample, from the project's root, with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST (the listed cells, the core extracted), SIGNOFF_VDD and
+SIGNOFF_SEED (empty for a corner's plain run).
+
+1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf at
+   two RF levels, the stack deck's operating point at every code) give the model's parameters
+   (analysis.model_char), written to model.params; no parameter is typed in;
+2. the model's gain at every code from the stack's t = 0 state (tb/model_run.sv, 600 ns, the
+   stack's tone and EMF, the stack's fit: analysis.gainfit);
+3. the trim engine (rtl/trim_sar.sv) run on the model by a prompt tester (tb/model_trim.sv): its
+   code, checked against successive approximation over the gains of step 2;
+4. at that code: irr_db, the lesser over I and Q of the output for a tone at LO+2 MHz over that
+   for LO-2 MHz, in steady state (1 to 3 us); iip3_dbm, tones at LO+12 and LO+22 MHz at -30 dBm
+   each, IM3 at +2 MHz referred to the input through the +2 MHz gain, the lesser of I and Q
+   (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope.
+
+A mismatch sample (SIGNOFF_SEED set) serves the irr row alone: it characterises at its seed
+without the large RF level (the core's cubic g3 set to 0, the load's kept) and prints no
+iip3_dbm. Any failed simulation or unread figure exits 1.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from analysis import decks, gainfit, model_char
+from analysis.waves import MeasureError, number, run_cli
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET = 20.0
+BITS = 4
+STEP_NS = 0.1
+EVERY = 5
+RF_SMALL_DBM, RF_LARGE_DBM = -40.0, -25.0
+VT = 5e-3
+IIP3_DBM = (-30.0, -25.0)
+F_IM = (12e6, 22e6)
+SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
+      "trim": ["rtl/trim_sar.sv", "model/jamix_rx.sv", "tb/rf_tone.sv", "tb/gain_meter.sv", "tb/model_trim.sv"]}
+
+
+def emf_of(dbm):
+    """Peak EMF of a source of available power dbm into 50 ohm."""
+    return math.sqrt(8 * model_char.R_S * 1e-3 * 10 ** (dbm / 10))
+
+
+def sar_search(gain_of, target=TARGET, bits=BITS):
+    """Successive approximation of a code whose gain falls as it rises: for bit 3 down to 0 set
+    it, keep it if the gain at that trial code is above target. Returns (code, trials)."""
+    code, trials = 0, []
+    for bit in range(bits - 1, -1, -1):
+        trial = code | (1 << bit)
+        gain = float(gain_of(trial))
+        trials.append({"code": trial, "gain_db": gain, "cmp": gain > target})
+        if gain > target:
+            code = trial
+    return code, trials
+
+
+OP_CONTROL = """.control
+* the stack's t = 0 state at every code: LO 0 held as at t = 0 (lo_0 high, the PULSE sources at
+* their initial values)
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+echo "emf = $&emf_v"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vb0 = $vh*($c - 2*floor($c/2))
+  let vb1 = $vh*(floor($c/2) - 2*floor($c/4))
+  let vb2 = $vh*(floor($c/4) - 2*floor($c/8))
+  let vb3 = $vh*floor($c/8)
+  alter vc0 dc = $&vb0
+  alter vc1 dc = $&vb1
+  alter vc2 dc = $&vb2
+  alter vc3 dc = $&vb3
+  op
+  let v0i = (v(out_ip) - v(out_in))/2
+  let v0q = (v(out_qp) - v(out_qn))/2
+  echo "v0i_c$c = $&v0i"
+  echo "v0q_c$c = $&v0q"
+end
+.endc"""
+
+
+class Runner:
+    """The command's runs at one corner: decks through SIGNOFF_HEADER and SIGNOFF_NETLIST, and the
+    model in Icarus, each in its own folder under work."""
+
+    def __init__(self, work, root=ROOT, minutes=20.0):
+        self.work, self.root, self.minutes = Path(work), Path(root), minutes
+        self.header = Path(decks.environment("SIGNOFF_HEADER"))
+        self.netlist = Path(decks.environment("SIGNOFF_NETLIST"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} does not exist")
+        self.cells = decks.cell_names(self.netlist.read_text())
+        self.held = decks.header_params(self.header.read_text()) or {"vdd"}
+        self.spiceinit = decks.spiceinit_text(decks.environment("PDK_ROOT"))
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.cpu = 0.0
+
+    def deck(self, name, code=8, control=None, params=None):
+        """Run bench/NAME.sp (its .control swapped for control, .param lines replaced by params)
+        in work/NAME..., returning (folder, log text)."""
+        text = (self.root / "bench" / f"{name}.sp").read_text()
+        if control is not None:
+            text = decks.with_control(text, control)
+        for key, value in (params or {}).items():
+            count = len([line for line in text.split("\n") if line.strip().lower().startswith(f".param {key} =")])
+            if count != 1:
+                raise MeasureError(f"bench/{name}.sp sets {key} on {count} '.param {key} =' lines, not one")
+            text = "\n".join(f".param {key} = {value}" if line.strip().lower().startswith(f".param {key} =") else line
+                             for line in text.split("\n"))
+        built = decks.build_deck(text, code, self.header, self.netlist, self.cells, self.root, self.held,
+                                 what=f"bench/{name}.sp")
+        folder = self.work / (name + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
+        start = decks.child_cpu()
+        log = decks.run_deck(folder, built, self.spiceinit, minutes=self.minutes)
+        self.cpu += decks.child_cpu() - start
+        return folder, log
+
+    def icarus(self, name, sources, plusargs):
+        """Compile (once) and run a SystemVerilog top in Icarus; returns its output."""
+        folder = self.work / "sv"
+        folder.mkdir(exist_ok=True)
+        binary = folder / f"{name}.vvp"
+        if not binary.is_file():
+            files = [str(self.root / source) for source in sources]
+            for path in files:
+                if not Path(path).is_file():
+                    raise MeasureError(f"{path} does not exist")
+            done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *files], capture_output=True, text=True)
+            if done.returncode != 0:
+                raise MeasureError(f"iverilog failed on {name}: {(done.stderr or done.stdout).strip()[:300]}")
+        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True,
+                              timeout=self.minutes * 60, cwd=folder)
+        text = done.stdout + done.stderr
+        if done.returncode != 0 or "error" in text.lower() or "FATAL" in text:
+            raise MeasureError(f"the model's run {name} failed: {text.strip()[-300:]}")
+        return text
+
+
+def characterise(runner, large=True):
+    """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
+    (table, emf of the stack's source, notes)."""
+    _, ac_log = runner.deck("cp_ac")
+    load = model_char.load_ac(ac_log)
+    folder, _ = runner.deck("cp_dc")
+    cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in model_char.ENDS})
+    _, mixer_log = runner.deck("mixer_in")
+    g1 = model_char.lna_g1(mixer_log)
+    params = {"vcm": f"{load['vcm']:.6f}", "vt": f"{VT:g}"}
+    small, _ = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_SMALL_DBM:g}"})
+    big = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_LARGE_DBM:g}"})[0] / "model_rf.dat" if large else None
+    rf = model_char.core(small / "model_rf.dat", big, emf_of(RF_SMALL_DBM), emf_of(RF_LARGE_DBM), VT)
+    _, op_log = runner.deck("stack", control=OP_CONTROL)
+    state = model_char.t0_state(op_log)
+    table = model_char.assemble(load, cubic, g1, rf, state)
+    y = rf["y"]
+    notes = [f"core: G = {abs(rf['G']) * 1e3:.4f} mS at {math.degrees(np.angle(rf['G'])):.2f} deg, "
+             f"IF output admittance (mS) II {y[0, 0].real * 1e3:.4f} IQ {y[0, 1].real * 1e3:.4f} "
+             f"QI {y[1, 0].real * 1e3:.4f} QQ {y[1, 1].real * 1e3:.4f}, vcm {load['vcm']:.4f} V",
+             f"load at code 8: g_L {load['gl'][8] * 1e3:.4f} mS, g_c {load['gc'][8] * 1e3:.4f} mS, C {load['c'][8] * 1e12:.3f} pF; "
+             f"cubic k_L {cubic['kl'][8]:.4g}, k_c {cubic['kc'][8]:.4g} A/V^3; g1 {abs(g1) * 1e3:.3f} mS",
+             f"t = 0 state at code 8: I {state['v0i'][8] * 1e3:.4f} mV, Q {state['v0q'][8] * 1e3:.4f} mV (half each pair)"]
+    if not large:
+        notes.append("the core's cubic is not characterised in this run (g3 = 0): no iip3 from it")
+    return table, state["emf"], notes
+
+
+def _waves(path):
+    """model_run's file: {code: (t, out_i, out_q)}."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read the model's run {path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] == 0:
+        raise MeasureError(f"{path} is not 'code t out_i out_q' lines")
+    runs = {}
+    for code in np.unique(data[:, 0]).astype(int):
+        rows = data[data[:, 0] == code]
+        runs[int(code)] = (rows[:, 1] * 1e-9, rows[:, 2], rows[:, 3])
+    return runs
+
+
+def run_model(runner, params, first, last, t_end_ns, tones, name):
+    """The model from the t = 0 state at codes first..last with up to two tones [(f, amp)]."""
+    tones = list(tones) + [(0.0, 0.0)] * (2 - len(tones))
+    out = runner.work / "sv" / f"{name}.dat"
+    plusargs = [f"+jamix_params={params}", f"+code_first={first}", f"+code_last={last}", f"+t_end_ns={t_end_ns:g}",
+                f"+f1_hz={tones[0][0]:.9e}", f"+amp1={tones[0][1]:.9e}", f"+f2_hz={tones[1][0]:.9e}",
+                f"+amp2={tones[1][1]:.9e}", f"+every={EVERY}", f"+out={out}"]
+    runner.icarus("model_run", SV["model"], plusargs)
+    runs = _waves(out)
+    if sorted(runs) != list(range(first, last + 1)):
+        raise MeasureError(f"the model's run {name} has codes {sorted(runs)}")
+    return runs
+
+
+def gains(runner, params, emf):
+    """The model's fitted gain (lesser of I and Q) at every code, as the stack's fit reads it."""
+    runs = run_model(runner, params, 0, (1 << BITS) - 1, gainfit.T1 * 1e9 + 1, [(gainfit.F_IF, emf / 2)], "gains")
+    table = []
+    for code in range(1 << BITS):
+        t, out_i, out_q = runs[code]
+        table.append((gainfit.gain_db(t, out_i, emf), gainfit.gain_db(t, out_q, emf)))
+    return table
+
+
+def engine(runner, params, emf):
+    """The trim engine on the model: (code, [(trial code, gain, cmp)]) from tb/model_trim.sv."""
+    text = runner.icarus("model_trim", SV["trim"], [f"+jamix_params={params}", f"+amp={emf / 2:.9e}"])
+    trials, code = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == ["trial"] and len(words) == 4:
+            trials.append((int(words[1]), float(words[2]), int(words[3])))
+        elif words[:1] == ["code"] and len(words) == 2:
+            if code is not None:
+                raise MeasureError("the engine's bench printed its code twice")
+            code = int(words[1])
+    if code is None or len(trials) != BITS:
+        raise MeasureError(f"the engine's bench printed {len(trials)} trials and {'no' if code is None else 'a'} code")
+    return code, trials
+
+
+def steady(runs, code, freqs, t0=1e-6, t1=3e-6):
+    """Phasors of out_i and out_q at freqs over [t0, t1]."""
+    t, out_i, out_q = runs[code]
+    return (model_char.fit_phasors(t, out_i, freqs, t0, t1)[0], model_char.fit_phasors(t, out_q, freqs, t0, t1)[0])
+
+
+def irr(runner, params, code, emf):
+    """(irr_db, +2 MHz steady gain per incident volt for I and Q)."""
+    f = gainfit.F_IF
+    plus = run_model(runner, params, code, code, 3001, [(f, emf / 2)], "irr_plus")
+    minus = run_model(runner, params, code, code, 3001, [(-f, emf / 2)], "irr_minus")
+    pi, pq = steady(plus, code, (f,))
+    mi, mq = steady(minus, code, (f,))
+    if min(abs(mi[f]), abs(mq[f])) == 0:
+        raise MeasureError("the model passes no image at all: a model without I/Q paths")
+    ratio_i, ratio_q = abs(pi[f]) / abs(mi[f]), abs(pq[f]) / abs(mq[f])
+    return 20 * math.log10(min(ratio_i, ratio_q)), (abs(pi[f]) / (emf / 2), abs(pq[f]) / (emf / 2))
+
+
+def iip3(runner, params, code, dbm, gain_lin):
+    """IIP3 in dBm from two tones at F_IM of dbm each (incident power): the lesser of I and Q."""
+    amp = math.sqrt(2 * model_char.R_S * 1e-3 * 10 ** (dbm / 10))
+    runs = run_model(runner, params, code, code, 3501, [(F_IM[0], amp), (F_IM[1], amp)], f"iip3_{-dbm:g}")
+    f3 = 2 * F_IM[0] - F_IM[1]
+    pi, pq = steady(runs, code, (f3, *F_IM), 1.5e-6, 3.5e-6)
+    figures = []
+    for phasors, gain in zip((pi, pq), gain_lin):
+        a3 = abs(phasors[f3]) / gain
+        if not a3 > 0:
+            raise MeasureError("the model makes no IM3 at +2 MHz: a model without its cubic")
+        p3 = 10 * math.log10(a3**2 / (2 * model_char.R_S) / 1e-3)
+        figures.append(dbm + (dbm - p3) / 2)
+    return min(figures)
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.model", description=__doc__.split("\n")[0])
+    parser.add_argument("--minutes", default="20", help="time-out of one run (default 20)")
+    args = parser.parse_args(argv)
+    minutes = number(args.minutes, "--minutes")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    runner = Runner(Path(decks.environment("SIGNOFF_DIR")).resolve(), minutes=minutes)
+    corner = os.environ.get("SIGNOFF_CORNER", "?") + (f" sample {os.environ['SIGNOFF_SEED']}" if sample else "")
+    table, emf, notes = characterise(runner, large=not sample)
+    params = runner.work / "model.params"
+    model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/model.py from "
+                            "the block benches of this run (analysis/model_char.py)")
+    for note in notes:
+        print(f"# {note}")
+    print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s; parameters in {params}")
+    table_gain = gains(runner, params, emf)
+    print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{min(g):.3f}" for g in table_gain))
+    code, trials = engine(runner, params, emf)
+    expected, _ = sar_search(lambda trial: min(table_gain[trial]))
+    print("# engine on the model: " + ", ".join(f"code {c} {g:.3f} dB cmp {k}" for c, g, k in trials) + f"; code {code}")
+    # the engine's tester fits in SystemVerilog, the table in Python: they may differ only where a
+    # trial's gain lies within 0.01 dB of the target
+    close = [c for c, _, _ in trials if abs(min(table_gain[c]) - TARGET) < 0.01]
+    if code != expected and not close:
+        raise MeasureError(f"the engine chose code {code}, successive approximation over the model's gains {expected}")
+    for c, g, _ in trials:
+        if abs(g - min(table_gain[c])) > 0.01:
+            raise MeasureError(f"the engine's tester read {g:.4f} dB at code {c}, the stack's fit {min(table_gain[c]):.4f} dB")
+    irr_db, gain_lin = irr(runner, params, code, emf)
+    print(f"# at code {code}: +2 MHz steady gain I {20 * math.log10(gain_lin[0]):.3f} dB, Q {20 * math.log10(gain_lin[1]):.3f} dB")
+    print(f"model_code = {code}")
+    print(f"irr_db = {irr_db:.4f}")
+    if not sample:
+        levels = [iip3(runner, params, code, dbm, gain_lin) for dbm in IIP3_DBM]
+        print(f"# iip3 from {IIP3_DBM[1]:g} dBm a tone: {levels[1]:.3f} dBm (slope check against {IIP3_DBM[0]:g} dBm)")
+        print(f"iip3_dbm = {levels[0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli("model", _main))
