@@ -91,12 +91,43 @@ end
 .endc"""
 
 
-class Runner:
+class Model:
+    """The model's runs in Icarus, in work/sv."""
+
+    def __init__(self, work, root=ROOT, minutes=20.0):
+        self.work, self.root, self.minutes = Path(work), Path(root), minutes
+        self.work.mkdir(parents=True, exist_ok=True)
+
+    def icarus(self, name, sources, plusargs):
+        """Compile (once) and run a SystemVerilog top in Icarus; returns its output."""
+        folder = self.work / "sv"
+        folder.mkdir(exist_ok=True)
+        binary = folder / f"{name}.vvp"
+        if not binary.is_file():
+            files = [str(self.root / source) for source in sources]
+            for path in files:
+                if not Path(path).is_file():
+                    raise MeasureError(f"{path} does not exist")
+            try:
+                done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *files], capture_output=True, text=True)
+            except FileNotFoundError:
+                raise MeasureError("iverilog is not installed") from None
+            if done.returncode != 0:
+                raise MeasureError(f"iverilog failed on {name}: {(done.stderr or done.stdout).strip()[:300]}")
+        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True,
+                              timeout=self.minutes * 60, cwd=folder)
+        text = done.stdout + done.stderr
+        if done.returncode != 0 or "error" in text.lower() or "FATAL" in text:
+            raise MeasureError(f"the model's run {name} failed: {text.strip()[-300:]}")
+        return text
+
+
+class Runner(Model):
     """The command's runs at one corner: decks through SIGNOFF_HEADER and SIGNOFF_NETLIST, and the
     model in Icarus, each in its own folder under work."""
 
     def __init__(self, work, root=ROOT, minutes=20.0):
-        self.work, self.root, self.minutes = Path(work), Path(root), minutes
+        super().__init__(work, root, minutes)
         self.header = Path(decks.environment("SIGNOFF_HEADER"))
         self.netlist = Path(decks.environment("SIGNOFF_NETLIST"))
         for path in (self.header, self.netlist):
@@ -105,7 +136,6 @@ class Runner:
         self.cells = decks.cell_names(self.netlist.read_text())
         self.held = decks.header_params(self.header.read_text()) or {"vdd"}
         self.spiceinit = decks.spiceinit_text(decks.environment("PDK_ROOT"))
-        self.work.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
 
     def deck(self, name, code=8, control=None, params=None):
@@ -127,26 +157,6 @@ class Runner:
         log = decks.run_deck(folder, built, self.spiceinit, minutes=self.minutes)
         self.cpu += decks.child_cpu() - start
         return folder, log
-
-    def icarus(self, name, sources, plusargs):
-        """Compile (once) and run a SystemVerilog top in Icarus; returns its output."""
-        folder = self.work / "sv"
-        folder.mkdir(exist_ok=True)
-        binary = folder / f"{name}.vvp"
-        if not binary.is_file():
-            files = [str(self.root / source) for source in sources]
-            for path in files:
-                if not Path(path).is_file():
-                    raise MeasureError(f"{path} does not exist")
-            done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *files], capture_output=True, text=True)
-            if done.returncode != 0:
-                raise MeasureError(f"iverilog failed on {name}: {(done.stderr or done.stdout).strip()[:300]}")
-        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True,
-                              timeout=self.minutes * 60, cwd=folder)
-        text = done.stdout + done.stderr
-        if done.returncode != 0 or "error" in text.lower() or "FATAL" in text:
-            raise MeasureError(f"the model's run {name} failed: {text.strip()[-300:]}")
-        return text
 
 
 def characterise(runner, large=True):
@@ -261,7 +271,8 @@ def iip3(runner, params, code, dbm, gain_lin):
     figures = []
     for phasors, gain in zip((pi, pq), gain_lin):
         a3 = abs(phasors[f3]) / gain
-        if not a3 > 0:
+        # a linear model leaves only the fit's numerical floor at +2 MHz, far under the tones
+        if not abs(phasors[f3]) > 1e-9 * max(abs(phasors[f]) for f in F_IM):
             raise MeasureError("the model makes no IM3 at +2 MHz: a model without its cubic")
         p3 = 10 * math.log10(a3**2 / (2 * model_char.R_S) / 1e-3)
         figures.append(dbm + (dbm - p3) / 2)

@@ -1,0 +1,151 @@
+"""model/jamix_rx.sv in Icarus, known answers (DR9): with a known pole and a known LNA cubic, the
++2 MHz line of tones at LO+12 and LO+22 MHz equals (3/4) g3 a1^2 a2 times the +2 MHz transfer
+within 0.1 dB, tones in both orders and of unequal amplitude; iip3 fails with g3 set to zero; the
+linear gain and the image follow the complex pole; a bad parameter file stops the model."""
+
+import cmath
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+from analysis import model, model_char
+from analysis.waves import MeasureError
+
+G1, G3, CM = 10e-3, -0.3, 0.2
+GL, GC, C = 0.4e-3, 0.36e-3, 28.8e-12
+F3 = 2e6
+
+
+def params(folder, g3=G3, gl=GL, kl=0.0, v0=0.0, e=0.0, t=0.0):
+    """A parameter file of a known model: every code alike."""
+    table = [("g1_re", G1), ("g1_im", 0.0), ("g3_re", g3), ("g3_im", 0.0), ("cm_re", CM), ("cm_im", 0.0),
+             ("e", e), ("t", t), ("i0_re", 0.0), ("i0_im", 0.0)]
+    for code in range(16):
+        table += [(f"gl_{code}", gl), (f"gc_{code}", GC), (f"c_{code}", C), (f"kl_{code}", kl), (f"kc_{code}", 0.0),
+                  (f"v0i_{code}", v0), (f"v0q_{code}", 0.0)]
+    path = Path(folder) / "known.params"
+    model_char.write_params(path, table, "known-answer model for tests/test_model.py")
+    return path
+
+
+def transfer(f, gl=GL):
+    """Output volts (2 v) per ampere of IF current at f: 2 / (g_L - j g_c + j w C)."""
+    return 2 / complex(gl, 2 * math.pi * f * C - GC)
+
+
+class Known(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.work = Path(self.folder.name)
+        self.runner = model.Model(self.work, minutes=2)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def im3_line(self, path, tones):
+        runs = model.run_model(self.runner, path, 8, 8, 3501, tones, "im3")
+        pi, pq = model.steady(runs, 8, (F3, *(f for f, _ in tones)), 1.5e-6, 3.5e-6)
+        return abs(pi[F3]), abs(pq[F3])
+
+    def test_im3_line_both_orders(self):
+        path = params(self.work)
+        a_big, a_small = 40e-3, 25e-3
+        for a12, a22 in ((a_big, a_small), (a_small, a_big)):
+            # 2 x 12 - 22 = +2 MHz: the 12 MHz tone squared
+            expected = 0.75 * abs(G3) * a12**2 * a22 * CM * abs(transfer(F3))
+            for tones in ([(12e6, a12), (22e6, a22)], [(22e6, a22), (12e6, a12)]):
+                line_i, line_q = self.im3_line(path, tones)
+                for line in (line_i, line_q):
+                    self.assertAlmostEqual(20 * math.log10(line / expected), 0.0, delta=0.1, msg=f"tones {tones}")
+
+    def test_no_cubic_no_iip3(self):
+        path = params(self.work, g3=0.0)
+        with self.assertRaisesRegex(MeasureError, "no IM3"):
+            model.iip3(self.runner, path, 8, -30.0, (1.0, 1.0))
+
+    def test_iip3_of_the_lna_alone(self):
+        # IIP3 amplitude a with (3/4) |g3| a^2 = |g1|, as incident power |a|^2 / (2 R_S)
+        path = params(self.work)
+        gain = abs(G1 * CM * transfer(F3))
+        expected = 10 * math.log10((4 / 3 * G1 / abs(G3)) / (2 * model_char.R_S) / 1e-3)
+        self.assertAlmostEqual(model.iip3(self.runner, path, 8, -30.0, (gain, gain)), expected, delta=0.1)
+
+    def test_gain_and_image_follow_the_pole(self):
+        path = params(self.work)
+        emf = 2e-3
+        irr_db, gain_lin = model.irr(self.runner, path, 8, emf)
+        self.assertAlmostEqual(gain_lin[0], abs(G1 * CM * transfer(F3)), delta=1e-3 * gain_lin[0])
+        self.assertAlmostEqual(irr_db, 20 * math.log10(abs(transfer(F3)) / abs(transfer(-F3))), delta=0.05)
+        # a wider pole rejects less
+        wider, _ = model.irr(self.runner, params(self.work, gl=2 * GL), 8, emf)
+        self.assertLess(wider, irr_db - 1)
+
+    def test_fitted_gain_of_a_settled_start(self):
+        # at rest and no offset, the 600 ns fit reads below the steady gain by the pole's transient
+        path = params(self.work)
+        gains = model.gains(self.runner, path, 2e-3)
+        steady_db = 20 * math.log10(abs(G1 * CM * transfer(F3)))
+        self.assertEqual(len(gains), 16)
+        for gain_i, gain_q in gains:
+            self.assertLess(abs(gain_i - steady_db), 1.5)
+            self.assertAlmostEqual(gain_i, gains[8][0], delta=1e-4)
+
+    def test_start_offset_moves_the_fitted_gain(self):
+        base = model.gains(self.runner, params(self.work), 2e-3)[8][0]
+        moved = model.gains(self.runner, params(self.work, v0=5e-3), 2e-3)[8][0]
+        self.assertGreater(abs(moved - base), 0.1)
+
+    def test_bad_parameter_files_fail(self):
+        good = params(self.work).read_text()
+        for name, text in (("missing", good.replace("gl_3 ", "# gl_3 ")), ("repeated", good + "gl_3 1e-4\n"),
+                           ("unknown", good + "gx_3 1e-4\n"), ("garbled", good + "gl_3\n")):
+            path = self.work / f"{name}.params"
+            path.write_text(text)
+            with self.assertRaisesRegex(MeasureError, "failed", msg=name):
+                model.run_model(self.runner, path, 8, 8, 10, [(2e6, 1e-3)], f"bad_{name}")
+
+
+class Characterise(unittest.TestCase):
+    def test_printed_values(self):
+        text = "a = 1\n b = 2.5e-3 \nc = x\n# a = 9\n"
+        self.assertEqual(model_char.printed(text, ["a", "b"]), {"a": 1.0, "b": 2.5e-3})
+        with self.assertRaisesRegex(MeasureError, "no line for d"):
+            model_char.printed(text, ["a", "d"])
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            model_char.printed(text, ["c"])
+        with self.assertRaisesRegex(MeasureError, "twice"):
+            model_char.printed(text + "a = 3\n", ["a"])
+
+    def test_interpolate(self):
+        ends = {0: 1.0, 8: 3.0, 15: 10.0}
+        self.assertEqual([model_char.interpolate(ends, c) for c in (0, 4, 8, 15)], [1.0, 2.0, 3.0, 10.0])
+        self.assertAlmostEqual(model_char.interpolate(ends, 11), 6.0)
+
+    def test_odd_fit(self):
+        v = [x * 0.01 for x in range(-12, 13)]
+        i = [2e-4 * x + 3e-2 * x**3 + 1e-6 for x in v]
+        a1, a3 = model_char.odd_fit(v, i)
+        self.assertAlmostEqual(a1, 2e-4, delta=1e-9)
+        self.assertAlmostEqual(a3, 3e-2, delta=1e-6)
+        with self.assertRaises(MeasureError):
+            model_char.odd_fit(v[:5], i[:5])
+
+    def test_assemble_folds_the_core_into_the_pole(self):
+        load = {"gl": [1e-4 * (1 + c) for c in range(16)], "gc": [3e-4] * 16, "c": [30e-12] * 16, "iq": 1.0, "vcm": 0.6}
+        cubic = {"kl": [0.0] * 16, "kc": [0.0] * 16}
+        w = (2 * math.pi * 40e6, 2 * math.pi * 60e6)
+        y = [[complex(1e-4, w[0] * 1e-13), complex(-0.5e-4, 0)], [complex(0.6e-4, 0), complex(1.2e-4, w[1] * 1e-13)]]
+        rf = {"G": 2e-3 + 0j, "G3": -1e-3 + 0j, "iq": cmath.exp(-0.02j), "y": __import__("numpy").array(y), "i0": 0j, "w": w}
+        state = {"v0i": [1e-3] * 16, "v0q": [0.0] * 16}
+        table = dict(model_char.assemble(load, cubic, -10e-3 + 0j, rf, state))
+        self.assertAlmostEqual(table["gl_0"], 1e-4 + 1.1e-4)
+        self.assertAlmostEqual(table["gc_0"], 3e-4 - 0.55e-4)
+        self.assertAlmostEqual(table["c_0"], 30.1e-12, delta=1e-17)
+        self.assertAlmostEqual(complex(table["cm_re"], table["cm_im"]) * -10e-3, 2e-3)
+        self.assertAlmostEqual(table["t"], 0.02)
+        self.assertEqual(len(table), 10 + 7 * 16)
+
+
+if __name__ == "__main__":
+    unittest.main()
