@@ -1,0 +1,7 @@
+# port budgets from the built tree, then the repair that cts skipped
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
