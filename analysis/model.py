@@ -8,7 +8,9 @@ SIGNOFF_SEED (empty for a corner's plain run).
 
 1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf at
    two RF levels, the stack deck's operating point at every code) give the model's parameters
-   (analysis.model_char), written to model.params; no parameter is typed in;
+   (analysis.model_char), written to model.params; no parameter is typed in. model_rf holds the
+   core's outputs at the load's common mode, and cp_ac and cp_dc bias the load with the core's
+   own node current, passed back and forth until the two agree within 5 mV;
 2. the model's gain at every code from the stack's t = 0 state (tb/model_run.sv, 600 ns, the
    stack's tone and EMF, the stack's fit: analysis.gainfit);
 3. the trim engine (rtl/trim_sar.sv) run on the model by a prompt tester (tb/model_trim.sv): its
@@ -42,6 +44,7 @@ STEP_NS = 0.1
 EVERY = 5
 RF_SMALL_DBM, RF_LARGE_DBM = -40.0, -25.0
 VT = 5e-3
+VCM_TOL = 5e-3
 IIP3_DBM = (-30.0, -25.0)
 F_IM = (12e6, 22e6)
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
@@ -162,14 +165,24 @@ class Runner(Model):
 def characterise(runner, large=True):
     """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
     (table, emf of the stack's source, notes)."""
-    _, ac_log = runner.deck("cp_ac")
-    load = model_char.load_ac(ac_log)
-    folder, _ = runner.deck("cp_dc")
+    # the core's outputs held at the load's common mode, and the load biased with the core's own
+    # node current: from the plan's 100 uA, until the two agree within VCM_TOL (at most 3 passes)
+    vcm = model_char.load_ac(runner.deck("cp_ac")[1])["vcm"]
+    for _ in range(3):
+        params = {"vcm": f"{vcm:.6f}", "vt": f"{VT:g}"}
+        small, _ = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_SMALL_DBM:g}"})
+        isink = {"isink": f"{model_char.node_current(small / 'model_rf.dat'):.6e}"}
+        load = model_char.load_ac(runner.deck("cp_ac", params=isink)[1])
+        if abs(load["vcm"] - vcm) <= VCM_TOL:
+            break
+        vcm = load["vcm"]
+    else:
+        raise MeasureError(f"the load's common mode ({load['vcm']:.4f} V) and the core's held outputs ({vcm:.4f} V) "
+                           "still differ after 3 passes")
+    folder, _ = runner.deck("cp_dc", params=isink)
     cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in model_char.ENDS})
     _, mixer_log = runner.deck("mixer_in")
     g1 = model_char.lna_g1(mixer_log)
-    params = {"vcm": f"{load['vcm']:.6f}", "vt": f"{VT:g}"}
-    small, _ = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_SMALL_DBM:g}"})
     big = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_LARGE_DBM:g}"})[0] / "model_rf.dat" if large else None
     rf = model_char.core(small / "model_rf.dat", big, emf_of(RF_SMALL_DBM), emf_of(RF_LARGE_DBM), VT)
     _, op_log = runner.deck("stack", control=OP_CONTROL)
@@ -178,7 +191,8 @@ def characterise(runner, large=True):
     y = rf["y"]
     notes = [f"core: G = {abs(rf['G']) * 1e3:.4f} mS at {math.degrees(np.angle(rf['G'])):.2f} deg, "
              f"IF output admittance (mS) II {y[0, 0].real * 1e3:.4f} IQ {y[0, 1].real * 1e3:.4f} "
-             f"QI {y[1, 0].real * 1e3:.4f} QQ {y[1, 1].real * 1e3:.4f}, vcm {load['vcm']:.4f} V",
+             f"QI {y[1, 0].real * 1e3:.4f} QQ {y[1, 1].real * 1e3:.4f}, outputs held at {vcm:.4f} V, "
+             f"{float(isink['isink']) * 1e6:.2f} uA a node (the load then at {load['vcm']:.4f} V)",
              f"load at code 8: g_L {load['gl'][8] * 1e3:.4f} mS, g_c {load['gc'][8] * 1e3:.4f} mS, C {load['c'][8] * 1e12:.3f} pF; "
              f"cubic k_L {cubic['kl'][8]:.4g}, k_c {cubic['kc'][8]:.4g} A/V^3; g1 {abs(g1) * 1e3:.3f} mS",
              f"t = 0 state at code 8: I {state['v0i'][8] * 1e3:.4f} mV, Q {state['v0q'][8] * 1e3:.4f} mV (half each pair)"]

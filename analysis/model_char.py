@@ -7,6 +7,8 @@ Phasors refer to cos; the decks' RF sources are SIN, whose envelope is amp e^(-j
 
     load_ac     cp_ac's log: g_L per code, g_c and C at codes 0, 8 and 15, the load's I/Q ratio at
                 code 8, the outputs' common mode at code 8
+    node_current  model_rf's mean DC current a node: cp_ac and cp_dc run again with it as their
+                sinks' current, so the load is biased as in the stack at this corner
     load_cubic  cp_dc's sweeps: the pair's cubic k_L and the cross pairs' k_c at codes 0, 8, 15
     lna_g1      mixer_in's log: g1, the branch current difference per incident volt, LO 0 held
     core        model_rf's runs at two RF levels: the RF-to-IF transfer G = g1 c_m and its cubic,
@@ -24,7 +26,7 @@ import re
 import numpy as np
 
 from analysis import gainfit
-from analysis.waves import MeasureError, read_wrdata
+from analysis.waves import MeasureError, read_wrdata, window_mean
 
 CODES = 16
 ENDS = (0, 8, 15)
@@ -163,6 +165,17 @@ def _dm_currents(path):
     waves = read_wrdata(path)
     cols = [waves.column(name) for name in ("i(vip)", "i(vin)", "i(vqp)", "i(vqn)")]
     return waves.scale, (cols[0] - cols[1]) / 2, (cols[2] - cols[3]) / 2
+
+
+def node_current(path):
+    """The core's mean DC current out of the four IF nodes over the window (A, positive when the
+    core sinks it, as the mixer does): the load's node current at this corner."""
+    waves = read_wrdata(path)
+    total = sum(waves.column(name) for name in ("i(vip)", "i(vin)", "i(vqp)", "i(vqn)"))
+    current = -window_mean(waves.scale, total, *WINDOW) / 4
+    if not current > 0:
+        raise MeasureError(f"{path}: the core sinks {current * 1e6:.4g} uA a node, not a positive current")
+    return current
 
 
 def core(small, large, emf_small, emf_large, vt):

@@ -8,6 +8,7 @@ cp_ac: complex-pole load small-signal: g_L per code, pole centre and bandwidth, 
 
 * Parameters
 .param code=8
+.param isink = 100u
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 * AC current injection, per node, into the p node; the n node gets it at phase phn
@@ -21,8 +22,9 @@ Vc0 code0 0 {vdd*b0}
 Vc1 code1 0 {vdd*b1}
 Vc2 code2 0 {vdd*b2}
 Vc3 code3 0 {vdd*b3}
-* mixer stand-in: four NMOS sinks of I_B/2 = 100 uA from a bench mirror, each through a 0 V meter
-Isk vdd nsk 100u
+* mixer stand-in: four NMOS sinks of I_B/2 from a bench mirror, 100 uA unless the model's
+* characterisation sets isink to the core's own DC current at the corner, each through a 0 V meter
+Isk vdd nsk {isink}
 XMsk nsk nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
 XMs_ip s_ip nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
 XMs_in s_in nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u

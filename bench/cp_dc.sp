@@ -13,6 +13,7 @@ cp_dc: complex-pole load large-signal: the cubic of each pair and of the cross p
 
 * Parameters
 .param code=8
+.param isink = 100u
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
@@ -23,8 +24,9 @@ Vc0 code0 0 {vdd*b0}
 Vc1 code1 0 {vdd*b1}
 Vc2 code2 0 {vdd*b2}
 Vc3 code3 0 {vdd*b3}
-* mixer stand-in: four NMOS sinks of I_B/2 = 100 uA from a bench mirror
-Isk vdd nsk 100u
+* mixer stand-in: four NMOS sinks of I_B/2 from a bench mirror, 100 uA unless the model's
+* characterisation sets isink to the core's own DC current at the corner
+Isk vdd nsk {isink}
 XMsk nsk nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
 XMs_ip out_ip nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
 XMs_in out_in nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u

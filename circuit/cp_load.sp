@@ -15,15 +15,15 @@ XIV2n code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XIV3p code3_b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIV3n code3_b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* diode segments: unit W 0.66u L 1u, 38 uA in 27 units, V_SG 0.62 V at ss_cold (outputs
-* >= 0.49 V); base 12 units and binary segments 1, 2, 4, 8 (code3 the msb); L 1u: g_ds 1 % of g_m.
+* diode segments: unit W 0.83u L 1u, 48 uA in 26 units (the old unit's current density);
+* base 11 units and binary segments 1, 2, 4, 8 (code3 the msb); L 1u: g_ds 1 % of g_m.
 * select tg ties a segment's gate to its node when codeN = 1, deselect tg to the midpoint when 0.
 * -- out_ip
-XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=7.32u l=1u ng=12 ad=1.391p as=1.574p pd=11.88u ps=13.7u
-XL0_ip out_ip g0_ip vdd vdd sg13_lv_pmos w=0.61u l=1u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
-XL1_ip out_ip g1_ip vdd vdd sg13_lv_pmos w=1.22u l=1u ng=2 ad=0.2318p as=0.4148p pd=1.98u ps=3.8u
-XL2_ip out_ip g2_ip vdd vdd sg13_lv_pmos w=2.44u l=1u ng=4 ad=0.4636p as=0.6466p pd=3.96u ps=5.78u
-XL3_ip out_ip g3_ip vdd vdd sg13_lv_pmos w=4.88u l=1u ng=8 ad=0.9272p as=1.11p pd=7.92u ps=9.74u
+XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
+XL0_ip out_ip g0_ip vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
+XL1_ip out_ip g1_ip vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
+XL2_ip out_ip g2_ip vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
+XL3_ip out_ip g3_ip vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
 XS0n_ip g0_ip code0 out_ip vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_ip g0_ip code0_b out_ip vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_ip g0_ip code0_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -41,11 +41,11 @@ XS3p_ip g3_ip code3_b out_ip vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_ip g3_ip code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_ip g3_ip code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_in
-XLB_in out_in out_in vdd vdd sg13_lv_pmos w=7.32u l=1u ng=12 ad=1.391p as=1.574p pd=11.88u ps=13.7u
-XL0_in out_in g0_in vdd vdd sg13_lv_pmos w=0.61u l=1u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
-XL1_in out_in g1_in vdd vdd sg13_lv_pmos w=1.22u l=1u ng=2 ad=0.2318p as=0.4148p pd=1.98u ps=3.8u
-XL2_in out_in g2_in vdd vdd sg13_lv_pmos w=2.44u l=1u ng=4 ad=0.4636p as=0.6466p pd=3.96u ps=5.78u
-XL3_in out_in g3_in vdd vdd sg13_lv_pmos w=4.88u l=1u ng=8 ad=0.9272p as=1.11p pd=7.92u ps=9.74u
+XLB_in out_in out_in vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
+XL0_in out_in g0_in vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
+XL1_in out_in g1_in vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
+XL2_in out_in g2_in vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
+XL3_in out_in g3_in vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
 XS0n_in g0_in code0 out_in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_in g0_in code0_b out_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_in g0_in code0_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -63,11 +63,11 @@ XS3p_in g3_in code3_b out_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_in g3_in code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_in g3_in code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qp
-XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=7.32u l=1u ng=12 ad=1.391p as=1.574p pd=11.88u ps=13.7u
-XL0_qp out_qp g0_qp vdd vdd sg13_lv_pmos w=0.61u l=1u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
-XL1_qp out_qp g1_qp vdd vdd sg13_lv_pmos w=1.22u l=1u ng=2 ad=0.2318p as=0.4148p pd=1.98u ps=3.8u
-XL2_qp out_qp g2_qp vdd vdd sg13_lv_pmos w=2.44u l=1u ng=4 ad=0.4636p as=0.6466p pd=3.96u ps=5.78u
-XL3_qp out_qp g3_qp vdd vdd sg13_lv_pmos w=4.88u l=1u ng=8 ad=0.9272p as=1.11p pd=7.92u ps=9.74u
+XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
+XL0_qp out_qp g0_qp vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
+XL1_qp out_qp g1_qp vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
+XL2_qp out_qp g2_qp vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
+XL3_qp out_qp g3_qp vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
 XS0n_qp g0_qp code0 out_qp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_qp g0_qp code0_b out_qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_qp g0_qp code0_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -85,11 +85,11 @@ XS3p_qp g3_qp code3_b out_qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_qp g3_qp code3_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_qp g3_qp code3 mid_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qn
-XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=7.32u l=1u ng=12 ad=1.391p as=1.574p pd=11.88u ps=13.7u
-XL0_qn out_qn g0_qn vdd vdd sg13_lv_pmos w=0.61u l=1u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
-XL1_qn out_qn g1_qn vdd vdd sg13_lv_pmos w=1.22u l=1u ng=2 ad=0.2318p as=0.4148p pd=1.98u ps=3.8u
-XL2_qn out_qn g2_qn vdd vdd sg13_lv_pmos w=2.44u l=1u ng=4 ad=0.4636p as=0.6466p pd=3.96u ps=5.78u
-XL3_qn out_qn g3_qn vdd vdd sg13_lv_pmos w=4.88u l=1u ng=8 ad=0.9272p as=1.11p pd=7.92u ps=9.74u
+XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
+XL0_qn out_qn g0_qn vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
+XL1_qn out_qn g1_qn vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
+XL2_qn out_qn g2_qn vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
+XL3_qn out_qn g3_qn vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
 XS0n_qn g0_qn code0 out_qn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_qn g0_qn code0_b out_qn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_qn g0_qn code0_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -113,16 +113,16 @@ XRM_in mid_i out_in vss rppd w=0.5u l=394u
 XRM_qp out_qp mid_q vss rppd w=0.5u l=394u
 XRM_qn mid_q out_qn vss rppd w=0.5u l=394u
 
-* C_d: 15 pF across each pair in 4 units, plates alternated so both nodes see the same
-* bottom plate; f_c 2.0 MHz at tt
-XCD0_i out_ip out_in cap_cmim w=48.15u l=48.15u
-XCD1_i out_in out_ip cap_cmim w=48.15u l=48.15u
-XCD2_i out_ip out_in cap_cmim w=48.15u l=48.15u
-XCD3_i out_in out_ip cap_cmim w=48.15u l=48.15u
-XCD0_q out_qp out_qn cap_cmim w=48.15u l=48.15u
-XCD1_q out_qn out_qp cap_cmim w=48.15u l=48.15u
-XCD2_q out_qp out_qn cap_cmim w=48.15u l=48.15u
-XCD3_q out_qn out_qp cap_cmim w=48.15u l=48.15u
+* C_d: 17.5 pF across each pair in 4 units, plates alternated so both nodes see the same
+* bottom plate; f_c 2.0 MHz at tt with the core's IF admittance (model bench)
+XCD0_i out_ip out_in cap_cmim w=52u l=52u
+XCD1_i out_in out_ip cap_cmim w=52u l=52u
+XCD2_i out_ip out_in cap_cmim w=52u l=52u
+XCD3_i out_in out_ip cap_cmim w=52u l=52u
+XCD0_q out_qp out_qn cap_cmim w=52u l=52u
+XCD1_q out_qn out_qp cap_cmim w=52u l=52u
+XCD2_q out_qp out_qn cap_cmim w=52u l=52u
+XCD3_q out_qn out_qp cap_cmim w=52u l=52u
 
 * tail bias: ib_cp's 5 uA in one tail unit (gm/ID 17): tails need only 0.1 V of V_SD
 XTD ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
@@ -130,30 +130,31 @@ XTD ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u
 XCT vdd ib_cp cap_cmim w=20u l=20u
 XWT ib_cp vss cparasitic c=20f
 
-* bleeders: 45 uA a node from a strong-inversion mirror (gm/ID 4), so the diodes carry only
-* 38 uA and g_L stays low at the diodes' V_SG. xb2 copies a tail unit into xn1; xn2 sinks it from
-* the diode xb1; each bleeder is 9 fingers of xb1 (V_SD 0.49 to 0.61 V keeps them saturated)
+* bleeders: 30 uA a node from a strong-inversion mirror (gm/ID 4), so the diodes carry only
+* 48 uA and g_L stays low at the diodes' V_SG. xb2 copies a tail unit into xn1; xn2 sinks it from
+* the diode xb1; each bleeder is 6 fingers of xb1 (V_SD 0.49 to 0.61 V keeps them saturated)
 XB2 nb2 ib_cp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XN1 nb2 nb2 vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XN2 nbl nb2 vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XB1 nbl nbl vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCB vdd nbl cap_cmim w=20u l=20u
-XBL_ip out_ip nbl vdd vdd sg13_lv_pmos w=10u l=2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-XBL_in out_in nbl vdd vdd sg13_lv_pmos w=10u l=2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-XBL_qp out_qp nbl vdd vdd sg13_lv_pmos w=10u l=2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-XBL_qn out_qn nbl vdd vdd sg13_lv_pmos w=10u l=2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+XBL_ip out_ip nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
+XBL_in out_in nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
+XBL_qp out_qp nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
+XBL_qn out_qn nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
 
-* cross pairs: tails of 6.5 units, 32.5 uA; pair devices at gm/ID 24, g_c = 0.39 mS at tt;
+* cross pairs: tails of 8.3 units, 44 uA; pair devices at gm/ID 24, g_c = 0.49 mS at tt, so that
+* with the core's own IF admittance (-0.06 mS of g_c, +0.1 mS of g_L) the image stays rejected;
 * body on the tail (own well): no body effect, no common-mode path to vdd
-XT_q tq ib_cp vdd vdd sg13_lv_pmos w=96u l=1u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
-XT_i ti ib_cp vdd vdd sg13_lv_pmos w=96u l=1u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
+XT_q tq ib_cp vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
+XT_i ti ib_cp vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
 * Q->I, uncrossed (the pmos inverts): I nodes get -g_c v_Q. to move the pole to -2 MHz swap the
 * drains of both pairs; swapping one pair alone makes the coupling real and the load latches.
-XCQp out_ip xq_p tq tq sg13_lv_pmos w=88u l=0.5u ng=18 ad=16.72p as=18.19p pd=94.84u ps=105.2u
-XCQn out_in xq_n tq tq sg13_lv_pmos w=88u l=0.5u ng=18 ad=16.72p as=18.19p pd=94.84u ps=105.2u
+XCQp out_ip xq_p tq tq sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
+XCQn out_in xq_n tq tq sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
 * I->Q, crossed: Q nodes get +g_c v_I
-XCIp out_qn out_ip ti ti sg13_lv_pmos w=88u l=0.5u ng=18 ad=16.72p as=18.19p pd=94.84u ps=105.2u
-XCIn out_qp out_in ti ti sg13_lv_pmos w=88u l=0.5u ng=18 ad=16.72p as=18.19p pd=94.84u ps=105.2u
+XCIp out_qn out_ip ti ti sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
+XCIn out_qp out_in ti ti sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
 
 * estimated wire loads, 300 um a node through the C_d array
 XW_ip out_ip vss cparasitic c=30f

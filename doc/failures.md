@@ -190,3 +190,23 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    caught a one-code miss (code 6, 20.21 dB); at tt codes 11 and 12 both read above 20 dB, so
    code 12 (20.20 dB) is reported as not confirmed. Not mended: the engine on the model, which
    carries the stack's own conductances, replaces the prediction with the next stage.
+
+## Model and image rejection
+
+1. **The core's IF output admittance moves the pole.** With the LO running, the drain nets'
+   switched capacitance gives the core an IF output admittance of its own: 0.099 mS of
+   conductance and -0.063 mS of cross coupling (against g_c) a half-circuit at tt (model bench,
+   model_rf). The first load (g_c 0.36 mS, C 28.8 pF) then had f_c 1.65 MHz and g_c/g_L 0.75 at
+   the tt landing: the model gave irr 5.62 dB at code 11, and two stack runs at code 11 with the
+   tone at LO+2 and LO-2 MHz gave 20.43 and 14.75 dB (5.7 dB in the fit window; the model 5.4 dB),
+   under the 6 dB bar. This is the first recorded attempt of the irr row.
+   Fix (second attempt): g_c 0.36 to 0.50 mS (tails 6.5 to 8.3 units, pair devices 88 to 120 um),
+   C_d 15 to 17.5 pF so that the pole with the core sits at 2.06 MHz, and the diode base raised
+   from 12 to 11 larger units (g_L(0) 0.175 to 0.215 mS, 0.016 mS a code) to keep the cross loop's
+   margin at code 0 (50.0 deg worst at ss_cold, loop); bleeders 45 to 30 uA a node to make room for
+   the tails' current. irr 7.58 dB at tt (model, code 4).
+2. **The trim lands low once the pole is right.** The wider conductance range moves the tt
+   landing from code 11 to code 4 (model, tt): code 8 is no longer centred (R3-2, R4-4), and code
+   0 leaves about 1.3 dB of reach at tt. The image row binds g_c/g_L at the landing, the cross loop
+   binds g_c/g_L(0), and the core's fixed conductance sits in both: the reach above the landing
+   is what is left between them (trim_reach, open).
