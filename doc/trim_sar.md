@@ -2,11 +2,9 @@
 
 Status: built (`rtl/trim_sar.sv`), lint clean in Verilator (`-Wall`) and synthesised by Yosys.
 The `sar` bench checks it around the model (rows `sar_bench` and `sar_reset`, planted fault
-`sar_restart_drops_req`). The row `sar_landing` and the `flow` bench stand in `signoff/pending`;
-until the engine runs there, the `trim` command bench predicts the code from one stack run at
-code 8 and the load's own response at every code (the engine's successive approximation applied
-to the predicted gains), then confirms the predicted code and its neighbour across 20 dB on
-transistors.
+`sar_restart_drops_req`). The `trim` command bench runs it on the model of each corner with a
+prompt tester (row `sar_landing`) and confirms its code on transistors; the `flow` bench takes it
+through the kit's stock OpenROAD flow.
 
 ## Interface (`rtl/trim_sar.sv`)
 
