@@ -1,5 +1,6 @@
 # jamix: make runs the main job (the whole stack at typical, printing the conversion gain);
-# make test draws the core, runs the unit tests and signoff run on each configuration in signoff/;
+# make test draws the core, lints the trim engine, runs the unit tests and signoff run on each
+# configuration in signoff/;
 # make layout writes build/gds/blixer_core.gds, make layout-png its picture in doc/.
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
@@ -7,7 +8,7 @@ PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stack stack-codes crossings test unit signoff bench layout extract layout-png clean
+.PHONY: all stack stack-codes crossings test unit signoff bench layout extract layout-png lint sar flow flow-png clean
 
 all: stack
 
@@ -48,7 +49,7 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-test: layout extract unit signoff
+test: layout extract lint unit signoff
 
 # one bench at one corner while designing: make bench B=s11 C=ss_cold
 B ?= stack
@@ -67,6 +68,21 @@ extract: layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/blixer_core.gds doc/blixer_core_layout.png
+
+# the trim engine: lint and synthesis; then the sar bench (around the model, and the reset test)
+lint:
+	verilator --lint-only -Wall rtl/trim_sar.sv
+	yosys -q -p "read_slang rtl/trim_sar.sv; synth -top trim_sar"
+
+sar: lint
+	bash tb/sar.sh
+
+# the trim engine through the stock OpenROAD flow into build/flow (about a minute), and its picture
+flow:
+	bash flow/run.sh
+
+flow-png: flow
+	$(PYTHON_EXE) layout/png.py build/flow/orfs/results/ihp-sg13g2/trim_sar/base/6_final.gds doc/trim_sar_layout.png 600
 
 clean:
 	rm -rf build

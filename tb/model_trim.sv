@@ -26,7 +26,8 @@ module model_trim;
     // prompt tester
     always @(posedge req) begin
         run = 1'b0;
-        #(3 * STEP_NS) run = 1'b1;
+        // the deck's t = 0 midway between the model's steps, as in tb/model_run.sv
+        #(3.5 * STEP_NS) run = 1'b1;
         @(posedge valid);
         @(negedge clk);
         cmp = gain > TARGET_DB;

@@ -149,3 +149,58 @@ class Characterise(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def core_data(path, g, y, i_dc, emf, vt=5e-3, iq=-1j, seed=3):
+    """A model_rf.dat of a known core: the RF tone's IF current G a on I and iq G a on Q at
+    F_RF (a the SIN source's envelope, amp e^(-j pi/2)), i = -y v for the IF test voltages, a DC
+    current i_dc sunk from every node, and LO ripple; node currents are each pair's +-half."""
+    from conftest import simulator_times, write_wrdata
+    import numpy as np
+    t = simulator_times(70e-9, 1e-12, 8e-12, seed=seed)
+    a = emf / 2 * cmath.exp(-0.5j * math.pi)
+    ph = lambda z, f: (z * np.exp(2j * math.pi * f * t)).real
+    v_i, v_q = -1j * vt, -1j * vt  # vt sin at F_I and F_Q
+    i_i = ph(g * a, model_char.F_RF) + ph(-y[0][0] * v_i, model_char.F_I) + ph(-y[0][1] * v_q, model_char.F_Q)
+    i_q = ph(iq * g * a, model_char.F_RF) + ph(-y[1][0] * v_i, model_char.F_I) + ph(-y[1][1] * v_q, model_char.F_Q)
+    ripple = 40e-6 * np.sin(2 * math.pi * 2.44e9 * t)
+    cols = [-i_dc + i_i + ripple, -i_dc - i_i + ripple, -i_dc + i_q - ripple, -i_dc - i_q - ripple]
+    return write_wrdata(path, ["time", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)", "i(vsup)"], [t, *cols, 0 * t - 1e-4])
+
+
+class Core(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.work = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_core_both_orders(self):
+        emf = model.emf_of(-40)
+        for y in ([[1.0e-4, -0.6e-4], [0.7e-4, 1.2e-4]], [[1.2e-4, 0.7e-4], [-0.6e-4, 1.0e-4]]):
+            y = [[complex(v, 1e-6) for v in row] for row in y]
+            path = core_data(self.work / "small.dat", 2.1e-3 * cmath.exp(-0.3j), y, 95e-6, emf, iq=-1.02j)
+            rf = model_char.core(path, None, emf, model.emf_of(-25), 5e-3)
+            self.assertAlmostEqual(abs(rf["G"]), 2.1e-3, delta=2e-6)
+            self.assertAlmostEqual(cmath.phase(rf["G"]), -0.3, delta=2e-3)
+            for r in range(2):
+                for c in range(2):
+                    self.assertAlmostEqual(rf["y"][r][c].real, y[r][c].real, delta=1e-6, msg=f"y{r}{c}")
+            self.assertAlmostEqual(abs(rf["iq"]), 1.02, delta=2e-3)  # j i_Q / i_I
+            self.assertAlmostEqual(model_char.node_current(path), 95e-6, delta=0.2e-6)
+
+    def test_cubic_from_two_levels(self):
+        small, large = model.emf_of(-40), model.emf_of(-25)
+        g, g3 = 2.0e-3 + 0j, -0.3 + 0.1j
+        y = [[1e-4 + 0j, 0j], [0j, 1e-4 + 0j]]
+        gain = lambda emf: g + 0.75 * g3 * (emf / 2) ** 2
+        rf = model_char.core(core_data(self.work / "s.dat", gain(small), y, 1e-4, small),
+                             core_data(self.work / "l.dat", gain(large), y, 1e-4, large), small, large, 5e-3)
+        self.assertAlmostEqual(abs(rf["G3"] - g3) / abs(g3), 0, delta=0.01)
+        self.assertAlmostEqual(abs(rf["G"] - g) / abs(g), 0, delta=1e-4)
+
+    def test_no_current_fails(self):
+        path = core_data(self.work / "z.dat", 2e-3, [[1e-4, 0], [0, 1e-4]], -1e-6, model.emf_of(-40))
+        with self.assertRaisesRegex(MeasureError, "not a positive current"):
+            model_char.node_current(path)
