@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stack stack-codes crossings test unit signoff bench layout extract layout-png clean
+.PHONY: all stack stack-codes crossings two-tone boost plots test unit signoff bench layout extract layout-png clean
 
 all: stack
 
@@ -41,6 +41,29 @@ crossings:
 	   for b in $(XB); do for c in $(XC); do echo $$b $$c; done; done ) | \
 	  SIGNOFF=$(SIGNOFF) xargs -P 2 -L 1 sh crossings/run.sh
 	$(PYTHON) -m analysis.crossings build/crossings --config crossings/jamix.toml
+
+# DR10: the transistor two-tone at tt (outside CI): two tones at LO+12 and LO+22 MHz at two levels
+# a tone (TT_PIN, dBm), then the stack at the same code and corner for the +2 MHz gain; IIP3 at
+# each level and the IM3 slope into build/two-tone/record.txt (about 8 min of CPU a run)
+TT_PIN ?= -30,-25
+two-tone:
+	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) -j 2 --out build/two-tone/tones
+	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
+	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
+	@cat build/two-tone/record.txt
+
+# what the gain boost buys at tt: R_in, the LNA's gain and nf with the boost in (1) and out (0)
+boost:
+	$(SIGNOFF) sim signoff/jamix.toml boost --corner tt --at boost=1,0 -j 2 --out build/boost
+
+# the datasheet's plots in doc/ from runs at tt kept in build/plots/ (each run once; start-up
+# about 23 min of CPU): S11 at three bondwires, the nf shares, start-up; drawn with KLayout
+plots: build/plots/s11.done build/plots/nf.done build/plots/startup.done
+	$(PYTHON_EXE) -m analysis.plots --s11 build/plots/s11 --nf build/plots/nf --startup build/plots/startup --out doc
+
+build/plots/%.done:
+	$(SIGNOFF) sim signoff/jamix.toml $* --corner tt -j 2 --out build/plots/$*
+	@touch $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

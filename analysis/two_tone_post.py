@@ -1,0 +1,260 @@
+"""The transistor two-tone: IM3 at the 2 MHz IF and the out-of-band IIP3 (DR10).
+
+    python3 -m analysis.two_tone_post [--data F]                 the bench's post, one run
+    python3 -m analysis.two_tone_post --tones DIR --stack DIR     the record, from run folders
+
+The two_tone deck feeds two equal tones at LO+12 and LO+22 MHz, each pin dBm available from
+50 ohm, and writes $SIGNOFF_DIR/two_tone.dat (wrdata, wr_singlescale, wr_vecnames): time
+v(out_ip) v(out_in) v(out_qp) v(out_qn) v(pin_dbm), the last the level as a constant node.
+I = v(out_ip) - v(out_in) and Q = v(out_qp) - v(out_qn) are each fitted by least squares over
+200 to 600 ns (the gain fit's window and its continuous weighting, analysis.gainfit) with
+
+    y(t) ~ sum over f in (2, 12, 22 MHz) of a_f cos(2 pi f t) + b_f sin(2 pi f t) + c + d t.
+
+The line at 2 MHz is the IM3 product 2 f1 - f2 of the tones (LO+2 MHz), 12 and 22 MHz are the
+tones themselves. The bench's post prints, one a line: pin_dbm; im3_i_mv, im3_q_mv (peak);
+tone12_i_mv, tone22_i_mv, tone12_q_mv, tone22_q_mv; im3_iq_deg (phase of Q's IM3 less I's).
+
+The record (make two-tone) reads every two_tone.dat under --tones (two levels or more) and the
+one stack.dat under --stack, a stack run at the same code and corner, whose +2 MHz gain G
+(analysis.gainfit, EMF 2 mV) refers each output to the incident wave of the port:
+
+    P_IM3,in = 10 log10((A_IM3 / G)^2 / (2 * 50 ohm) / 1 mW)
+    IIP3     = P_in + (P_in - P_IM3,in) / 2
+
+for I and Q at each level (iip3_dbm: the lesser), and the slope of P_IM3 against P_in between
+the lowest and highest level (3 in the cubic regime, im3_slope_i and im3_slope_q). The tones'
+own gains at 12 and 22 MHz are printed against the +2 MHz gain (the load's rejection of the
+blockers, rej12_db and rej22_db). Missing or garbled data exits 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from analysis import gainfit
+from analysis.waves import MeasureError, check_scale, read_wrdata, run_cli
+
+F_IM3, F_TONE1, F_TONE2 = 2e6, 12e6, 22e6
+FREQS = (F_IM3, F_TONE1, F_TONE2)
+R_S = 50.0
+STACK_EMF = gainfit.EMF
+NAMES = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
+LEVEL = "v(pin_dbm)"
+
+
+def fit_lines(t, y, freqs=FREQS, t0=gainfit.T0, t1=gainfit.T1):
+    """Least squares of cosines and sines at freqs, an offset and a drift over [t0, t1].
+
+    The residual's integral over the window is minimised, as analysis.gainfit does for one
+    tone. Returns {f: {a, b, amplitude, phase_deg}} (amplitude cos(w t + phase)) and the rms
+    residual as 'rms_residual'."""
+    t = check_scale(t)
+    y = np.asarray(y, dtype=float)
+    if y.shape != t.shape:
+        raise MeasureError(f"the waveform has {y.size} points, its time {t.size}")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the waveform holds NaN or inf")
+    freqs = tuple(float(f) for f in freqs)
+    if not freqs or not all(math.isfinite(f) and f > 0 for f in freqs) or len(set(freqs)) != len(freqs):
+        raise MeasureError(f"the fit frequencies must be distinct and positive, not {freqs!r}")
+    if not (math.isfinite(t0) and math.isfinite(t1) and t1 > t0):
+        raise MeasureError(f"an empty fit window, {t0!r} to {t1!r} s")
+    slack = 1e-9 * (t1 - t0)
+    if t[0] > t0 + slack or t[-1] < t1 - slack:
+        raise MeasureError(f"the fit window {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns is not covered by the data "
+                           f"({t[0] * 1e9:.6g} to {t[-1] * 1e9:.6g} ns)")
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    unknowns = 2 * len(freqs) + 2
+    inside = np.count_nonzero((t >= t0) & (t <= t1))
+    if inside < 2 * unknowns:
+        raise MeasureError(f"only {inside} samples lie in the fit window for {unknowns} unknowns")
+    nodes, weights = gainfit._nodes(t, t0, t1, min(1e-9, 0.01 / max(freqs)))
+    values = np.interp(nodes, t, y)
+    middle, half = 0.5 * (t0 + t1), 0.5 * (t1 - t0)
+    columns = []
+    for f in freqs:
+        w = 2 * math.pi * f
+        columns += [np.cos(w * nodes), np.sin(w * nodes)]
+    basis = np.column_stack(columns + [np.ones_like(nodes), (nodes - middle) / half])
+    root = np.sqrt(weights)
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    if rank < unknowns:
+        raise MeasureError(f"the fit at {freqs} Hz over {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns is singular")
+    residual = values - basis @ solution
+    lines = {}
+    for index, f in enumerate(freqs):
+        a, b = solution[2 * index], solution[2 * index + 1]
+        lines[f] = {"a": float(a), "b": float(b), "amplitude": math.hypot(a, b),
+                    "phase_deg": math.degrees(math.atan2(-b, a))}
+    lines["rms_residual"] = float(math.sqrt(np.sum(weights * residual**2) / (t1 - t0)))
+    return lines
+
+
+def _wrap_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def measure_run(path):
+    """One two-tone run's figures from its data file, as a dict in print order."""
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    t = waves.scale
+    if abs(t[0]) > 1e-15:
+        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    level = waves.column(LEVEL)
+    if np.ptp(level) > 1e-6 or not -80 < level[0] < 20:
+        raise MeasureError(f"{path}: the level {LEVEL} is not one constant between -80 and 20 dBm "
+                           f"({level.min():.6g} to {level.max():.6g})")
+    ip, in_, qp, qn = (waves.column(name) for name in NAMES)
+    fit_i, fit_q = fit_lines(t, ip - in_), fit_lines(t, qp - qn)
+    for name, fit in (("I", fit_i), ("Q", fit_q)):
+        if not fit[F_IM3]["amplitude"] > 0 or not fit[F_TONE1]["amplitude"] > 0 or not fit[F_TONE2]["amplitude"] > 0:
+            raise MeasureError(f"{path}: {name} has no line at one of {FREQS} Hz")
+    figures = {
+        "pin_dbm": float(level[0]),
+        "im3_i_mv": fit_i[F_IM3]["amplitude"] * 1e3,
+        "im3_q_mv": fit_q[F_IM3]["amplitude"] * 1e3,
+        "tone12_i_mv": fit_i[F_TONE1]["amplitude"] * 1e3,
+        "tone22_i_mv": fit_i[F_TONE2]["amplitude"] * 1e3,
+        "tone12_q_mv": fit_q[F_TONE1]["amplitude"] * 1e3,
+        "tone22_q_mv": fit_q[F_TONE2]["amplitude"] * 1e3,
+        "im3_iq_deg": _wrap_deg(fit_q[F_IM3]["phase_deg"] - fit_i[F_IM3]["phase_deg"]),
+    }
+    return figures
+
+
+def emf_of(pin_dbm):
+    """Peak EMF of a source of pin_dbm available into R_S."""
+    return math.sqrt(8 * R_S * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def incident_dbm(amplitude):
+    """Power of an incident wave of this peak amplitude on R_S, dBm."""
+    if not amplitude > 0:
+        raise MeasureError(f"an amplitude of {amplitude!r} V has no power in dBm")
+    return 10 * math.log10(amplitude**2 / (2 * R_S) / 1e-3)
+
+
+def iip3_dbm(pin_dbm, im3_out, gain):
+    """IIP3 from one level: the IM3 output amplitude referred to the input through gain (V/V
+    of incident wave), IIP3 = P_in + (P_in - P_IM3,in)/2."""
+    if not gain > 0:
+        raise MeasureError(f"the +2 MHz gain must be positive, not {gain!r}")
+    p_im3_in = incident_dbm(im3_out / gain)
+    return pin_dbm + (pin_dbm - p_im3_in) / 2, p_im3_in
+
+
+def stack_gain(path):
+    """The stack run's +2 MHz gains of I and Q, V/V of the incident wave (EMF 2 mV), and the
+    phase of Q's tone less I's."""
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    ip, in_, qp, qn = (waves.column(name) for name in NAMES)
+    fit_i = gainfit.fit_tone(waves.scale, ip - in_)
+    fit_q = gainfit.fit_tone(waves.scale, qp - qn)
+    if not (fit_i["amplitude"] > 0 and fit_q["amplitude"] > 0):
+        raise MeasureError(f"{path}: no tone at the IF")
+    return (fit_i["amplitude"] / (STACK_EMF / 2), fit_q["amplitude"] / (STACK_EMF / 2),
+            _wrap_deg(fit_q["phase_deg"] - fit_i["phase_deg"]))
+
+
+def _files(folder, name):
+    """Every file of this name under folder, sorted; the folder must exist."""
+    if not Path(folder).is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    return sorted(Path(folder).rglob(name))
+
+
+def record(tones, stack):
+    """The record from run folders: (rows, figures). rows: one dict per level, lowest first."""
+    runs, stacks = _files(tones, "two_tone.dat"), _files(stack, "stack.dat")
+    if len(stacks) != 1:
+        raise MeasureError(f"{stack}: {len(stacks)} stack.dat files, not one")
+    gain_i, gain_q, stack_iq = stack_gain(stacks[0])
+    runs = [(measure_run(path), path) for path in runs]
+    levels = [figures["pin_dbm"] for figures, _ in runs]
+    if len(runs) < 2 or len(set(round(level, 6) for level in levels)) != len(runs):
+        raise MeasureError(f"{tones}: {len(runs)} two-tone runs at levels {levels}; the record needs two or more distinct levels")
+    rows = []
+    for figures, path in sorted(runs, key=lambda run: run[0]["pin_dbm"]):
+        pin = figures["pin_dbm"]
+        tone = emf_of(pin) / 2
+        iip3_i, im3in_i = iip3_dbm(pin, figures["im3_i_mv"] * 1e-3, gain_i)
+        iip3_q, im3in_q = iip3_dbm(pin, figures["im3_q_mv"] * 1e-3, gain_q)
+        rows.append(figures | {
+            "run": str(path.parent),
+            "p_im3_in_i_dbm": im3in_i, "p_im3_in_q_dbm": im3in_q,
+            "iip3_i_dbm": iip3_i, "iip3_q_dbm": iip3_q, "iip3_dbm": min(iip3_i, iip3_q),
+            "gain12_i_db": 20 * math.log10(figures["tone12_i_mv"] * 1e-3 / tone),
+            "gain22_i_db": 20 * math.log10(figures["tone22_i_mv"] * 1e-3 / tone),
+            "gain12_q_db": 20 * math.log10(figures["tone12_q_mv"] * 1e-3 / tone),
+            "gain22_q_db": 20 * math.log10(figures["tone22_q_mv"] * 1e-3 / tone),
+        })
+    low, high = rows[0], rows[-1]
+    step = high["pin_dbm"] - low["pin_dbm"]
+    gain2_i, gain2_q = 20 * math.log10(gain_i), 20 * math.log10(gain_q)
+    figures = {
+        "gain_i_db": gain2_i,
+        "gain_q_db": gain2_q,
+        "im3_slope_i": 20 * math.log10(high["im3_i_mv"] / low["im3_i_mv"]) / step,
+        "im3_slope_q": 20 * math.log10(high["im3_q_mv"] / low["im3_q_mv"]) / step,
+        "iip3_dbm": min(row["iip3_dbm"] for row in rows),
+        "iip3_spread_db": max(row["iip3_dbm"] for row in rows) - min(row["iip3_dbm"] for row in rows),
+        "rej12_db": min(gain2_i - low["gain12_i_db"], gain2_q - low["gain12_q_db"]),
+        "rej22_db": min(gain2_i - low["gain22_i_db"], gain2_q - low["gain22_q_db"]),
+        "im3_iq_err_deg": max(abs(_wrap_deg(row["im3_iq_deg"] - stack_iq)) for row in rows),
+        "stack_iq_deg": stack_iq,
+    }
+    return rows, figures
+
+
+def _run_lines(figures):
+    return [f"{name} = {value:.4f}" for name, value in figures.items()]
+
+
+def _record_lines(rows, figures, tones, stack):
+    out = [f"# two-tone runs under {tones}; +2 MHz gain from the stack run under {stack}",
+           "# pin_dbm  im3_i_mv  im3_q_mv  p_im3_in_dbm(I, Q)  iip3_dbm(I, Q)  gain12_db(I)  gain22_db(I)  run"]
+    for row in rows:
+        out.append(f"# {row['pin_dbm']:7.2f}  {row['im3_i_mv']:8.4f}  {row['im3_q_mv']:8.4f}  "
+                   f"{row['p_im3_in_i_dbm']:8.2f} {row['p_im3_in_q_dbm']:8.2f}  {row['iip3_i_dbm']:7.2f} {row['iip3_q_dbm']:7.2f}  "
+                   f"{row['gain12_i_db']:6.2f}  {row['gain22_i_db']:6.2f}  {row['run']}")
+    cubic = all(abs(figures[name] - 3) <= 0.3 for name in ("im3_slope_i", "im3_slope_q"))
+    out.append(f"# slope check: IM3 rises {figures['im3_slope_i']:.3f} (I) and {figures['im3_slope_q']:.3f} (Q) dB per dB; "
+               + ("within 3 +- 0.3, the cubic regime" if cubic else "NOT within 3 +- 0.3: the levels are not in the cubic regime"))
+    for row in rows:
+        tag = f"{row['pin_dbm']:g}".replace("-", "m").replace(".", "p")
+        out.append(f"iip3_dbm_at_{tag} = {row['iip3_dbm']:.4f}")
+    out += [f"{name} = {value:.4f}" for name, value in figures.items()]
+    return out
+
+
+def _main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m analysis.two_tone_post", description=__doc__.split("\n")[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    parser.add_argument("--data", default=os.path.join(folder, "two_tone.dat") if folder else None,
+                        help="wrdata file of one run (default $SIGNOFF_DIR/two_tone.dat)")
+    parser.add_argument("--tones", help="folder holding the two-tone runs (the record)")
+    parser.add_argument("--stack", help="folder holding one stack run at the same code and corner (the record)")
+    args = parser.parse_args(argv)
+    if args.tones or args.stack:
+        if not (args.tones and args.stack):
+            raise MeasureError("the record needs both --tones and --stack")
+        rows, figures = record(args.tones, args.stack)
+        print("\n".join(_record_lines(rows, figures, args.tones, args.stack)))
+        return 0
+    if not args.data:
+        raise MeasureError("no data file: give --data, or --tones and --stack, or set SIGNOFF_DIR")
+    print("\n".join(_run_lines(measure_run(args.data))))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli("two_tone_post", _main))
