@@ -66,5 +66,11 @@ let s11w = vecmax(s11db)
 let s11c = s11db[40]
 echo "s11_db = $&s11w"
 echo "s11_center_db = $&s11c"
+* the datasheet's curve: 2.2 to 2.7 GHz into s11_sweep.dat in the run's folder
+ac lin 101 2.2e9 2.7e9
+let s11_sweep_db = db(2*v(rfb) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata s11_sweep.dat s11_sweep_db
 .endc
 .end
