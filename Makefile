@@ -43,11 +43,13 @@ crossings:
 	$(PYTHON) -m analysis.crossings build/crossings --config crossings/jamix.toml
 
 # DR10: the transistor two-tone at tt (outside CI): two tones at LO+12 and LO+22 MHz at two levels
-# a tone (TT_PIN, dBm), then the stack at the same code and corner for the +2 MHz gain; IIP3 at
-# each level and the IM3 slope into build/two-tone/record.txt (about 8 min of CPU a run)
+# a tone (TT_PIN, dBm), each with the first tone at four phases (TT_PHI, deg) so that the start
+# transients cancel, then the stack at the same code and corner for the +2 MHz gain; IIP3 at each
+# level and the IM3 slope into build/two-tone/record.txt (9 runs of about 8 min of CPU)
 TT_PIN ?= -30,-25
+TT_PHI ?= 0,90,180,270
 two-tone:
-	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) -j 2 --out build/two-tone/tones
+	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j 2 --out build/two-tone/tones
 	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
 	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
 	@cat build/two-tone/record.txt

@@ -210,12 +210,15 @@ def s11_data(folder):
 
 def plot_s11(folder, path):
     curves = s11_data(folder)
+    floor = max(-60, 5 * math.floor(min(float(curve[2].min()) for curve in curves) / 5))
     canvas = Canvas(760, 470)
-    axes = Axes(canvas, (90, 80, 730, 430), (2.2, 2.7), (-35, 0), [2.2, 2.3, 2.4, 2.5, 2.6, 2.7],
-                [-35, -30, -25, -20, -15, -10, -5, 0], "frequency (GHz)", "S11 (dB)", "S11 at tt, code 8, LO 0 held")
+    axes = Axes(canvas, (90, 80, 730, 430), (2.2, 2.7), (floor, 0), [2.2, 2.3, 2.4, 2.5, 2.6, 2.7],
+                list(range(floor, 1, 5)), "frequency (GHz)", "S11 (dB)",
+                "S11 at tt, code 8, LO 0 held, extracted core")
     x0, _ = axes.map(2.40, 0)
     x1, _ = axes.map(2.48, 0)
     canvas.fill(x0, 80, x1, 430, BAND, "band")
+    canvas.text((x0 + x1) / 2, 422, "band", 10, GREY, align="centre", valign="top")
     axes.plot([2.2, 2.7], [-10, -10], GREY, 1.2)
     entries = []
     for index, (lbond, frequency, s11, _) in enumerate(curves):
@@ -246,7 +249,7 @@ def plot_nf(folder, path):
     limit = 10 * math.ceil(top / 10)
     axes = Axes(canvas, (300, 80, 700, 380), (0, limit), (0, len(shares)), list(range(0, limit + 1, 10)), [],
                 "share of the output noise power (%)")
-    canvas.text(12, 395, f"nf {figures['nf_db']:.2f} dB at 2.44 GHz; {figures['nf_rx_db']:.2f} dB with load and next stage", 13)
+    canvas.text(12, 395, f"nf {figures['nf_db']:.2f} dB at 2.44 GHz, tt; {figures['nf_rx_db']:.2f} dB with load and next stage", 13)
     for index, (label, share, left_out) in enumerate(shares):
         y = len(shares) - index - 0.5
         xa, ya = axes.map(0, y - 0.3)

@@ -1,9 +1,10 @@
 jamix two_tone: whole receiver at code 8, two equal tones at LO+12 and LO+22 MHz, IM3 at the 2 MHz IF
 * The transistor two-tone at tt that the model's iip3 is recorded against (DR10); outside CI, no row.
 * The stack deck's conditions with the RF tone replaced by two tones of pin dBm each (available
-* from 50 ohm); make two-tone runs two levels. The deck writes two_tone.dat; analysis/two_tone_post.py
-* fits 2, 12 and 22 MHz over 200 to 600 ns on I and Q, and refers the IM3 at +2 MHz to the input
-* through the +2 MHz gain of a stack run at the same code and corner.
+* from 50 ohm); make two-tone runs two levels, each with the LO+12 MHz tone at phi = 0, 90, 180
+* and 270 deg. The deck writes two_tone.dat; analysis/two_tone_post.py fits 2, 12 and 22 MHz over
+* 200 to 600 ns on I and Q, keeps of the four runs' 2 MHz lines what turns by 2 phi (the IM3), and
+* refers it to the input through the +2 MHz gain of a stack run at the same code and corner.
 
 * ---- includes: the levels; the leaf cells are supplied by signoff from their own files
 .include circuit/jamix_rx.sp
@@ -31,6 +32,8 @@ jamix two_tone: whole receiver at code 8, two equal tones at LO+12 and LO+22 MHz
 .param tedge = 30p
 * each tone pin dBm available from 50 ohm: EMF = sqrt(8 * 50 * P) peak; -30 dBm gives 20 mV
 .param pin = -30
+* phase of the LO+12 MHz tone, deg: the IM3 turns by 2 phi, the start transients by phi or not at all
+.param phi = 0
 .param emf = {sqrt(400*1e-3*pow(10, pin/10))}
 .param lbond = 1.5n
 
@@ -51,14 +54,15 @@ Rlo0   lo0s   lo_0   50
 Rlo90  lo90s  lo_90  50
 Rlo180 lo180s lo_180 50
 Rlo270 lo270s lo_270 50
-* RF: tones at 2.452 and 2.462 GHz in series, both phase 0 at t = 0, so their IM3 at 2.442 GHz
-* also starts at phase 0, as the stack's tone does (the same settling bias in the fit window)
-Vrf1 rfs rf2 SIN(0 {emf} 2.452e9 0 0 0)
+* RF: tones at 2.452 and 2.462 GHz in series; at phi = 0 both start at phase 0, so their IM3 at
+* 2.442 GHz also does, as the stack's tone does (the same settling bias in the fit window)
+Vrf1 rfs rf2 SIN(0 {emf} 2.452e9 0 0 {phi})
 Vrf2 rf2 0   SIN(0 {emf} 2.462e9 0 0 0)
 Rs  rfs rfb 50
 Lbond rfb rf_in {lbond}
-* the level per tone in dBm as a node voltage, written with the data
+* the level per tone in dBm and phi in deg as node voltages, written with the data
 Vlevel pin_dbm 0 {pin}
+Vphase phi_deg 0 {phi}
 
 * ---- DUT
 Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref vdd 0 jamix_rx
@@ -74,10 +78,10 @@ XRq out_qp out_qn 0 rppd w=0.5u l=295u
 
 * ---- probes and control
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(pin_dbm)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(pin_dbm) v(phi_deg)
 tran 10p 600n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata two_tone.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(pin_dbm)
+wrdata two_tone.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(pin_dbm) v(phi_deg)
 .endc
 .end

@@ -1,5 +1,6 @@
 """analysis.two_tone_post: the three-line fit, IIP3 and slope from synthetic runs with known
-answers (I and Q unequal in both orders), and missing or garbled inputs."""
+answers (I and Q unequal in both orders), the three-phase cycle against start transients, and
+missing or garbled inputs."""
 
 import math
 import os
@@ -16,7 +17,7 @@ from conftest import CASES, F_LO, ROOT, simulator_times, write_wrdata
 from analysis import two_tone_post as tt
 from analysis.waves import MeasureError
 
-TONE_NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "v(pin_dbm)"]
+TONE_NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "v(pin_dbm)", "v(phi_deg)"]
 STACK_NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)"]
 W = {f: 2 * np.pi * f for f in (2e6, 12e6, 22e6)}
 TIMES = simulator_times(600e-9, 5e-12, 40e-12, seed=3)
@@ -31,22 +32,31 @@ def pair(cm, diff):
     return cm + diff / 2, cm - diff / 2
 
 
-def tone_run(path, pin, iip3_i, iip3_q, gain_i, gain_q, slope=3.0, g12=1.4, g22=0.7):
-    """two_tone.dat at pin dBm a tone: IM3 at 2 MHz (compressive sign, Q lagging I by 90 deg)
-    of input power slope * pin - (slope - 1) * iip3 referred through gain_i, gain_q (V/V); the
-    tones at 12 and 22 MHz with gains g12, g22; offset, drift and LO ripple on every node."""
+def ring(t, amplitude, angle):
+    """A start transient at the complex pole (1.96 MHz, 2.5 MHz wide) as I + jQ."""
+    return amplitude * np.exp(1j * angle) * np.exp((-np.pi * 2.5e6 + 2j * np.pi * 1.96e6) * t)
+
+
+def tone_run(path, pin, iip3_i, iip3_q, gain_i, gain_q, slope=3.0, g12=1.4, g22=0.7, phi=0.0, rings=(0.0, 0.0)):
+    """two_tone.dat at pin dBm a tone, the LO+12 MHz tone at phi deg: IM3 at 2 MHz (compressive
+    sign, turning by 2 phi, Q lagging I by 90 deg) of input power slope * pin - (slope - 1) * iip3
+    referred through gain_i, gain_q (V/V); the tones at 12 and 22 MHz with gains g12, g22; start
+    transients at the pole, rings = (one that does not turn, one that turns by phi), V at t = 0;
+    offset, drift and LO ripple on every node."""
     t = TIMES
+    p = math.radians(phi)
     lo = 15e-3 * np.sin(2 * np.pi * F_LO * t)
     drift = 4e-3 + 20e3 * t
     tone = amplitude_of(pin)
+    z = (g12 * tone * np.exp(1j * (W[12e6] * t + 1.1 + p)) + g22 * tone * np.exp(1j * (W[22e6] * t - 0.5))
+         + ring(t, rings[0], 0.4) + ring(t, rings[1], 2.0 + p))
     lines = []
-    for gain, iip3, turn in ((gain_i, iip3_i, 0.0), (gain_q, iip3_q, -np.pi / 2)):
+    for gain, iip3, side in ((gain_i, iip3_i, 1.0), (gain_q, iip3_q, -1j)):
         im3 = gain * amplitude_of(slope * pin - (slope - 1) * iip3)
-        lines.append(-im3 * np.cos(W[2e6] * t + 0.3 + turn)
-                     + g12 * tone * np.cos(W[12e6] * t + 1.1 + turn) + g22 * tone * np.cos(W[22e6] * t - 0.5 + turn) + drift)
+        lines.append((side * (-im3 * np.exp(1j * (W[2e6] * t + 0.3 + 2 * p)) + z)).real + drift)
     ip, in_ = pair(0.60 + lo, lines[0])
     qp, qn = pair(0.62 - lo, lines[1])
-    return write_wrdata(path, TONE_NAMES, [t, ip, in_, qp, qn, np.full_like(t, pin)])
+    return write_wrdata(path, TONE_NAMES, [t, ip, in_, qp, qn, np.full_like(t, pin), np.full_like(t, phi)])
 
 
 def stack_run(path, gain_i, gain_q):
@@ -125,6 +135,7 @@ class Record(unittest.TestCase):
         for iip3_i, iip3_q in ((-10.0, -12.0), (-12.0, -10.0)):
             rows, figures = tt.record(*self.build(iip3_i, iip3_q))
             self.assertEqual([row["pin_dbm"] for row in rows], [-30.0, -25.0])
+            self.assertFalse(any(row["cycled"] for row in rows))
             for row in rows:
                 self.assertAlmostEqual(row["iip3_i_dbm"], iip3_i, delta=0.05)
                 self.assertAlmostEqual(row["iip3_q_dbm"], iip3_q, delta=0.05)
@@ -153,6 +164,36 @@ class Record(unittest.TestCase):
         text = "\n".join(tt._record_lines(rows, figures, "tones", "stack"))
         self.assertIn("NOT within 3 +- 0.3", text)
 
+    def cycle(self, rings, phases=(0, 90, 180, 270)):
+        stack_run(self.root / "stack" / "tt" / "stack.dat", 11.0, 9.0)
+        for pin in (-30, -25):
+            for phi in phases:
+                folder = self.root / "tones" / f"tt_pin_{pin}_phi_{phi}"
+                folder.mkdir(parents=True, exist_ok=True)
+                tone_run(folder / "two_tone.dat", pin, -10.0, -12.0, 11.0, 9.0, phi=phi,
+                         rings=tuple(ring * 10 ** ((pin + 30) / 20) if index else ring for index, ring in enumerate(rings)))
+        for pin in (-30, -25):
+            shutil.rmtree(self.root / "tones" / f"tt_pin_{pin}")
+        return self.root / "tones", self.root / "stack"
+
+    def test_cycle_takes_out_the_start_transients(self):
+        # rings of 8 mV (fixed) and 20 mV (with the first tone's level and phase) at t = 0
+        rows, figures = tt.record(*self.cycle((8e-3, 20e-3)))
+        for row in rows:
+            self.assertTrue(row["cycled"])
+            self.assertEqual(row["runs"], 4)
+            self.assertAlmostEqual(row["iip3_i_dbm"], -10.0, delta=0.05)
+            self.assertAlmostEqual(row["iip3_q_dbm"], -12.0, delta=0.05)
+        self.assertAlmostEqual(figures["im3_slope_i"], 3.0, delta=0.02)
+        self.assertAlmostEqual(figures["im3_slope_q"], 3.0, delta=0.02)
+        # the phi = 0 run alone is off by more than 0.5 dB at -30 dBm
+        low = rows[0]
+        self.assertGreater(abs(20 * math.log10(low["im3_plain_i_mv"] / low["im3_i_mv"])), 0.5)
+
+    def test_an_incomplete_cycle_fails(self):
+        with self.assertRaisesRegex(MeasureError, "needs 0 alone, or 0, 90, 180, 270"):
+            tt.record(*self.cycle((0.0, 0.0), phases=(0, 120, 240)))
+
     def test_one_level_fails(self):
         tones, stack = self.build(-10.0, -10.0)
         shutil.rmtree(tones / "tt_pin_-25")
@@ -178,7 +219,7 @@ class Record(unittest.TestCase):
     def test_level_not_constant_fails(self):
         t = TIMES
         path = self.root / "tones" / "tt_pin_-30" / "two_tone.dat"
-        write_wrdata(path, TONE_NAMES, [t, *(np.full_like(t, 0.6) for _ in range(4)), -30 + 1e3 * t])
+        write_wrdata(path, TONE_NAMES, [t, *(np.full_like(t, 0.6) for _ in range(4)), -30 + 1e3 * t, 0 * t])
         with self.assertRaisesRegex(MeasureError, "not one constant"):
             tt.measure_run(path)
 
@@ -198,7 +239,7 @@ class Command(unittest.TestCase):
             done = self.run_post(folder=folder)
         self.assertEqual(done.returncode, 0, done.stderr)
         printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-        self.assertEqual(list(printed), ["pin_dbm", "im3_i_mv", "im3_q_mv", "tone12_i_mv", "tone22_i_mv",
+        self.assertEqual(list(printed), ["pin_dbm", "phi_deg", "im3_i_mv", "im3_q_mv", "tone12_i_mv", "tone22_i_mv",
                                          "tone12_q_mv", "tone22_q_mv", "im3_iq_deg"])
         self.assertAlmostEqual(float(printed["pin_dbm"]), -30.0, delta=1e-9)
         self.assertAlmostEqual(float(printed["im3_i_mv"]), 11.0 * amplitude_of(-70.0) * 1e3, delta=1e-3)
