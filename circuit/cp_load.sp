@@ -15,15 +15,17 @@ XIV2n code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XIV3p code3_b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIV3n code3_b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* diode segments: unit W 0.83u L 1u, 48 uA in 26 units (the old unit's current density);
-* base 11 units and binary segments 1, 2, 4, 8 (code3 the msb); L 1u: g_ds 1 % of g_m.
+* diode segments: unit W 0.65u L 1u, 48 uA in 27 units; base 12 units and binary segments 1, 2,
+* 4, 8 (code3 the msb); L 1u: g_ds 1 % of g_m. The unit's width sets V_SG (headroom at ss_cold)
+* against g_L at t = 0 (LO 0 held, all of the branch current on the I pair), where a higher g_L
+* weakens the drains' DIBL feedback on the branch balance under mismatch.
 * select tg ties a segment's gate to its node when codeN = 1, deselect tg to the midpoint when 0.
 * -- out_ip
-XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
-XL0_ip out_ip g0_ip vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
-XL1_ip out_ip g1_ip vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
-XL2_ip out_ip g2_ip vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
-XL3_ip out_ip g3_ip vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
+XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XL0_ip out_ip g0_ip vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XL1_ip out_ip g1_ip vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
+XL2_ip out_ip g2_ip vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
+XL3_ip out_ip g3_ip vdd vdd sg13_lv_pmos w=5.20u l=1u ng=8 ad=0.988p as=1.183p pd=8.24u ps=10.14u
 XS0n_ip g0_ip code0 out_ip vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_ip g0_ip code0_b out_ip vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_ip g0_ip code0_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -41,11 +43,11 @@ XS3p_ip g3_ip code3_b out_ip vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_ip g3_ip code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_ip g3_ip code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_in
-XLB_in out_in out_in vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
-XL0_in out_in g0_in vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
-XL1_in out_in g1_in vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
-XL2_in out_in g2_in vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
-XL3_in out_in g3_in vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
+XLB_in out_in out_in vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XL0_in out_in g0_in vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XL1_in out_in g1_in vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
+XL2_in out_in g2_in vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
+XL3_in out_in g3_in vdd vdd sg13_lv_pmos w=5.20u l=1u ng=8 ad=0.988p as=1.183p pd=8.24u ps=10.14u
 XS0n_in g0_in code0 out_in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_in g0_in code0_b out_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_in g0_in code0_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -63,11 +65,11 @@ XS3p_in g3_in code3_b out_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_in g3_in code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_in g3_in code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qp
-XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
-XL0_qp out_qp g0_qp vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
-XL1_qp out_qp g1_qp vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
-XL2_qp out_qp g2_qp vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
-XL3_qp out_qp g3_qp vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
+XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XL0_qp out_qp g0_qp vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XL1_qp out_qp g1_qp vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
+XL2_qp out_qp g2_qp vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
+XL3_qp out_qp g3_qp vdd vdd sg13_lv_pmos w=5.20u l=1u ng=8 ad=0.988p as=1.183p pd=8.24u ps=10.14u
 XS0n_qp g0_qp code0 out_qp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_qp g0_qp code0_b out_qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_qp g0_qp code0_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -85,11 +87,11 @@ XS3p_qp g3_qp code3_b out_qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_qp g3_qp code3_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_qp g3_qp code3 mid_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qn
-XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=9.13u l=1u ng=11 ad=1.859p as=1.859p pd=14.44u ps=14.44u
-XL0_qn out_qn g0_qn vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 ad=0.2822p as=0.2822p pd=2.34u ps=2.34u
-XL1_qn out_qn g1_qn vdd vdd sg13_lv_pmos w=1.66u l=1u ng=2 ad=0.3154p as=0.5644p pd=2.42u ps=4.68u
-XL2_qn out_qn g2_qn vdd vdd sg13_lv_pmos w=3.32u l=1u ng=4 ad=0.6308p as=0.8798p pd=4.84u ps=7.1u
-XL3_qn out_qn g3_qn vdd vdd sg13_lv_pmos w=6.64u l=1u ng=8 ad=1.262p as=1.511p pd=9.68u ps=11.94u
+XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XL0_qn out_qn g0_qn vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XL1_qn out_qn g1_qn vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
+XL2_qn out_qn g2_qn vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
+XL3_qn out_qn g3_qn vdd vdd sg13_lv_pmos w=5.20u l=1u ng=8 ad=0.988p as=1.183p pd=8.24u ps=10.14u
 XS0n_qn g0_qn code0 out_qn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0p_qn g0_qn code0_b out_qn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD0n_qn g0_qn code0_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -210,3 +210,10 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    0 leaves about 1.3 dB of reach at tt. The image row binds g_c/g_L at the landing, the cross loop
    binds g_c/g_L(0), and the core's fixed conductance sits in both: the reach above the landing
    is what is left between them (trim_reach, open).
+3. **Branch balance under mismatch past 3 % with the wider diode units.** The 0.83 um units of
+   the re-sized load raised g_L at the t = 0 state (LO 0 held, the whole branch current on the
+   I pair), which weakens the LNA drains' DIBL feedback that evens out M1 and M2: sample 10 of
+   lna_boost gave 3.04 % (row branch_balance_mm, `.ci/run` of commit f29966e), against 2.91 % with
+   the first load. Bleeders at 35 uA did not move it (3.04 %). Fix: units of 0.65 um, base 12:
+   2.95 % at tt, with the load's headroom at 0.497 V at ss_cold (0.61 um units gave 2.92 % but
+   0.490 V; 0.70 um gave 2.99 % and 0.505 V) and the cross loop at 48.2 deg at ss_cold.
