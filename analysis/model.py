@@ -6,8 +6,8 @@ signoff runs it once per corner and mismatch sample, from the project's root, wi
 SIGNOFF_HEADER, SIGNOFF_NETLIST (the listed cells, the core extracted), SIGNOFF_VDD and
 SIGNOFF_SEED (empty for a corner's plain run).
 
-1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf at
-   two RF levels, the stack deck's operating point at every code) give the model's parameters
+1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf,
+   model_im3, the stack deck's operating point at every code) give the model's parameters
    (analysis.model_char), written to model.params; no parameter is typed in. model_rf holds the
    core's outputs at the load's common mode, and cp_ac and cp_dc bias the load with the core's
    own node current, passed back and forth until the two agree within 5 mV;
@@ -21,8 +21,8 @@ SIGNOFF_SEED (empty for a corner's plain run).
    (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope.
 
 A mismatch sample (SIGNOFF_SEED set) serves the irr row alone: it characterises at its seed
-without the large RF level (the core's cubic g3 set to 0, the load's kept) and prints no
-iip3_dbm. Any failed simulation or unread figure exits 1.
+without model_im3 (the core's cubic g3 set to 0, the load's kept) and prints no iip3_dbm.
+Any failed simulation or unread figure exits 1.
 """
 
 import argparse
@@ -42,7 +42,9 @@ TARGET = 20.0
 BITS = 4
 STEP_NS = 0.1
 EVERY = 5
-RF_SMALL_DBM, RF_LARGE_DBM = -40.0, -25.0
+RF_SMALL_DBM = -40.0
+# model_im3's level a tone: IM3 34 dB under the tones at tt, in its cubic regime
+RF_IM3_DBM = -25.0
 VT = 5e-3
 VCM_TOL = 5e-3
 IIP3_DBM = (-30.0, -25.0)
@@ -183,8 +185,8 @@ def characterise(runner, large=True):
     cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in model_char.ENDS})
     _, mixer_log = runner.deck("mixer_in")
     g1 = model_char.lna_g1(mixer_log)
-    big = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_LARGE_DBM:g}"})[0] / "model_rf.dat" if large else None
-    rf = model_char.core(small / "model_rf.dat", big, emf_of(RF_SMALL_DBM), emf_of(RF_LARGE_DBM), VT)
+    im3 = runner.deck("model_im3", params={"vcm": f"{vcm:.6f}", "rf_dbm": f"{RF_IM3_DBM:g}"})[0] / "model_im3.dat" if large else None
+    rf = model_char.core(small / "model_rf.dat", VT, emf_of(RF_SMALL_DBM), im3, emf_of(RF_IM3_DBM))
     _, op_log = runner.deck("stack", control=OP_CONTROL)
     state = model_char.t0_state(op_log)
     table = model_char.assemble(load, cubic, g1, rf, state)

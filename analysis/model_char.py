@@ -11,8 +11,9 @@ Phasors refer to cos; the decks' RF sources are SIN, whose envelope is amp e^(-j
                 sinks' current, so the load is biased as in the stack at this corner
     load_cubic  cp_dc's sweeps: the pair's cubic k_L and the cross pairs' k_c at codes 0, 8, 15
     lna_g1      mixer_in's log: g1, the branch current difference per incident volt, LO 0 held
-    core        model_rf's runs at two RF levels: the RF-to-IF transfer G = g1 c_m and its cubic,
-                the mixer's I/Q ratio, the IF output admittance (2 x 2) and the offset current
+    core        model_rf's run: the RF-to-IF transfer G = g1 c_m, the mixer's I/Q ratio, the IF
+                output admittance (2 x 2) and the offset current; model_im3's: the cubic, from
+                the IM3 line of the iip3 row's own tones
     t0_state    the stack deck's operating point at every code: v0 of each pair, and the EMF
     assemble    all of it as the model's parameter table
 
@@ -34,6 +35,9 @@ R_S = 50.0
 # model_rf: the RF tone's offset from the LO and the IF test tones on the I and Q pairs
 F_RF, F_I, F_Q = 20e6, 40e6, 60e6
 WINDOW = (20e-9, 70e-9)
+# model_im3: the iip3 row's tones and a window of whole periods of them and of the LO
+F_IM = (12e6, 22e6)
+WINDOW_IM3 = (40e-9, 540e-9)
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -178,17 +182,18 @@ def node_current(path):
     return current
 
 
-def core(small, large, emf_small, emf_large, vt):
-    """model_rf's two runs (wrdata paths; large None: no cubic, G3 = 0) at source EMFs emf_small
-    and emf_large (V peak) with IF
-    test tones of vt (V, each node; the pair's differential-mode voltage is vt). Returns {G, G3,
-    iq, y (2 x 2 complex admittance, S, at F_I for its I column and F_Q for its Q column), i0}.
+def core(small, vt, emf_small, im3=None, emf_im3=None):
+    """model_rf's run (wrdata path) at source EMF emf_small (V peak) with IF test tones of vt (V,
+    each node; the pair's differential-mode voltage is vt), and model_im3's run (None: no cubic,
+    G3 = 0) at EMF emf_im3 a tone. Returns {G, G3, iq, y (2 x 2 complex admittance, S, at F_I for
+    its I column and F_Q for its Q column), i0}.
 
-    The core's IF current into a pair is i = G a + (3/4) G3 |a|^2 a - y v + i0: G and G3 from the
-    RF tone on the I pair at the two levels; iq = j i_Q/i_I for the RF tone, the mixer's own Q
-    current against -j times its I current; y from the IF test tones (i = -y v)."""
-    if not (emf_small > 0 and vt > 0 and (large is None or emf_large > emf_small)):
-        raise MeasureError("model_rf's levels must be positive, the large one above the small one")
+    The core's IF current into a pair is i = G a + (3/4) G3 |a|^2 a - y v + i0: G from the RF
+    tone on the I pair; iq = j i_Q/i_I for it, the mixer's own Q current against -j times its I
+    current; y from the IF test tones (i = -y v); G3 from the IM3 line at 2 F_IM[0] - F_IM[1] on the
+    I pair: (3/4) G3 a1^2 conj(a2) with both tones' envelopes amp e^(-j pi/2) at t = 0."""
+    if not (emf_small > 0 and vt > 0 and (im3 is None or emf_im3 > 0)):
+        raise MeasureError("model_rf's and model_im3's levels must be positive")
     t, i_i, i_q = _dm_currents(small)
     pi, mean_i = fit_phasors(t, i_i, (F_RF, F_I, F_Q), *WINDOW)
     pq, mean_q = fit_phasors(t, i_q, (F_RF, F_I, F_Q), *WINDOW)
@@ -197,14 +202,14 @@ def core(small, large, emf_small, emf_large, vt):
     if abs(g) == 0 or abs(pi[F_RF]) == 0:
         raise MeasureError("model_rf shows no IF current from the RF tone")
     g3 = 0j
-    if large is not None:
-        tl, i_il, _ = _dm_currents(large)
-        pl, _ = fit_phasors(tl, i_il, (F_RF, F_I, F_Q), *WINDOW)
-        a_large = emf_large / 2 * cmath.exp(-0.5j * math.pi)
-        g_large = pl[F_RF] / a_large
-        # G(a) = G + (3/4) G3 |a|^2 at both levels
-        g3 = (g_large - g) / (0.75 * (abs(a_large) ** 2 - abs(a_small) ** 2))
-        g = g - 0.75 * g3 * abs(a_small) ** 2
+    if im3 is not None:
+        f3 = 2 * F_IM[0] - F_IM[1]
+        ti, i_i3, _ = _dm_currents(im3)
+        p3, _ = fit_phasors(ti, i_i3, (f3, *F_IM, 2 * F_IM[1] - F_IM[0]), *WINDOW_IM3)
+        a = emf_im3 / 2 * cmath.exp(-0.5j * math.pi)
+        g3 = p3[f3] / (0.75 * a * a * a.conjugate())
+        if not abs(p3[f3]) > 1e-6 * abs(p3[F_IM[0]]):
+            raise MeasureError("model_im3 shows no IM3 at the IF")
     v = -1j * vt  # the pair's differential-mode voltage vt sin: phasor -j vt
     y = np.array([[-pi[F_I] / v, -pi[F_Q] / v], [-pq[F_I] / v, -pq[F_Q] / v]])
     return {"G": g, "G3": g3, "iq": 1j * pq[F_RF] / pi[F_RF], "y": y, "i0": complex(mean_i, mean_q),

@@ -4,7 +4,8 @@
 
 Reads the run's spec/values.csv (every judged figure, a row per corner and parameter) and
 report.json (each row's verdict), the configuration's rows (signoff/jamix.toml and the locked
-limits it includes) and signoff/pending, and writes:
+limits it includes), signoff/pending and the records made outside the run (make two-tone, make
+boost, make rx-noise), and writes:
   doc/datasheet.md                        every row with its limit, its figure at each corner,
                                           before or after trim, and its source
   README.md, between the results markers  one line a row: worst figure, where, status
@@ -36,6 +37,21 @@ TRIM_STATE = {
     "lna_boost": "code 8",
     "mixer_in": "code 8",
     "cp_ac": "all 16 codes",
+    "model": "after trim on the model (the engine's code)",
+    "sar": "-",
+    "flow": "-",
+}
+# rows whose figure is not a transistor bench's: their source as the datasheet names it
+ROW_SOURCE = {
+    "iip3": "model (block benches, core extracted)",
+    "irr": "model (block benches, core extracted)",
+    "model_agreement": "model against extracted layout",
+    "sar_landing": "model",
+    "sar_bench": "RTL and model (Icarus)",
+    "sar_reset": "RTL (Icarus)",
+    "flow_route": "routed trim_sar (stock OpenROAD flow)",
+    "flow_setup": "routed trim_sar (stock OpenROAD flow)",
+    "flow_hold": "routed trim_sar (stock OpenROAD flow)",
 }
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 # the drawn core in a bench's simulated cells: Magic's extraction heads its netlist with this
@@ -134,7 +150,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
-def build(run, config, pending_path, label):
+def build(run, config, pending_path, label, record_args=None):
     rows = load_rows(config)
     values = load_values(os.path.join(run, "spec", "values.csv"))
     with open(os.path.join(run, "report.json")) as handle:
@@ -159,7 +175,9 @@ def build(run, config, pending_path, label):
             at = [v[2] for v in mine if v[1].split(" ")[0] == corner]
             per_corner[corner] = fmt(worst(row, at)) if at else "-"
         sources = sorted({SOURCE.get(v[3], v[3]) for v in mine}) or ["-"]
-        if mine and sources == ["schematic"]:
+        if key in ROW_SOURCE and mine:
+            sources = [ROW_SOURCE[key]]
+        elif mine and sources == ["schematic"]:
             sources = [core_view(run, bench)]
         if mine:
             w = worst(row, [v[2] for v in mine])
@@ -185,8 +203,95 @@ def build(run, config, pending_path, label):
         "nets inside the core and so simulates its cells as schematics, with the core's extracted wiring",
         "on those nets (circuit/core_wires.sp). 'pending' rows stand in signoff/pending with their reason.", "",
         "| row | what | limit | tt | ss_cold | ff_hot | trim | source | status |",
-        "|---|---|---|---|---|---|---|---|---|", *sheet, ""])
+        "|---|---|---|---|---|---|---|---|---|", *sheet, "",
+        *(records(run, values, *record_args) if record_args else [])])
     return readme_block, datasheet
+
+
+K_B = 1.380649e-23
+_PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
+
+
+def printed(path):
+    """The 'name = number' lines of a record's log: {name: value}; fails on a missing file, a
+    repeated name or a value that is not a finite number."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (run its make target first)")
+    found = {}
+    for name, value in _PRINTED.findall(open(path).read()):
+        if name in found:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return found
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{where}: no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def receiver_nf_db(nf_db, gain_db, load_noise_nv):
+    """The receiver estimate at the IF: the balun-LNA's noise factor plus the load's and the next
+    stage's own output noise referred to the port through the gain (gain_db against the incident
+    wave, so EMF/2; the source's noise is 4 k 290 K R_S in its EMF)."""
+    per_emf = 10 ** (gain_db / 20) / 2
+    source = math.sqrt(4 * K_B * 290 * 50.0) * per_emf
+    return 10 * math.log10(10 ** (nf_db / 10) + (load_noise_nv * 1e-9 / source) ** 2)
+
+
+def records(run, values, two_tone, boost, rx_noise):
+    """The datasheet's figures from outside the sign-off run, each with its source."""
+    at = lambda row, corner: [v[2] for v in values if v[0] == row and v[1].split(" ")[0] == corner]
+    lines = ["## Records outside the sign-off run", ""]
+    gains = {corner: at("function_corners", corner) for corner in CORNERS}
+    if all(gains.values()):
+        spread = [g[0] for g in gains.values()]
+        lines += [f"**Gain before trim** (code 8, the stack on transistors, extracted core; the run above): "
+                  + ", ".join(f"{corner} {gains[corner][0]:.2f} dB" for corner in CORNERS)
+                  + f"; spread {max(spread) - min(spread):.2f} dB over the three corners.", ""]
+    nf, gain = at("nf", "tt"), at("gain", "tt")
+    load = printed(rx_noise)
+    (noise,) = need(load, ["load_noise_nv"], rx_noise)
+    if nf and gain:
+        lines += [f"**Receiver noise figure at the IF, an estimate (DR8):** {receiver_nf_db(nf[0], gain[0], noise):.1f} dB at tt. "
+                  f"It adds to the balun-LNA's nf ({nf[0]:.2f} dB: .noise at 2.44 GHz with LO 0 held, extracted core; the run "
+                  f"above) the load's and the next stage's own noise at 2 MHz ({noise:.1f} nV/sqrt(Hz) differential at code 8: "
+                  f"rx_noise, .noise, schematic; `{rx_noise}`) referred to the port through the trimmed gain "
+                  f"({gain[0]:.2f} dB at tt). ngspice has no periodic noise analysis: the switching core's noise folding "
+                  "and its flicker noise are not in it.", ""]
+    tone = printed(two_tone)
+    iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
+    model_iip3 = at("iip3", "tt")
+    lines += [f"**Two-tone at tt on transistors (DR10):** IIP3 {iip3_t:.2f} dBm (tones at LO+12 and LO+22 MHz, -30 dBm "
+              f"each, the whole stack at code 8, extracted core; IM3 slope {slope_i:.2f} and {slope_q:.2f} dB per dB "
+              f"between -30 and -25 dBm; the load rejects the tones by {rej12:.1f} and {rej22:.1f} dB; "
+              f"`{two_tone}`), against the model's iip3 "
+              + (f"{model_iip3[0]:.2f} dBm at tt at its trimmed code (the run above)." if model_iip3 else "(not in the run above)."), ""]
+    rows = []
+    runs = {label: {**printed(os.path.join(boost, folder, "run.log")), **printed(os.path.join(boost, folder, "post.log"))}
+            for label, folder in (("in", "tt_boost_1.0"), ("out", "tt_boost_0.0"))}
+    for name, what in (("rin_lna_ohm", "R_in of the LNA alone, ohm"), ("rin_ohm", "R_in with the coil, ohm"),
+                       ("lna_gm_ms", "LNA gain: drain current difference per incident volt, mS"),
+                       ("s11_db", "S11 at 2.44 GHz, dB"), ("nf_db", "nf, dB"), ("inv_current_ua", "inverter current, uA")):
+        a, b = (need(runs[label], [name], boost)[0] for label in ("in", "out"))
+        rows.append(f"| {what} | {a:.4g} | {b:.4g} |")
+    lines += ["**What the gain boost buys** (tt, the core's cells as schematics with its extracted wiring; "
+              f"the boost taken out by holding M1's gate at its bias through C1; `{boost}`):", "",
+              "| at tt | boost in | boost out |", "|---|---|---|", *rows, ""]
+    lines += ["## Plots", "",
+              "Each made by a committed script from a run (`make plots`, `make model-plots`); the caption names the run.", "",
+              "![gain against code](gain_code.png)", "", "![IF response](if_response.png)", "",
+              "![S11 with bondwire](s11_bondwire.png)", "", "![NF shares](nf_shares.png)", "",
+              "![start-up](startup.png)", "", "![blixer_core layout](blixer_core_layout.png)", "",
+              "![trim_sar layout](trim_sar_layout.png)", ""]
+    return lines
 
 
 def replace_block(text, begin, end, block):
@@ -205,8 +310,11 @@ def _main(argv=None):
     parser.add_argument("--label", default="the run `signoff run signoff/jamix.toml`")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--two-tone", default="build/two-tone/record.txt", help="make two-tone's record")
+    parser.add_argument("--boost", default="build/boost/spec/boost", help="make boost's run folders")
+    parser.add_argument("--rx-noise", default="build/rx-noise/spec/rx_noise/tt/post.log", help="make rx-noise's post log")
     args = parser.parse_args(argv)
-    block, sheet = build(args.run, args.config, args.pending, args.label)
+    block, sheet = build(args.run, args.config, args.pending, args.label, (args.two_tone, args.boost, args.rx_noise))
     text = open(args.readme).read()
     open(args.readme, "w").write(replace_block(text, "<!-- results:begin -->", "<!-- results:end -->", block))
     open(args.datasheet, "w").write(sheet)

@@ -181,7 +181,7 @@ class Core(unittest.TestCase):
         for y in ([[1.0e-4, -0.6e-4], [0.7e-4, 1.2e-4]], [[1.2e-4, 0.7e-4], [-0.6e-4, 1.0e-4]]):
             y = [[complex(v, 1e-6) for v in row] for row in y]
             path = core_data(self.work / "small.dat", 2.1e-3 * cmath.exp(-0.3j), y, 95e-6, emf, iq=-1.02j)
-            rf = model_char.core(path, None, emf, model.emf_of(-25), 5e-3)
+            rf = model_char.core(path, 5e-3, emf)
             self.assertAlmostEqual(abs(rf["G"]), 2.1e-3, delta=2e-6)
             self.assertAlmostEqual(cmath.phase(rf["G"]), -0.3, delta=2e-3)
             for r in range(2):
@@ -190,15 +190,27 @@ class Core(unittest.TestCase):
             self.assertAlmostEqual(abs(rf["iq"]), 1.02, delta=2e-3)  # j i_Q / i_I
             self.assertAlmostEqual(model_char.node_current(path), 95e-6, delta=0.2e-6)
 
-    def test_cubic_from_two_levels(self):
-        small, large = model.emf_of(-40), model.emf_of(-25)
-        g, g3 = 2.0e-3 + 0j, -0.3 + 0.1j
-        y = [[1e-4 + 0j, 0j], [0j, 1e-4 + 0j]]
-        gain = lambda emf: g + 0.75 * g3 * (emf / 2) ** 2
-        rf = model_char.core(core_data(self.work / "s.dat", gain(small), y, 1e-4, small),
-                             core_data(self.work / "l.dat", gain(large), y, 1e-4, large), small, large, 5e-3)
+    def test_cubic_from_the_im3_line(self):
+        from conftest import simulator_times, write_wrdata
+        import numpy as np
+        emf = model.emf_of(-25)
+        g3 = -0.02 + 0.06j
+        a = emf / 2 * cmath.exp(-0.5j * math.pi)
+        t = simulator_times(540e-9, 2e-12, 20e-12, seed=5)
+        ph = lambda z, f: (z * np.exp(2j * math.pi * f * t)).real
+        f1, f2 = model_char.F_IM
+        # the tones' IF currents, the lower IM3 line and a smaller upper one (a core with memory)
+        i_i = ph(2e-3 * a, f1) + ph(2e-3 * a, f2) + ph(0.75 * g3 * a * a * a.conjugate(), 2 * f1 - f2) + ph(0.3e-6, 2 * f2 - f1)
+        cols = [-1e-4 + i_i, -1e-4 - i_i, -1e-4 + 0 * t, -1e-4 + 0 * t]
+        im3 = write_wrdata(self.work / "im3.dat", ["time", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)", "i(vsup)"], [t, *cols, 0 * t])
+        small = core_data(self.work / "s.dat", 2e-3, [[1e-4 + 0j, 0j], [0j, 1e-4 + 0j]], 1e-4, model.emf_of(-40))
+        rf = model_char.core(small, 5e-3, model.emf_of(-40), im3, emf)
         self.assertAlmostEqual(abs(rf["G3"] - g3) / abs(g3), 0, delta=0.01)
-        self.assertAlmostEqual(abs(rf["G"] - g) / abs(g), 0, delta=1e-4)
+        self.assertEqual(model_char.core(small, 5e-3, model.emf_of(-40))["G3"], 0)
+        flat = write_wrdata(self.work / "flat.dat", ["time", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)", "i(vsup)"],
+                            [t, -1e-4 + ph(2e-3 * a, f1), -1e-4 - ph(2e-3 * a, f1), *cols[2:], 0 * t])
+        with self.assertRaisesRegex(MeasureError, "no IM3"):
+            model_char.core(small, 5e-3, model.emf_of(-40), flat, emf)
 
     def test_no_current_fails(self):
         path = core_data(self.work / "z.dat", 2e-3, [[1e-4, 0], [0, 1e-4]], -1e-6, model.emf_of(-40))

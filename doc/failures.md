@@ -217,3 +217,11 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    the first load. Bleeders at 35 uA did not move it (3.04 %). Fix: units of 0.65 um, base 12:
    2.95 % at tt, with the load's headroom at 0.497 V at ss_cold (0.61 um units gave 2.92 % but
    0.490 V; 0.70 um gave 2.99 % and 0.505 V) and the cross loop at 48.2 deg at ss_cold.
+4. **The model's IIP3 was 7 dB optimistic.** g3 from the compression of one tone at LO+20 MHz
+   (-40 and -25 dBm) gave iip3 -3.4 dBm at tt (model), while the transistor two-tone gave
+   -10.3 dBm (make two-tone, first load). The extracted core alone with its outputs held, two
+   tones at LO+12 and LO+22 MHz at -25 dBm, gave 0.71 uA of IM3 at +2 MHz against 0.30 uA from
+   the compression's g3, and 0.39 uA at +32 MHz: the core's IM3 has memory (the lower line is
+   2.4 times the upper), which a cubic fitted to one tone cannot see. Fix: model_im3, the core
+   with the row's own two tones, gives g3 from the +2 MHz line: iip3 -7.5 dBm at tt (model).
+   What is left between model and transistors is recorded in the README (two-tone at tt).
