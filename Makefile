@@ -30,17 +30,19 @@ SJ ?= 2
 stack-codes:
 	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
 
-# each block's shortest bench and start-up at each crossing, two runs at a time (start-up about
-# 10 min a corner, so it goes first); then build/crossings/summary.md. Narrow it with
-# XB (benches), XC (corners) and XS (start-up's corners): make crossings XS=ss_hot
-XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop
+# each block's shortest bench, the trim (the engine on the model and its confirming stack run)
+# and start-up at each crossing, XJ runs at a time (start-up about 23 min of CPU a corner, so it
+# goes first); then build/crossings/summary.md. Narrow it with XB (benches), XC (corners) and
+# XS (start-up's corners): make crossings XS=ss_hot
+XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop trim
 XC ?= $(CROSSINGS)
 XS ?= $(CROSSINGS)
+XJ ?= 2
 crossings:
 	@mkdir -p build/crossings
 	@( for c in $(XS); do echo startup $$c; done; \
 	   for b in $(XB); do for c in $(XC); do echo $$b $$c; done; done ) | \
-	  SIGNOFF=$(SIGNOFF) xargs -P 2 -L 1 sh crossings/run.sh
+	  SIGNOFF=$(SIGNOFF) xargs -P $(XJ) -L 1 sh crossings/run.sh
 	$(PYTHON) -m analysis.crossings build/crossings --config crossings/jamix.toml
 
 # DR10: the transistor two-tone at tt (outside CI): two tones at LO+12 and LO+22 MHz at two levels

@@ -12,7 +12,6 @@ each group, as nf_post prints them. An estimate from .noise with one LO phase he
 """
 
 import argparse
-import math
 import os
 import sys
 
@@ -34,30 +33,9 @@ LEFT_OUT = ("load", "next")
 
 
 def measure(values, temp_k, groups=GROUPS):
-    """The figures from the raw file's [(name, value)], in print order."""
-    for name in ("onoise_spectrum", "inoise_spectrum"):
-        if sum(1 for each, _ in values if each == name) != 1:
-            raise MeasureError(f"the noise plot has {name} not exactly once")
-    spectra = dict((name, value) for name, value in values if name in ("onoise_spectrum", "inoise_spectrum"))
-    total = spectra["onoise_spectrum"] ** 2
-    if not (total > 0 and spectra["inoise_spectrum"] > 0):
-        raise MeasureError("the output or input noise is not positive")
-    powers = nf_post.group_powers(nf_post.device_totals(values), groups)
-    summed = sum(powers.values())
-    if abs(summed / total - 1) > 0.01:
-        raise MeasureError(f"the devices' noise adds to {summed / total:.4f} of onoise_spectrum^2, not 1")
-    reference = 4 * nf_post.K_B * 290 * nf_post.R_S * total / spectra["inoise_spectrum"] ** 2
-    lna = total - powers["rs"] - sum(powers[name] for name in LEFT_OUT)
-    figures = {
-        "nf_db": 10 * math.log10(1 + lna / reference),
-        "nf_rx_db": 10 * math.log10(1 + (total - powers["rs"]) / reference),
-        "rs_temp_k": 290 * powers["rs"] / reference,
-    }
-    if abs(figures["rs_temp_k"] - temp_k) > 0.5:
-        raise MeasureError(f"the port resistor's noise reads {figures['rs_temp_k']:.2f} K, not the run's {temp_k:.2f} K")
-    for name, power in powers.items():
-        figures[f"share_{name}_pct"] = 100 * power / total
-    return figures
+    """The figures from the raw file's [(name, value)], in print order: the nf bench's measure
+    (analysis.nf_post) on this deck's instance groups."""
+    return nf_post.measure(values, temp_k, groups, LEFT_OUT)
 
 
 def _main(argv=None):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from analysis.waves import MeasureError, run_cli
 
-ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "startup", "stack"]
+ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "trim", "startup", "stack"]
 _ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
 _EXIT = re.compile(r"^exit (\d+)$")
 

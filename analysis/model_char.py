@@ -144,25 +144,9 @@ def lna_g1(text):
 
 
 def fit_phasors(t, y, freqs, t0, t1):
-    """Continuous least squares of y over [t0, t1] on cos and sin at each frequency, a constant
-    and a drift (the quadrature of analysis.gainfit). Returns ({f: phasor a - j b}, mean)."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t[0] > t0 or t[-1] < t1:
-        raise MeasureError(f"the data ({t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns) do not cover {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns")
-    nodes, weights = gainfit._nodes(t, t0, t1, min(1e-9, 0.01 / max(freqs)))
-    values = np.interp(nodes, t, y)
-    middle, half = 0.5 * (t0 + t1), 0.5 * (t1 - t0)
-    columns = []
-    for f in freqs:
-        columns += [np.cos(2 * math.pi * f * nodes), np.sin(2 * math.pi * f * nodes)]
-    columns += [np.ones_like(nodes), (nodes - middle) / half]
-    basis = np.column_stack(columns)
-    root = np.sqrt(weights)
-    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
-    if rank < basis.shape[1]:
-        raise MeasureError("the phasor fit is singular")
-    return {f: complex(solution[2 * k], -solution[2 * k + 1]) for k, f in enumerate(freqs)}, float(solution[-2])
+    """analysis.gainfit.fit_lines as phasors: ({f: a - j b}, the constant at the window's middle)."""
+    lines = gainfit.fit_lines(t, y, freqs, t0, t1)
+    return {f: complex(lines[f]["a"], -lines[f]["b"]) for f in freqs}, lines["offset"]
 
 
 def _dm_currents(path):

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import model
-from analysis.plots import BLACK, COLOURS, GREY, Axes, Canvas, _caption
+from analysis.plots import COLOURS, GREY, Axes, Canvas, _caption
 from analysis.waves import MeasureError, run_cli
 
 CORNERS = ("tt", "ss_cold", "ff_hot")

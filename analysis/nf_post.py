@@ -129,8 +129,9 @@ def group_powers(totals, groups=GROUPS):
     return powers
 
 
-def measure(values, temp_k):
-    """The nf bench's figures from the raw file's [(name, value)] (see the module's text)."""
+def measure(values, temp_k, groups=GROUPS, left_out=LEFT_OUT):
+    """The nf bench's figures from the raw file's [(name, value)] (see the module's text); another
+    deck's instance groups and the groups it leaves out may be given."""
     spectra = {name: value for name, value in values if name in ("onoise_spectrum", "inoise_spectrum")}
     for name in ("onoise_spectrum", "inoise_spectrum"):
         if sum(1 for each, _ in values if each == name) != 1:
@@ -138,13 +139,13 @@ def measure(values, temp_k):
     total = spectra["onoise_spectrum"] ** 2
     if not (total > 0 and spectra["inoise_spectrum"] > 0):
         raise MeasureError("the output or input noise is not positive")
-    powers = group_powers(device_totals(values))
+    powers = group_powers(device_totals(values), groups)
     summed = sum(powers.values())
     if abs(summed / total - 1) > 0.01:
         raise MeasureError(f"the devices' noise adds to {summed / total:.4f} of onoise_spectrum^2, not 1")
     gain_sq = total / spectra["inoise_spectrum"] ** 2
     reference = 4 * K_B * 290 * R_S * gain_sq
-    lna = total - powers["rs"] - sum(powers[name] for name in LEFT_OUT)
+    lna = total - powers["rs"] - sum(powers[name] for name in left_out)
     figures = {
         "nf_db": 10 * math.log10(1 + lna / reference),
         "nf_rx_db": 10 * math.log10(1 + (total - powers["rs"]) / reference),

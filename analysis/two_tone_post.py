@@ -45,7 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import gainfit, stack_post
-from analysis.waves import MeasureError, check_scale, read_wrdata, run_cli
+from analysis.waves import MeasureError, read_wrdata, run_cli
 
 F_IM3, F_TONE1, F_TONE2 = 2e6, 12e6, 22e6
 FREQS = (F_IM3, F_TONE1, F_TONE2)
@@ -57,51 +57,8 @@ CYCLE = (0.0, 90.0, 180.0, 270.0)
 
 
 def fit_lines(t, y, freqs=FREQS, t0=gainfit.T0, t1=gainfit.T1):
-    """Least squares of cosines and sines at freqs, an offset and a drift over [t0, t1].
-
-    The residual's integral over the window is minimised, as analysis.gainfit does for one
-    tone. Returns {f: {a, b, amplitude, phase_deg}} (amplitude cos(w t + phase)) and the rms
-    residual as 'rms_residual'."""
-    t = check_scale(t)
-    y = np.asarray(y, dtype=float)
-    if y.shape != t.shape:
-        raise MeasureError(f"the waveform has {y.size} points, its time {t.size}")
-    if not np.all(np.isfinite(y)):
-        raise MeasureError("the waveform holds NaN or inf")
-    freqs = tuple(float(f) for f in freqs)
-    if not freqs or not all(math.isfinite(f) and f > 0 for f in freqs) or len(set(freqs)) != len(freqs):
-        raise MeasureError(f"the fit frequencies must be distinct and positive, not {freqs!r}")
-    if not (math.isfinite(t0) and math.isfinite(t1) and t1 > t0):
-        raise MeasureError(f"an empty fit window, {t0!r} to {t1!r} s")
-    slack = 1e-9 * (t1 - t0)
-    if t[0] > t0 + slack or t[-1] < t1 - slack:
-        raise MeasureError(f"the fit window {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns is not covered by the data "
-                           f"({t[0] * 1e9:.6g} to {t[-1] * 1e9:.6g} ns)")
-    t0, t1 = max(t0, t[0]), min(t1, t[-1])
-    unknowns = 2 * len(freqs) + 2
-    inside = np.count_nonzero((t >= t0) & (t <= t1))
-    if inside < 2 * unknowns:
-        raise MeasureError(f"only {inside} samples lie in the fit window for {unknowns} unknowns")
-    nodes, weights = gainfit._nodes(t, t0, t1, min(1e-9, 0.01 / max(freqs)))
-    values = np.interp(nodes, t, y)
-    middle, half = 0.5 * (t0 + t1), 0.5 * (t1 - t0)
-    columns = []
-    for f in freqs:
-        w = 2 * math.pi * f
-        columns += [np.cos(w * nodes), np.sin(w * nodes)]
-    basis = np.column_stack(columns + [np.ones_like(nodes), (nodes - middle) / half])
-    root = np.sqrt(weights)
-    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
-    if rank < unknowns:
-        raise MeasureError(f"the fit at {freqs} Hz over {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns is singular")
-    residual = values - basis @ solution
-    lines = {}
-    for index, f in enumerate(freqs):
-        a, b = solution[2 * index], solution[2 * index + 1]
-        lines[f] = {"a": float(a), "b": float(b), "amplitude": math.hypot(a, b),
-                    "phase_deg": math.degrees(math.atan2(-b, a))}
-    lines["rms_residual"] = float(math.sqrt(np.sum(weights * residual**2) / (t1 - t0)))
-    return lines
+    """analysis.gainfit.fit_lines at the two-tone's lines by default."""
+    return gainfit.fit_lines(t, y, freqs, t0, t1)
 
 
 def _wrap_deg(angle):

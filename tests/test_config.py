@@ -1,7 +1,9 @@
-"""The trim command simulates what the stack bench simulates: every drawn cell of
-signoff/jamix.toml (one with a layout key) is in the trim bench's cell list, so that
-SIGNOFF_NETLIST carries its extracted netlist and the deck's schematic include is dropped."""
+"""The trim and model commands simulate what the stack bench simulates: every drawn cell of
+signoff/jamix.toml (one with a layout key) is in their cell lists, so that SIGNOFF_NETLIST
+carries its extracted netlist and the decks' schematic includes are dropped; and every cell that
+their decks include (mixer_in's core cells and core_wires among them) is listed."""
 
+import re
 import tomllib
 import unittest
 
@@ -15,18 +17,35 @@ def bench(config, name):
     return found[0]
 
 
-class TrimCells(unittest.TestCase):
+COMMANDS = ("trim", "model")
+# the decks that each command runs through SIGNOFF_NETLIST
+DECKS = {"trim": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf"),
+         "model": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf", "model_im3")}
+
+
+class CommandCells(unittest.TestCase):
+    def setUp(self):
+        self.config = tomllib.loads((ROOT / "signoff/jamix.toml").read_text())
+        self.cells = {cell["name"] for cell in self.config.get("cell", [])}
+
     def test_drawn_cells_are_listed(self):
-        config = tomllib.loads((ROOT / "signoff/jamix.toml").read_text())
-        drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+        drawn = {cell["name"] for cell in self.config.get("cell", []) if cell.get("layout")}
         self.assertTrue(drawn, "no drawn cell in signoff/jamix.toml")
-        listed = set(bench(config, "trim")["cell"])
-        self.assertEqual(drawn - listed, set(), "drawn cells missing from the trim bench's cell list")
+        for name in COMMANDS:
+            listed = set(bench(self.config, name)["cell"])
+            self.assertEqual(drawn - listed, set(), f"drawn cells missing from the {name} bench's cell list")
 
     def test_listed_cells_exist(self):
-        config = tomllib.loads((ROOT / "signoff/jamix.toml").read_text())
-        cells = {cell["name"] for cell in config.get("cell", [])}
-        self.assertEqual(set(bench(config, "trim")["cell"]) - cells, set())
+        for name in COMMANDS:
+            self.assertEqual(set(bench(self.config, name)["cell"]) - self.cells, set())
+
+    def test_included_leaf_cells_are_listed(self):
+        for name in COMMANDS:
+            listed = set(bench(self.config, name)["cell"])
+            for deck in DECKS[name]:
+                text = (ROOT / "bench" / f"{deck}.sp").read_text()
+                included = set(re.findall(r"(?m)^\.include circuit/(\w+)\.sp", text)) & self.cells
+                self.assertEqual(included - listed, set(), f"bench/{deck}.sp includes cells the {name} bench does not list")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,13 @@ Topology in 65 nm CMOS" (IEEE Journal of Solid-State Circuits, 2014), sections I
 The whole receiver is transistors in ngspice and converts at all three corners. The
 balun-LNA, gain boost and mixer quads are drawn as one core (`layout/blixer_core.tcl`, Magic on
 the kit's generators, 173 x 82 um) that passes DRC and LVS; every bench that instantiates the
-core simulates its extracted netlist (capacitance). The model, the trim engine and its flow are
-not built yet: they stand in `signoff/pending` with every row not met.
+core simulates its extracted netlist (capacitance). A real-number SystemVerilog model
+(`model/jamix_rx.sv`) takes its parameters from block benches simulated at the run's corner and
+seed; the 4-bit trim engine (`rtl/trim_sar.sv`) runs on that model, its code is confirmed on
+transistors, and the engine goes through the kit's stock OpenROAD flow. The datasheet
+(`doc/datasheet.md`) lists every figure with its corner, trim state and source. `signoff` is the
+project's sign-off command; only SIGNOFF PASS is signed off, and what is not met yet stands in
+`signoff/pending`.
 
 ![blixer_core layout](doc/blixer_core_layout.png)
 
@@ -31,13 +36,27 @@ not built yet: they stand in `signoff/pending` with every row not met.
         vss        |         +-- C2 --> M2 CS (gate) ------- lna_n -----+   +------------+     C_d across each pair, tail-fed
                   vss                                                                          PMOS pairs Q->I and I->Q
  iref --> bias_gen --> ib_lna (M1/M2 bias diode), ib_gb (inverter PMOS), ib_cp (cross-pair tails)
- code[3:0] --> cp_load (default 8); trim: the `trim` bench predicts it and confirms it on transistors
+ code[3:0] --> cp_load (default 8) <-- trim_sar (req / cmp_valid / cmp from the tester)
 ```
 
 Cells, one file each in `circuit/`: `coil_lm`, `match_net`, `balun_lna`, `gain_boost`,
 `iq_mixer`, `cp_load`, `bias_gen`; levels `blixer_core` (the drawn core: balun_lna, gain_boost,
 iq_mixer) and `jamix_rx` (the macro's top and its pins); `core_wires`, the drawn core's
 extracted wiring on its inner nets for benches that cut them.
+
+## Ports
+
+| port | dir | what |
+|---|---|---|
+| rf_in | in | antenna port, single-ended 50 ohm, through the bondpad (bench: 1.5 nH bondwire) |
+| lo_0, lo_90, lo_180, lo_270 | in | 4-phase 25 % LO at 2.44 GHz, 0 to vdd (bench: 50 ohm sources, 30 ps edges) |
+| out_ip, out_in, out_qp, out_qn | out | IF outputs, differential I and Q at 2 MHz, each loaded by the next stage (0.5 pF, 150 kohm across each pair) |
+| code0..code3 | in | load trim code, CMOS levels; default 8 (1000b), set by trim_sar |
+| iref | in | bias reference, 10 uA into the pin |
+| vdd, vss | supply | 1.14 to 1.26 V |
+
+trim_sar (`rtl/trim_sar.sv`, `doc/trim_sar.md`): clk, rst_n, start, cmp_valid, cmp (1 = gain above
+20 dB, from the production tester), code[3:0], req, busy, done.
 
 ## Results
 
@@ -146,47 +165,56 @@ project row met; the stretch row nf_stretch missed at four of them. Worst figure
 Each departure has its cause and the run that showed it in `doc/failures.md`.
 
 - Branch currents: M1 and M2 are one device (five 10-finger units each) biased from one
-  six-finger diode at 25 uA, 189 and 193 uA at tt, about 1 % apart; M1's gate is
-  AC-coupled from the boost output, which has an R-C load.
+  six-finger diode at 25 uA, about 1 % apart at tt; M1's gate is AC-coupled from the boost
+  output, which has an R-C load.
 - Mixer switches W 8 um (in the plan's 8 to 12 um), chosen on the balun-LNA's noise at the load
   pair and on the LNA drains' headroom (0.32 V at ss_cold with LO 0 held).
 - Q quad outputs swapped so that a tone above the LO turns at +2 MHz, where the load's pole is.
-- Load: g_L, g_c and C_d at 0.6 of the plan's (C_d 14 pF across each pair, g_c 0.36 mS at
-  tt), with 50 uA of each node's 100 uA in a strong-inversion bleeder, so that the diodes keep
-  their V_SG; base of 12 units, g_L = g0 (1 + 0.066 code); two more ports on cp_load (xq_p,
-  xq_n) for the loop probe. The drawn core's drain nets and the LNA's own output conductance at
-  the IF load the pole as about 13 more units, which narrows the trim's span to 3.7 dB.
-- Bias: ib_lna 25 uA, 50 uA in bias_gen's branches (plan 30 uA); power 648 uW at tt after trim (extracted core)
-  against the plan's 612 uW.
-- The gain at code 8 is 21.1 dB at tt on the extracted core, 19.4 to 22.5 dB over the corners
-  and crossings: code 15 still gives 20.8 and 20.9 dB at ss_cold and ss_cold_bcs, so the trim
-  ends on code 15 there, and code 0 leaves only 1.1 dB of reach at ff_hot_wcs (pending
-  `trim_reach`).
+- The core's own IF output admittance: with the LO running, the drain nets' switched capacitance
+  adds about 0.1 mS of conductance and -0.06 mS of cross coupling to each pair (model bench,
+  model_rf; it grows with the outputs' common mode). The load is sized with it in: g_c 0.50 mS
+  and C_d 17.5 pF a pair put the pole with the core at 2 MHz (the load alone sits at 2.3 to
+  2.4 MHz, inside the 1.6 to 2.45 MHz row), and a diode base of 12 units of 0.65 um (g_L(0)
+  0.20 mS, 0.0136 mS a code) keeps the cross loop's margin at code 0. Bleeders carry 30 uA of
+  each node's 100 uA.
+- The trim lands at codes 2 to 6 at the three corners rather than about code 8: the image row
+  binds g_c/g_L at the landing, the cross loop binds g_c/g_L(0), and the core's fixed
+  conductance sits in both (pending `trim_reach`).
+- The model's IIP3: the core's IM3 has memory, so its g3 comes from the core's own IM3 line at
+  the row's tones (model_im3), not from one tone's compression.
+- Bias: ib_lna 25 uA, 50 uA in bias_gen's branches (plan 30 uA).
 
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
-ngspice 45, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and
-Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
+ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Verilator, Yosys (with read_slang),
+OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python
+packages and fails when a tool is missing).
 
     make          # the main job: the whole stack at typical, code 8; prints the conversion gain
-    make test     # draws the core, extracts it, runs the unit tests, then `signoff run` on
-                  # each configuration in signoff/
+    make test     # draws the core, extracts it, lints trim_sar, runs the unit tests, then
+                  # `signoff run` on each configuration in signoff/
 
 `signoff run signoff/jamix.toml` simulates every bench at the three locked corners (tt,
-ss_cold, ff_hot), with 30 fixed-seed mismatch samples at tt where a row asks for them, and
-holds each figure to the specification's limits; `signoff run signoff/blixer_core.toml` checks
-the drawn core alone (DRC, LVS, extraction, its drain-loss rows and a planted layout fault).
-The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`, which `.ci/run` prints first: it lists
-every row not met yet, with its figure and reason, and every part not built yet.
+ss_cold, ff_hot), with 30 fixed-seed mismatch samples at tt where a row asks for them, runs the
+model, the trim engine's benches and its flow, plants the faults, and holds each figure to the
+specification's limits; `signoff run signoff/blixer_core.toml` checks the drawn core alone (DRC,
+LVS, extraction, its drain-loss rows and a planted layout fault). The last line of each is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, which `.ci/run` prints first: every row not met yet, with its figure and
+reason, and every part not built yet.
 
 While designing: `make bench B=s11 C=ss_cold` runs one bench at one corner
 (`signoff sim signoff/jamix.toml BENCH --corner C`); `make layout` writes
-build/gds/blixer_core.gds and `make layout-png` its picture; `make stack-codes` runs the stack at
-codes 0, 8 and 15 at every corner and crossing (`SC=tt` for one corner, `SJ=4` for four runs at a
-time); `make crossings` runs each block's shortest bench and start-up at the five crossings of
-`crossings/jamix.toml` and writes build/crossings/summary.md. Neither of the last two runs in CI.
+build/gds/blixer_core.gds and `make layout-png` its picture; `make sar` lints the engine and runs
+its benches; `make flow` takes it through the stock flow into build/flow and `make flow-png`
+draws it. Outside CI, each recorded below with its run: `make stack-codes` (the stack at codes 0,
+8 and 15 at every corner and crossing), `make crossings` (each block's shortest bench, the trim
+and start-up at the five crossings of `crossings/jamix.toml`, XJ runs at a time), `make
+two-tone` (the transistor two-tone at tt), `make boost` (the gain boost in and out), `make
+rx-noise` (the load's noise at the IF), `make plots` and `make model-plots` (the datasheet's
+pictures), and `python3 -m analysis.results` (the README's table and the datasheet from a run).
 
 ## Benches
 
@@ -199,7 +227,10 @@ wire loads.
 |---|---|---|---|
 | `stack` | whole receiver, 600 ns transient, code 8; `analysis/stack_post.py` fits the IF tone | extracted | function_typ, function_corners, stack_op_current, stack_cm_split |
 | `startup` | 100 ns supply ramp in a 2 us run, LO running; `analysis/startup_post.py` | extracted | startup, startup_cm_split |
-| `trim` | command: the code predicted from a code-8 stack run and the load's response (cp_ac), then confirmed with its neighbour on the stack (`analysis/trim.py`) | extracted | gain, power |
+| `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
+| `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code; 30 samples | extracted (mixer_in: schematic) | iip3, irr |
+| `sar` | command (`tb/sar.sh`): the engine around the model, every DR7 and R2-2 case on two parameter sets, and the Icarus reset test | RTL | sar_bench, sar_reset |
+| `flow` | command (`flow/run.sh`): the kit's stock OpenROAD flow on trim_sar, then each of its slow and fast corners alone in OpenSTA with a 5 % derate | routed layout | flow_route, flow_setup, flow_hold |
 | `s11` | .ac, LO 0 held, whole macro, bondwire parameter | extracted | s11, s11_bondwire |
 | `nf` | .noise at the load pair, LO 0 held, shares by instance; `analysis/nf_post.py` | extracted | nf, nf_stretch |
 | `loop` | Tian's probe: cross loop (differential and common mode) at codes 0, 8, 15 with the load biased by I_B/2 sinks, and the gain-boost loop | schematic | stability, cm_loop, loop_bias |
@@ -208,6 +239,15 @@ wire loads.
 | `mixer_in` | switch current over LNA branch current at 2.44 GHz, each LO phase held; 30 samples | schematic | mixer_in_loss, mixer_quad_balance |
 | `cp_ac` | the load's g_L at all 16 codes, pole centre and bandwidth, IRR and I/Q balance at codes 0, 8, 15; 30 samples | none (load alone) | load_headroom, trim_step, cm_conductance, load_irr, load_iq_gain, load_iq_phase, load_pole_centre |
 | `core_rc` | (blixer_core.toml) omega R_sw C of each LNA drain net from the impedance into the outputs, LO 0 held | extracted | drain_loss, drain_balance |
+| `two_tone` | (record) the whole stack at code 8 with tones at LO+12 and LO+22 MHz, two levels, four start phases each; `analysis/two_tone_post.py` | extracted | none |
+| `boost` | (record) R_in, the LNA's gain, S11 and nf with the gain boost in and out | schematic | none |
+| `rx_noise` | (record) the load's and the next stage's noise at 2 MHz, for the receiver estimate | none (load alone) | none |
+
+Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): `m2_gate_from_boost`
+(a circuit slip, caught by lna_polarity), `cd_width_slip` (the load's C_d a tenth of its size,
+moving the model's pole and IM3: caught by iip3), `sar_restart_drops_req` (a logic slip in
+trim_sar's restart, caught by sar_bench), and in blixer_core.toml `quad_lo_swapped` (a layout
+slip, caught by LVS).
 
 <!-- times:begin -->
 CPU time of one run of each bench at tt (single-thread ngspice), measured on this project's
@@ -238,10 +278,14 @@ CPU each). On a 2-core machine that is about 81 minutes.
 ## Files
 
 `circuit/` cells and levels; `layout/` the core's Magic script, the EXTBlock fix for its rppd and
-the picture's script; `bench/` ngspice decks; `analysis/` the measurement code (gain fit, settle
-measure, noise groups, offset bound, trim command, crossings summary, results) with its tests in
-`tests/` (planted faults in `tests/faults/`); `signoff/` the two configurations, the copy of the
-locked limits and the pending list; `crossings/` the configuration of the corner crossings
-(outside CI); `doc/` the datasheet, the design review's findings (`design_review.rst`), the
-failure notes (`failures.md`), the trim engine's description (`trim_sar.md`) and the layout's
-picture.
+the picture's script; `bench/` ngspice decks (the rows' benches, the model's block benches
+`model_rf`, `model_im3`, `cp_dc`, and the records' decks); `model/` the real-number model; `rtl/`
+the trim engine; `tb/` its benches and the model's SystemVerilog tops (tone, gain fit, runs);
+`flow/` the stock-flow script for the engine; `analysis/` the measurement code (gain fit, settle
+measure, noise groups, offset bound, the model's characterisation and command, the trim command,
+two-tone, gain-boost, crossings, plots, results) with its tests in `tests/` (planted faults in
+`tests/faults/`, test inputs in `tests/cases/`); `signoff/` the two configurations, the copy of
+the locked limits and the pending list; `crossings/` the configuration of the corner crossings
+(outside CI); `doc/` the datasheet and its plots, the design review's findings
+(`design_review.rst`), the failure notes (`failures.md`), the trim engine's description
+(`trim_sar.md`) and the layouts' pictures.
