@@ -7,7 +7,8 @@ them), its other relative .include lines made absolute from the project's root, 
 .param lines for what the header sets (vdd) taken out, so the corner's value holds; a deck's
 .control block can be swapped for another. Each folder gets a .spiceinit (one thread, the kit's
 OSDI models). A run fails on a non-zero exit or a log line with "Error" or "error:" (or a
-time-step or abort message).
+time-step or abort message). No run has a time-out of its own: the bench's own limit in signoff
+(its minutes) holds the whole command.
 """
 
 import os
@@ -105,7 +106,7 @@ def log_failures(text):
     return [line.strip() for line in text.split("\n") if _LOG_FAILURE.search(line)]
 
 
-def run_deck(folder, deck, spiceinit, ngspice="ngspice", minutes=20.0):
+def run_deck(folder, deck, spiceinit, ngspice="ngspice"):
     """Run one deck in a fresh folder; returns its log's text (run.log), or raises MeasureError."""
     folder = Path(folder)
     if folder.exists():
@@ -116,11 +117,9 @@ def run_deck(folder, deck, spiceinit, ngspice="ngspice", minutes=20.0):
     env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([ngspice, "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise MeasureError(f"{ngspice} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice had not finished after {minutes:g} minutes in {folder}") from None
     (folder / "ngspice.out").write_bytes(done.stdout)
     log = folder / "run.log"
     text = (log.read_text(errors="replace") if log.is_file() else "") + done.stdout.decode(errors="replace")

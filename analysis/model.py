@@ -1,6 +1,6 @@
 """The model command bench: jamix_rx's real-number model at one corner and seed.
 
-    python3 -m analysis.model [--minutes 20]
+    python3 -m analysis.model
 
 signoff runs it once per corner and mismatch sample, from the project's root, with SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST (the listed cells, the core extracted), SIGNOFF_VDD and
@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import decks, gainfit, model_char
-from analysis.waves import MeasureError, number, run_cli
+from analysis.waves import MeasureError, run_cli
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 20.0
@@ -99,8 +99,8 @@ end
 class Model:
     """The model's runs in Icarus, in work/sv."""
 
-    def __init__(self, work, root=ROOT, minutes=20.0):
-        self.work, self.root, self.minutes = Path(work), Path(root), minutes
+    def __init__(self, work, root=ROOT):
+        self.work, self.root = Path(work), Path(root)
         self.work.mkdir(parents=True, exist_ok=True)
 
     def icarus(self, name, sources, plusargs):
@@ -120,7 +120,7 @@ class Model:
             if done.returncode != 0:
                 raise MeasureError(f"iverilog failed on {name}: {(done.stderr or done.stdout).strip()[:300]}")
         done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True,
-                              timeout=self.minutes * 60, cwd=folder)
+                              cwd=folder)
         text = done.stdout + done.stderr
         if done.returncode != 0 or "error" in text.lower() or "FATAL" in text:
             raise MeasureError(f"the model's run {name} failed: {text.strip()[-300:]}")
@@ -131,8 +131,8 @@ class Runner(Model):
     """The command's runs at one corner: decks through SIGNOFF_HEADER and SIGNOFF_NETLIST, and the
     model in Icarus, each in its own folder under work."""
 
-    def __init__(self, work, root=ROOT, minutes=20.0):
-        super().__init__(work, root, minutes)
+    def __init__(self, work, root=ROOT):
+        super().__init__(work, root)
         self.header = Path(decks.environment("SIGNOFF_HEADER"))
         self.netlist = Path(decks.environment("SIGNOFF_NETLIST"))
         for path in (self.header, self.netlist):
@@ -159,7 +159,7 @@ class Runner(Model):
                                  what=f"bench/{name}.sp")
         folder = self.work / (name + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
         start = decks.child_cpu()
-        log = decks.run_deck(folder, built, self.spiceinit, minutes=self.minutes)
+        log = decks.run_deck(folder, built, self.spiceinit)
         self.cpu += decks.child_cpu() - start
         return folder, log
 
@@ -222,7 +222,7 @@ def run_model(runner, params, first, last, t_end_ns, tones, name):
     """The model from the t = 0 state at codes first..last with up to two tones [(f, amp)]."""
     tones = list(tones) + [(0.0, 0.0)] * (2 - len(tones))
     out = runner.work / "sv" / f"{name}.dat"
-    plusargs = [f"+jamix_params={params}", f"+code_first={first}", f"+code_last={last}", f"+t_end_ns={t_end_ns:g}",
+    plusargs = [f"+jamix_params={Path(params).resolve()}", f"+code_first={first}", f"+code_last={last}", f"+t_end_ns={t_end_ns:g}",
                 f"+f1_hz={tones[0][0]:.9e}", f"+amp1={tones[0][1]:.9e}", f"+f2_hz={tones[1][0]:.9e}",
                 f"+amp2={tones[1][1]:.9e}", f"+every={EVERY}", f"+out={out}"]
     runner.icarus("model_run", SV["model"], plusargs)
@@ -244,7 +244,7 @@ def gains(runner, params, emf):
 
 def engine(runner, params, emf):
     """The trim engine on the model: (code, [(trial code, gain, cmp)]) from tb/model_trim.sv."""
-    text = runner.icarus("model_trim", SV["trim"], [f"+jamix_params={params}", f"+amp={emf / 2:.9e}"])
+    text = runner.icarus("model_trim", SV["trim"], [f"+jamix_params={Path(params).resolve()}", f"+amp={emf / 2:.9e}"])
     trials, code = [], None
     for line in text.split("\n"):
         words = line.split()
@@ -297,11 +297,9 @@ def iip3(runner, params, code, dbm, gain_lin):
 
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.model", description=__doc__.split("\n")[0])
-    parser.add_argument("--minutes", default="20", help="time-out of one run (default 20)")
-    args = parser.parse_args(argv)
-    minutes = number(args.minutes, "--minutes")
+    parser.parse_args(argv)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    runner = Runner(Path(decks.environment("SIGNOFF_DIR")).resolve(), minutes=minutes)
+    runner = Runner(Path(decks.environment("SIGNOFF_DIR")).resolve())
     corner = os.environ.get("SIGNOFF_CORNER", "?") + (f" sample {os.environ['SIGNOFF_SEED']}" if sample else "")
     table, emf, notes = characterise(runner, large=not sample)
     params = runner.work / "model.params"

@@ -51,7 +51,7 @@ def trim_log(path):
 def plot_gain(run, path):
     canvas = Canvas(640, 420)
     axes = Axes(canvas, (80, 80, 610, 380), (0, 15), (16, 24), range(0, 16, 3), range(16, 25, 2),
-                "load code", "gain, dB", "conversion gain against code: model (lines), transistors (squares)")
+                "load code", "gain, dB", "gain: model (lines), transistors (squares)")
     _, y20 = axes.map(0, 20)
     x0, _ = axes.map(0, 0)
     x1, _ = axes.map(15, 0)
@@ -62,8 +62,8 @@ def plot_gain(run, path):
         axes.plot(range(16), table, colour)
         x, y = axes.map(code, gain)
         canvas.fill(x - 5, y - 5, x + 5, y + 5, colour)
-        legend.append((f"{corner}: code {code}, {gain:.2f} dB", colour))
-    axes.legend(legend)
+        legend.append((f"{corner} code {code} {gain:.2f} db", colour))
+    axes.legend(legend, "bottom left")
     _caption(canvas, [Path(run) / "spec" / "trim"])
     canvas.save(path)
 

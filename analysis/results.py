@@ -266,6 +266,15 @@ def records(run, values, two_tone, boost, rx_noise):
                   f"rx_noise, .noise, schematic; `{rx_noise}`) referred to the port through the trimmed gain "
                   f"({gain[0]:.2f} dB at tt). ngspice has no periodic noise analysis: the switching core's noise folding "
                   "and its flicker noise are not in it.", ""]
+    corners = []
+    for corner in CORNERS:
+        log = os.path.join(run, "spec", "model", corner, "command.log")
+        if os.path.isfile(log):
+            irr, code = need(printed(log), ["irr_db", "model_code"], log)
+            corners.append(f"{corner} {irr:.2f} dB at code {code:.0f}")
+    if corners:
+        lines += ["**Image rejection at each corner without mismatch** (model, after the engine's trim on the model; "
+                  "the irr row itself is the tt mismatch run): " + ", ".join(corners) + ".", ""]
     tone = printed(two_tone)
     iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
     model_iip3 = at("iip3", "tt")

@@ -1,6 +1,6 @@
 """The trim command bench: the engine on the model, its code confirmed on transistors.
 
-    python3 -m analysis.trim [--target 20] [--minutes 20]
+    python3 -m analysis.trim [--target 20]
 
 signoff runs it from the project's root once per corner, with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST (the listed cells, the core extracted) and SIGNOFF_VDD. At the corner:
@@ -29,13 +29,12 @@ from analysis.waves import MeasureError, number, run_cli
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.trim", description=__doc__.split("\n")[0])
     parser.add_argument("--target", default=str(model.TARGET), help="gain target, dB (default 20)")
-    parser.add_argument("--minutes", default="20", help="time-out of one run (default 20)")
     args = parser.parse_args(argv)
-    target, minutes = number(args.target, "--target"), number(args.minutes, "--minutes")
+    target = number(args.target, "--target")
     if target != model.TARGET:
         raise MeasureError(f"the engine's tester compares with {model.TARGET:g} dB; --target {target:g} would not be its landing")
     vdd = number(decks.environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    runner = model.Runner(Path(decks.environment("SIGNOFF_DIR")).resolve(), minutes=minutes)
+    runner = model.Runner(Path(decks.environment("SIGNOFF_DIR")).resolve())
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     table, emf, notes = model.characterise(runner, large=False)
     params = runner.work / "model.params"

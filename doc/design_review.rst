@@ -75,7 +75,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - g_L = g0 (1 + 0.071 code) as built (plan 0.0733); g_c/g_L from 2.25 to 1.09.
      - ``loop`` at codes 0, 8, 15 at every corner (row ``stability``); ``cp_ac`` trim steps;
        the fitted model gain at codes 0, 8, 15 and ``sar_landing`` come with the model.
-     - held for the plan; fixed in the circuit, part pending. Cross-loop margin at code 0: 51.9 to 54.9 deg (three corners), 51.1 to 54.9 deg at the crossings; steps at most 0.60 dB; the model rows are pending.
+     - held for the plan; fixed. Cross-loop margin at code 0: 48.2 deg worst (ss_cold; loop, three corners) with the re-sized load; steps at most 0.53 dB (trim_step); the model's fitted gain at every code at each corner is printed by the trim bench, and the engine lands 0.04 to 0.26 dB from 20 dB on the model (sar_landing) and 20.30 to 20.60 dB on transistors (gain), in the README run.
    * - DR7
      - major
      - The engine's handshake could take several decisions from one held cmp_valid, take a
@@ -84,28 +84,27 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - req per trial after a settle count; first synchronised cmp_valid while req is high;
        start on its rising edge; reset code 8.
      - The ``sar`` bench cases and the Icarus reset test, with the engine.
-     - not built yet: pending ``trim_engine``, ``sar_bench``; the rules are in
-       ``doc/trim_sar.md``.
+     - fixed. ``rtl/trim_sar.sv`` to ``doc/trim_sar.md``; the ``sar`` bench runs every DR7 case around the model on two parameter sets: failures 0 (sar_bench), unknown outputs 0 after reset in Icarus (sar_reset); the planted slip ``sar_restart_drops_req`` is caught (README run).
    * - DR8
      - major
      - The noise budget priced the load without naming the node the bench reads.
      - The ``nf`` row reads the LNA differential output at 2.44 GHz with LO 0 held; the
        IF-referred receiver NF is a separate datasheet estimate.
      - ``nf`` prints per-device shares at every corner, ff_hot included.
-     - held for the plan; fixed for the LNA-output row. nf 5.80 to 6.65 dB with shares at three corners (README run); the receiver NF estimate is pending (receiver_nf_estimate).
+     - held for the plan; fixed. nf 5.84 to 6.05 dB with shares at three corners (README run); the receiver estimate at the IF, labelled an estimate, is in the datasheet (``rx_noise`` with the nf and the trimmed gain at tt).
    * - DR9
      - major
      - The model's cubic on the complex envelope puts no IM3 at +2 MHz: the IIP3 row would
        pass for any g3.
      - Band-pass cubic (3/4) g3 abs(v)^2 v; the load's cubic on Re z and Im z.
      - A known-answer test of the model, then the ``iip3`` row.
-     - not built yet: pending ``model``.
+     - fixed. ``model/jamix_rx.sv`` applies (3/4) g3 abs(a)^2 a to the envelope and the load's cubic to Re z and Im z; ``tests/test_model.py`` checks the +2 MHz line against (3/4) g3 a1^2 a2 times the +2 MHz transfer within 0.1 dB, tones in both orders and of unequal amplitude, and fails iip3 with g3 = 0; iip3 -9.43 dBm worst (ss_cold, model, README run). g3 comes from the extracted core's own IM3 line at the row's tones (``model_im3``): a cubic fitted to one tone's compression read the IM3 7.6 dB low (doc/failures.md).
    * - DR10
      - major
      - LNA devices in weak inversion limit IIP3 at about -15 dBm at the port.
      - M2 at g_m/I_D about 15; M1 linearised by the boost loop.
      - ``model`` iip3 at every corner; the transistor two-tone at tt against the model.
-     - M2's g_m/I_D is in ``circuit/balun_lna.sp``; the iip3 row is pending with the model.
+     - held: iip3 -9.43 to -5.20 dBm over three corners (model, README run); the transistor two-tone at tt (``make two-tone``, code 8) gives -10.42 dBm against the model's -7.49 dBm at the same code: the model is 2.9 dB optimistic, and the transistors keep 4.6 dB of margin. A likely cause, not tested: the core's IF output admittance depends on the outputs' voltage (0.076 to 0.114 mS for 41 mV of common mode at ss_cold, model_rf), a nonlinearity at the IF nodes that the model leaves out.
    * - DR11
      - minor
      - The gain fit's settling bias is not 0.5 dB: it depends on code (bandwidth) and on the
@@ -113,7 +112,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - Bias stated per code; the model reproduces the deck's start, window and fit.
      - ``tests/test_gainfit.py``: decaying tones at 1.7 and 3.6 MHz bandwidth and two start
        phases against an independent quadrature.
-     - held for the plan; the measurement states its bias. The unit tests pass (pytest); the model side comes with the model.
+     - fixed. The unit tests of the fit pass (pytest); the model reproduces the deck's start (the stack's t = 0 state at every code), window and fit, and agrees with the transistors within 0.26 to 0.34 dB at the trimmed code at three corners (model_agreement, README run).
    * - DR12
      - minor
      - The start-up bench ramped over 2 us, and its settle figure could not see a latched
@@ -148,7 +147,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        1000b; never raise req while cmp_valid is high.
      - A ``sar`` bench case with a slow tester across a restart, and a start edge while req
        is high.
-     - not built yet: the rule is in ``doc/trim_sar.md``; pending ``sar_restart_handshake``.
+     - closed. The restart rule is built into ``rtl/trim_sar.sv``; the ``sar`` bench's slow tester holds cmp_valid across a restart and raises start while req is high, and the planted slip that drops req on a restart edge fails 16 checks (sar_bench).
    * - R3-1
      - major
      - The nf row read the LNA drains, where the held switch's channel noise counts in full
@@ -222,7 +221,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        on the cut nets (``circuit/core_wires.sp``, held to the extraction within 5 % by
        ``tests/test_core_wires.py``); nf sums its shares by instance prefix outside the core.
      - Each bench's view named in the README; nf on the extracted core at three corners.
-     - fixed (README run).
+     - fixed (README run); the model's RF-to-IF transfer (g1 c_m), its cubic and the core's IF admittance come from the extracted core (``model_rf``, ``model_im3``).
    * - R4-3
      - major
      - The t = 0 state (LO 0 held) leaves the branch difference on the I pair, which the pole
@@ -232,8 +231,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        averages.
      - Row ``t0_offset`` at 30 samples, bounded at 30 mV (2 dB of fitted gain at the worst
        start phase, ``analysis/offset_bound.py``); the nominal ``branch_balance`` row stays.
-     - fixed for the circuit: worst sample 21.5 mV (README run); the model's start state is
-       pending with the model.
+     - fixed: worst sample 19.5 mV (t0_offset, README run); the model starts from the stack's own t = 0 state at every code (a .op of the stack deck at the corner and seed), and agrees within 0.34 dB (model_agreement).
    * - R4-4
      - major
      - The window "code 8 within 1 dB of 20 dB" cannot leave 1.5 dB of reach at code 0, and
@@ -243,15 +241,11 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        their V_SG).
      - The stack at codes 0, 8 and 15 at every corner and crossing on the extracted core
        (``make stack-codes``).
-     - open in part: code 8 gives 21.13 dB at tt (make stack-codes); code 0 gives 21.11 dB at
-       ff_hot_wcs (1.11 dB of reach) and code 15 stays above 20 dB at ss_cold and ss_cold_bcs
-       (20.80, 20.94 dB): code 8 spreads 3.1 dB over the corners and crossings against a
-       3.7 dB trim span (pending ``trim_reach``, ``doc/failures.md``).
+     - open in part: the load was re-sized for the image row once the core's IF admittance was known, and the trim now lands at code 3 at tt, 7 at ss_cold and 0 at ff_hot (trim, README run), where code 0 is 0.21 dB above 20 dB on the model and 20.52 dB on transistors; the reach at each corner and crossing is in the README (pending ``trim_reach``, ``doc/failures.md``).
    * - R4-5
      - major
      - With extraction, samples, faults and the 5-run trim the sign-off run nears 180 to 235
        core-minutes, past CI's time on 2 cores.
      - The trim's 3-run predictor; start-up recorded as CPU; faults aimed at short benches.
      - The README's CPU table and the run's total core-minutes.
-     - fixed: 162 core-minutes for the whole ``.ci/run``, start-up about 23 minutes of CPU a
-       corner (README's CPU table); the planted faults aim at lna_polarity and at LVS.
+     - fixed: the trim is the engine on the model with one confirming stack run; the README's CPU table gives each bench and the whole run; the model-moving fault aims at iip3 (three model runs), not at irr's 30 samples.

@@ -38,7 +38,7 @@ class Known(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.work = Path(self.folder.name)
-        self.runner = model.Model(self.work, minutes=2)
+        self.runner = model.Model(self.work)
 
     def tearDown(self):
         self.folder.cleanup()
