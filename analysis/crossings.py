@@ -4,7 +4,9 @@
 BENCH --corner C --samples 0`, into build/crossings/BENCH.CORNER.log (signoff's own output,
 then "exit N"). This reads those logs and writes build/crossings/summary.md: the corners,
 then a line per bench and corner with the figures that signoff printed and each row met or
-missed. It exits 1 when a run gave no rows or a binding row was missed or not measured.
+missed. A row that the limits bind to named corners (power at typical only) is printed with
+"outside its corners" and does not bind at a crossing. It exits 1 when a run gave no rows or
+a binding row was missed or not measured.
 """
 
 import argparse
@@ -18,6 +20,7 @@ from analysis.waves import MeasureError, run_cli
 ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "trim", "startup", "stack"]
 _ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
 _EXIT = re.compile(r"^exit (\d+)$")
+_DETAIL = re.compile(r"^(\S+) ?(\S*) \((at (?:most|least)) (\S+)\)")
 
 
 def load_config(path):
@@ -62,6 +65,36 @@ def _verdict(status):
     return "met" if status.startswith("met") else "missed" if status.startswith("missed") else "not measured"
 
 
+def worst_table(seen, rows):
+    """The worst figure of each row over the crossings, from (row, corner, verdict, detail)."""
+    worst = {}
+    for name, corner, verdict, detail in seen:
+        match = _DETAIL.match(detail)
+        if not match:
+            continue
+        value, unit, sense, limit = float(match[1]), match[2], match[3], match[4]
+        entry = worst.setdefault(name, {"limit": f"{sense} {limit}", "unit": unit, "missed": [],
+                                        "value": value, "where": corner, "sense": sense})
+        if verdict != "met":
+            entry["missed"].append(corner)
+        if (value > entry["value"]) if sense == "at most" else (value < entry["value"]):
+            entry["value"], entry["where"] = value, corner
+    lines = ["| row | limit | worst at the crossings | where | status |", "|---|---|---|---|---|"]
+    for name, entry in worst.items():
+        row = rows.get(name, {})
+        bound = row.get("corners")
+        if entry["missed"]:
+            status = "missed at " + ", ".join(entry["missed"])
+            if bound is not None:
+                status += f" (row bound to {', '.join(bound)})"
+            elif row.get("stretch"):
+                status += " (stretch)"
+        else:
+            status = "met"
+        lines.append(f"| {name} | {entry['limit']} | {entry['value']:.4g} {entry['unit']} | {entry['where']} | {status} |")
+    return "\n".join(lines) + "\n"
+
+
 def summary(folder, config):
     """The markdown table and whether every run and binding row held."""
     folder = Path(folder)
@@ -75,16 +108,23 @@ def summary(folder, config):
                          names.index(corner) if corner in names else len(names), corner, log))
     if not logs:
         raise MeasureError(f"no BENCH.CORNER.log in {folder}: run make crossings")
-    lines, counts, good = [], {"met": 0, "missed": 0, "not measured": 0}, True
+    seen = []
+    lines, counts, good = [], {"met": 0, "missed": 0, "not measured": 0, "outside its corners": 0}, True
     for _, bench, _, corner, log in sorted(logs):
         figures, found, code = parse_log(log.read_text(errors="replace"), bench)
         cells = []
         for name, status, detail in found:
             stretch = rows.get(name, {}).get("stretch", False)
+            bound = rows.get(name, {}).get("corners")
             verdict = _verdict(status)
+            detail = detail.replace(f" at {corner}", "")
+            seen.append((name, corner, verdict, detail))
+            if bound is not None and corner not in bound and verdict != "not measured":
+                counts["outside its corners"] += 1
+                cells.append(f"{name}: {verdict} outside its corners ({', '.join(bound)}), {detail}")
+                continue
             counts[verdict] += 1
             good &= stretch or verdict == "met"
-            detail = detail.replace(f" at {corner}", "")
             cells.append(f"{name}{' (stretch)' * stretch}: **{verdict}**, {detail}" if verdict != "met"
                          else f"{name}{' (stretch)' * stretch}: met, {detail}")
         if not found:
@@ -98,7 +138,8 @@ def summary(folder, config):
         "",
         f"Each block's shortest bench and start-up at the corners of {config} that the lock leaves out:",
         "`signoff sim CONFIG BENCH --corner C --samples 0`, one run a bench and corner, schematic.",
-        f"{len(logs)} runs; rows {counts['met']} met, {counts['missed']} missed, {counts['not measured']} not measured.",
+        f"{len(logs)} runs; rows {counts['met']} met, {counts['missed']} missed, {counts['not measured']} not measured;",
+        f"{counts['outside its corners']} figures of rows bound to other corners, printed and not binding.",
         "",
         "| corner | process | vdd | temp | res, cap, hbt |",
         "|---|---|---|---|---|",
@@ -106,7 +147,8 @@ def summary(folder, config):
     for corner in corners:
         passives = ", ".join(str(corner.get(key, "typ")) for key in ("res", "cap", "hbt"))
         head.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
-    head += ["", "| bench | corner | figures | rows |", "|---|---|---|---|"]
+    head += ["", "Worst figure of each row:", "", worst_table(seen, rows),
+             "| bench | corner | figures | rows |", "|---|---|---|---|"]
     return "\n".join(head + lines) + "\n", good
 
 

@@ -38,14 +38,23 @@ class Summary(unittest.TestCase):
         self.assertTrue(good)
         self.assertIn("| nf | ss_hot | ss_hot: nf_db=6.856", text)
         self.assertIn("nf_stretch (stretch): **missed**", text)
+        self.assertIn("| nf_stretch | at most 5.5 | 6.856 dB | ss_hot | missed at ss_hot (stretch) |", text)
         self.assertIn("| ss_hot | ss | 1.14 | 70 | wcs, wcs, wcs |", text)
+
+    def test_a_row_bound_to_other_corners_does_not_bind(self):
+        self.copy("trim.ss_hot.log")
+        text, good = summary(self.folder, ROOT / CONFIG)
+        self.assertTrue(good)
+        self.assertIn("power: missed outside its corners (tt), 790 uW", text)
+        self.assertIn("1 figures of rows bound to other corners", text)
+        self.assertIn("| power | at most 760 | 790 uW | ss_hot | missed at ss_hot (row bound to tt) |", text)
 
     def test_a_row_not_measured_fails(self):
         self.copy("nf.ss_hot.log", "s11.ss_hot.log")
         text, good = summary(self.folder, ROOT / CONFIG)
         self.assertFalse(good)
         self.assertIn("s11: **not measured**", text)
-        self.assertLess(text.index("| s11 |"), text.index("| nf |"))
+        self.assertLess(text.index("| s11 | ss_hot |"), text.index("| nf | ss_hot |"))
 
     def test_a_run_without_rows_fails(self):
         (self.folder / "loop.ss_hot.log").write_text("signoff: error: the configuration can't be read\nexit 2\n")

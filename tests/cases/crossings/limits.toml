@@ -19,3 +19,9 @@ stretch = true
 name = "s11"
 figure = "s11.s11_db"
 max = -10
+
+[[spec]]
+name = "power"
+figure = "trim.power_uw"
+max = 760
+corners = ["tt"]
