@@ -10,7 +10,8 @@ SIGNOFF_SEED (empty for a corner's plain run).
    model_im3, the stack deck's operating point at every code) give the model's parameters
    (analysis.model_char), written to model.params; no parameter is typed in. model_rf holds the
    core's outputs at the load's common mode, and cp_ac and cp_dc bias the load with the core's
-   own node current, passed back and forth until the two agree within 5 mV;
+   own node current, passed back and forth until the two agree within 5 mV, from a first guess
+   of that current by a 20 ns model_rf with its tones off;
 2. the model's gain at every code from the stack's t = 0 state (tb/model_run.sv, 600 ns, the
    stack's tone and EMF, the stack's fit: analysis.gainfit);
 3. the trim engine (rtl/trim_sar.sv) run on the model by a prompt tester (tb/model_trim.sv): its
@@ -70,6 +71,17 @@ def sar_search(gain_of, target=TARGET, bits=BITS):
             code = trial
     return code, trials
 
+
+# model_rf cut to the core's node current: 20 ns, read over 10 to 20 ns (the tones are set off)
+PROBE_CONTROL = """.control
+save i(vip) i(vin) i(vqp) i(vqn)
+tran 10p 20n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata model_rf.dat i(vip) i(vin) i(vqp) i(vqn)
+.endc
+"""
+PROBE_WINDOW = (10e-9, 20e-9)
 
 OP_CONTROL = """.control
 * the stack's t = 0 state at every code: LO 0 held as at t = 0 (lo_0 high, the PULSE sources at
@@ -168,8 +180,12 @@ def characterise(runner, large=True):
     """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
     (table, emf of the stack's source, notes)."""
     # the core's outputs held at the load's common mode, and the load biased with the core's own
-    # node current: from the plan's 100 uA, until the two agree within VCM_TOL (at most 3 passes)
+    # node current: first guessed by the probe at the load's common mode for the plan's 100 uA,
+    # then until the two agree within VCM_TOL (at most 3 passes)
     vcm = model_char.load_ac(runner.deck("cp_ac")[1])["vcm"]
+    probe, _ = runner.deck("model_rf", control=PROBE_CONTROL, params={"vcm": f"{vcm:.6f}", "vt": "0", "rf_dbm": "-200"})
+    guess = model_char.node_current(probe / "model_rf.dat", PROBE_WINDOW)
+    vcm = model_char.load_ac(runner.deck("cp_ac", params={"isink": f"{guess:.6e}"})[1])["vcm"]
     for _ in range(3):
         params = {"vcm": f"{vcm:.6f}", "vt": f"{VT:g}"}
         small, _ = runner.deck("model_rf", params=params | {"rf_dbm": f"{RF_SMALL_DBM:g}"})

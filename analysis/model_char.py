@@ -155,12 +155,12 @@ def _dm_currents(path):
     return waves.scale, (cols[0] - cols[1]) / 2, (cols[2] - cols[3]) / 2
 
 
-def node_current(path):
+def node_current(path, window=WINDOW):
     """The core's mean DC current out of the four IF nodes over the window (A, positive when the
     core sinks it, as the mixer does): the load's node current at this corner."""
     waves = read_wrdata(path)
     total = sum(waves.column(name) for name in ("i(vip)", "i(vin)", "i(vqp)", "i(vqn)"))
-    current = -window_mean(waves.scale, total, *WINDOW) / 4
+    current = -window_mean(waves.scale, total, *window) / 4
     if not current > 0:
         raise MeasureError(f"{path}: the core sinks {current * 1e6:.4g} uA a node, not a positive current")
     return current

@@ -15,7 +15,8 @@ jamix model_im3: the extracted core's out-of-band IM3 at the IF, outputs held
 .include circuit/bias_gen.sp
 
 * ---- options
-.options method=gear reltol=1e-4
+* reltol 1e-3: |g3| within 1.5 % of 1e-4's at tt (0.03 dB of iip3), 100 s less CPU a run
+.options method=gear reltol=1e-3
 
 * ---- parameters
 * load trim code: the load is not here, the line is for the deck builder

@@ -147,18 +147,63 @@ has memory: `doc/failures.md`), hence model_im3; what is left is likely the IF n
 nonlinearity (the core's IF admittance moves with the outputs' voltage), which the model leaves
 out. The transistors keep 4.6 dB of margin on the -15 dBm row.
 
-`signoff run --release` was tried on commit 67b61ab (the circuits of the README run), at the
-lowest priority (nice 19) while other runs used the machine: blixer_core.toml SIGNOFF PASS; in
-jamix.toml the spec check gave ERROR, 31 of 37 rows passed: the trim and model commands met their
-own 20-minute time-out for one ngspice run under that load, so gain, power, model_agreement,
-sar_landing and iip3 had no value at any corner and irr none at 2 of its 30 samples. Those
-time-outs were a limit by seconds in the project's own commands and were then removed (signoff's
-limit on the bench holds the whole command); the release was not run again.
-RELEASE_VERDICT
+`signoff run --release` (the release bars: nothing may be open) was run on commit 7eef4cb (the
+circuits of the README run) in a clean clone, alone on the machine: blixer_core.toml SIGNOFF PASS;
+jamix.toml SIGNOFF PASS, spec 37 of 37 in 2,018 s and faults 3 of 3 in 848 s, with the rows of
+`signoff/pending` still printed (its log is not committed). An earlier try on commit 67b61ab, under the
+load of other runs, had ended SIGNOFF FAIL: the trim and model commands met a 20-minute time-out
+of their own for one ngspice run, so gain, power, model_agreement, sar_landing and iip3 had no
+value, and the planted iip3 fault could not be judged; those time-outs, a limit by seconds, were
+removed (signoff's own limit on the bench holds the whole command).
 
 ## Crossings
 
-CROSSINGS_PLACEHOLDER
+Each block's shortest bench, the trim and start-up at the five crossings of
+`crossings/jamix.toml` (ff_lv_hot, ss_cold_bcs, ff_hot_wcs, ss_hot, ff_cold; their conditions in
+`build/crossings/summary.md`), from `make crossings XJ=5` on commit 5a7b6ec (the circuits of the
+README run), schematic outside the core and the extracted core in trim and start-up, without
+mismatch samples: 45 runs, `python3 -m analysis.crossings`. Every row that binds at a crossing is
+met; the stretch row nf_stretch is missed at four of them. Power is a row at typical only: at the
+two fast crossings at 1.26 V it reads above 760 uW (794.9 uW at ff_hot_wcs, code 0; 764.5 uW at
+ff_cold), about 5 % from the supply and the rest from the fast devices' bias current; it is
+printed and does not bind there. Worst figure of each row:
+
+| row | limit | worst at the crossings | where | status |
+|---|---|---|---|---|
+| s11 | at most -10 | -17.44 dB | ff_cold | met |
+| s11_bondwire | at most -10 | -11.31 dB | ss_cold_bcs | met |
+| nf | at most 7 | 6.806 dB | ss_hot | met |
+| nf_stretch | at most 5.5 | 6.806 dB | ss_hot | missed at ff_lv_hot, ss_cold_bcs, ff_hot_wcs, ss_hot (stretch) |
+| lna_polarity | at most 15 | 4.951 deg | ff_hot_wcs | met |
+| inverter_current | at most 80 | 77.39 uA | ff_hot_wcs | met |
+| branch_balance | at most 3 | 1.132 % | ff_cold | met |
+| mixer_in_loss | at least -2 | -0.4673 dB | ss_hot | met |
+| load_headroom | at least 0.49 | 0.4971 V | ss_cold_bcs | met |
+| trim_step | at most 0.75 | 0.5633 dB | ff_hot_wcs | met |
+| cm_conductance | at least 0 | 0.3657 mS | ss_hot | met |
+| stability | at least 45 | 47.75 deg | ff_cold | met |
+| cm_loop | at most 1 | 0.02958  | ff_cold | met |
+| loop_bias | at most 10 | 3.251 % | ff_cold | met |
+| gain | at least 18 | 20.05 dB | ff_hot_wcs | met |
+| power | at most 760 | 794.9 uW | ff_hot_wcs | missed at ff_hot_wcs, ff_cold (row bound to tt) |
+| model_agreement | at most 1 | 0.4047 dB | ff_cold | met |
+| sar_landing | at most 1.5 | 0.285 dB | ff_hot_wcs | met |
+| startup | at most 1000 | 680.7 ns | ss_hot | met |
+| startup_cm_split | at most 20 | 1.11 mV | ff_hot_wcs | met |
+
+The trim at the crossings (engine on the model, one stack run on transistors):
+
+| crossing | model at code 8 (dB) | engine's code | model at it | stack at it | agreement |
+|---|---|---|---|---|---|
+| ff_lv_hot | 18.25 | 0 | 20.26 dB | 20.52 dB | 0.26 dB |
+| ss_cold_bcs | 19.73 | 6 | 20.23 dB | 20.48 dB | 0.25 dB |
+| ff_hot_wcs | 17.92 | 0 | 19.72 dB | 20.05 dB | 0.33 dB |
+| ss_hot | 18.91 | 2 | 20.14 dB | 20.25 dB | 0.10 dB |
+| ff_cold | 18.78 | 3 | 20.17 dB | 20.57 dB | 0.40 dB |
+
+At ff_hot_wcs and ff_lv_hot the engine ends on code 0, the top of the trim: at ff_hot_wcs code 0
+gives 19.72 dB on the model, under the 20 dB target, and 20.05 dB on transistors, with no reach
+left (signoff/pending, trim_reach).
 
 ## Where the design departs from the plan
 
@@ -259,8 +304,8 @@ measured before, their circuits differing only in cp_load's sizes.
 |---|---|---|
 | stack | extracted | about 470 s (600 ns; 400 to 417 s a run inside the trim) |
 | startup | extracted | about 1,376 s (2 us) |
-| trim | extracted | block benches 60 s at tt, 130 s at ss_cold and ff_hot (two passes of model_rf), then one stack run, 400 to 417 s |
-| model | extracted | block benches 430 s at a nominal corner (model_im3 about 330 s of it); 90 to 130 s a mismatch sample (one or two passes of model_rf, no model_im3); Icarus about 15 s a run |
+| trim | extracted | block benches about 75 s (the 20 ns model_rf, then one pass; before it 60 s at tt and 130 s at ss_cold and ff_hot with two passes), then one stack run, 400 to 417 s |
+| model | extracted | block benches about 330 s at a nominal corner (model_im3 about 230 s of it at reltol 1e-3); 75 to 78 s a mismatch sample (a 20 ns model_rf for the node current, then one pass, no model_im3); Icarus about 15 s a run |
 | cp_ac | load alone | 2.7 s; 56 s with its 30 samples |
 | loop | schematic | 8.9 s |
 | s11, nf, lna_pol, lna_boost, mixer_in | extracted or schematic | 1.3 to 3.6 s each; lna_boost and mixer_in about 20 s with their 30 samples |
@@ -269,12 +314,14 @@ measured before, their circuits differing only in cp_load's sizes.
 | blixer_core.toml | extracted | 17 s for the whole configuration |
 
 The model bench's ngspice CPU over its 33 runs of the README run (three corners and 30 samples)
-was 4,190 s; the planted iip3 fault runs it again at three corners. The whole `.ci/run` of commit
-67b61ab took 63 minutes on this 8-core machine while a release run (at nice 19) and the two-tone
-record shared it; its total CPU was not measured. By the parts above it is about 235
-core-minutes, over the plan's 200 (R4-5): the model's 30 samples (about 50 core-minutes) and the
-fault's three model runs (about 23) are the new cost, the trim's two dropped stack runs a corner
-the saving.
+was 4,190 s, before the two savings of `doc/failures.md` ("Run time": the node current's first
+guess, model_im3 at reltol 1e-3), which cut about 22 s a sample and 100 s a nominal corner
+(`signoff sim` of the model at tt with two samples, and model_im3's deck by hand). The planted
+iip3 fault runs the model again at three corners. By the parts above the whole run is about 212
+core-minutes, over the plan's 200 (R4-5): the model's 30 samples (about 38 core-minutes) and the
+fault's three model runs (about 18) are the new cost, the trim's two dropped stack runs a corner
+the saving. The `.ci/run` of commit 67b61ab took 63 minutes on this 8-core machine while other
+runs shared it; the release run of 7eef4cb, alone on it, took 48 minutes.
 <!-- times:end -->
 
 ## Files

@@ -225,3 +225,40 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    2.4 times the upper), which a cubic fitted to one tone cannot see. Fix: model_im3, the core
    with the row's own two tones, gives g3 from the +2 MHz line: iip3 -7.5 dBm at tt (model).
    What is left between model and transistors is recorded in the README (two-tone at tt).
+5. **Image rejection at ff_hot under 6 dB (irr_ff_hot), open.** At ff_hot the trim lands on code 0
+   and the model gives irr 5.39 dB: the core's IF output admittance grows to 0.21 mS of
+   conductance and -0.14 mS of cross coupling (0.14 and -0.09 mS at tt), and the weak-inversion
+   cross pairs lose g_c with temperature (0.458 mS against 0.500 mS at tt). Attempts, each run
+   with `signoff sim` on a copy of commit 7eef4cb with only cp_load changed:
+   - first: the load re-sized for the image row with the core's admittance at tt (item 1): 7.53 dB
+     at tt, 5.39 dB at ff_hot (model, release run of 7eef4cb);
+   - second: g_c up 9 % (tails 9 units, pairs 130 um) with C_d 54.8 um a unit to keep the pole:
+     6.06 dB at ff_hot (model, code 1), but the cross loop's margin at code 0 fell to 43.3 deg at
+     ss_cold and 44.1 deg at tt (loop), under the 45 deg row;
+   - third: the second with the diode base at 13 units, so that g_c/g_L(0) stays where it was:
+     6.29 dB at ff_hot (model, code 0, 20.20 dB there, as before), loop 45.7 deg at ss_cold, 46.5
+     at tt, 45.3 deg at the ff_cold crossing; at tt with 30 samples load_irr 8.05 dB,
+     branch_balance_mm 2.98 %, op_power 657 uW, load_headroom 0.506 V at ss_cold. It meets every
+     row run, with 0.3 deg of loop margin at a crossing and 0.02 % of branch balance; the whole
+     sign-off (trim, start-up, stack on the extracted core, the 30-sample irr row) has not been
+     run on it, so the load in the repository is still the first.
+6. **Trim reach, second attempt.** The diode base cut from 12 to 10 units, to lift the gain at
+   every code (g_L(0) 0.186 mS against 0.208 mS, +0.84 dB of load impedance at code 0, cp_ac at
+   tt): the cross loop's margin at code 0 fell to 42.6 deg at ss_cold and 43.4 deg at tt (loop),
+   and the load's headroom to 0.488 V at ss_cold (cp_ac), both under their rows. Not taken. The
+   gain's centre is held between the loop's margin (g_c/g_L(0)), the image row (g_c over g_L plus
+   the core's conductance at the landing) and the power rows (a higher LNA g_m costs current:
+   about 80 uW for 1.5 dB, past op_power's 720 uW under mismatch).
+
+## Run time (cpu_budget)
+
+1. **Two passes of model_rf in most mismatch samples.** The first guess of the load's node current
+   (the plan's 100 uA) sat 5 % under the core's, so 23 of 30 samples ran model_rf twice (about 46
+   s each). Fix: a 20 ns model_rf with its tones off gives the node current first (16 s); the
+   pass that follows lands within 5 mV. Samples 1 and 2 at tt: 74.6 and 77.7 s of ngspice CPU
+   against 97.0 and 96.0 s (release run of 7eef4cb); the tt corner's code moved from 3 to 4, its
+   gain at code 4 reading 20.003 dB against 19.989 dB (the engine's step at 20 dB).
+2. **model_im3 at reltol 1e-4, 330 s a run.** At reltol 1e-3 the same deck at tt took 228 s and
+   gave |g3| 1.4 % lower, its phase 1.6 deg apart: 0.03 dB of iip3. Taken.
+3. **A longer time step in model_im3.** 20 ps in place of 10 ps took 338 s (more rejected
+   steps at the LO edges) and moved |g3| by 2.9 %. Not taken.
