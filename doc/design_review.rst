@@ -248,4 +248,4 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        core-minutes, past CI's time on 2 cores.
      - The trim's 3-run predictor; start-up recorded as CPU; faults aimed at short benches.
      - The README's CPU table and the run's total core-minutes.
-     - open in part: the trim is the engine on the model with one confirming stack run; the model-moving fault aims at iip3 (three model runs), not at irr's 30 samples; the model's node current is guessed by a short run and model_im3 runs at reltol 1e-3 (``doc/failures.md``, "Run time"). By the README's CPU table the whole run is about 212 core-minutes against the plan's 200 (pending ``cpu_budget``).
+     - fixed: the trim is the engine on the model with one confirming stack run; the model-moving fault aims at iip3 (three model runs), not at irr's 30 samples; the model's node current is guessed by a short run and model_im3 runs at reltol 1e-3 (``doc/failures.md``, "Run time"). The whole ``.ci/run`` of 6e00af6 took 191 core-minutes against the plan's 200 (README's CPU table).

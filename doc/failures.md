@@ -250,7 +250,7 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    the core's conductance at the landing) and the power rows (a higher LNA g_m costs current:
    about 80 uW for 1.5 dB, past op_power's 720 uW under mismatch).
 
-## Run time (cpu_budget)
+## Run time
 
 1. **Two passes of model_rf in most mismatch samples.** The first guess of the load's node current
    (the plan's 100 uA) sat 5 % under the core's, so 23 of 30 samples ran model_rf twice (about 46
@@ -262,3 +262,6 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
    gave |g3| 1.4 % lower, its phase 1.6 deg apart: 0.03 dB of iip3. Taken.
 3. **A longer time step in model_im3.** 20 ps in place of 10 ps took 338 s (more rejected
    steps at the LO edges) and moved |g3| by 2.9 %. Not taken.
+
+With the first two the whole `.ci/run` of commit 6e00af6 took 191 core-minutes (`/usr/bin/time`,
+alone on 8 cores), inside the plan's 200.
