@@ -241,7 +241,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        their V_SG).
      - The stack at codes 0, 8 and 15 at every corner and crossing on the extracted core
        (``make stack-codes``).
-     - open in part: the load was re-sized for the image row once the core's IF admittance was known, and the trim now lands at code 3 at tt, 7 at ss_cold and 0 at ff_hot (trim, README run), where code 0 is 0.21 dB above 20 dB on the model and 20.52 dB on transistors; the reach at each corner and crossing is in the README (pending ``trim_reach``, ``doc/failures.md``).
+     - open in part: the load was re-sized for the image row once the core's IF admittance was known, and the trim now lands at code 4 at tt, 7 at ss_cold and 0 at ff_hot (trim, .ci/run of 6e00af6), where code 0 is 0.21 dB above 20 dB on the model and 20.52 dB on transistors; the reach at each corner and crossing is in the README (pending ``trim_reach``, ``doc/failures.md``).
    * - R4-5
      - major
      - With extraction, samples, faults and the 5-run trim the sign-off run nears 180 to 235
