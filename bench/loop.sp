@@ -48,11 +48,11 @@ Ilp 0 out_qp dc 0 ac {il}
 Iln 0 out_qn dc 0 ac {il} {phn}
 
 * DUT
-Xbias iref ib_lna ib_gb ib_cp vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
 * stand-ins for the LNA and gain-boost bias diodes on the other two bias outputs
 XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xload out_ip out_in out_qp out_qn xq_p xq_n code0 code1 code2 code3 ib_cp vdd 0 cp_load
+Xload out_ip out_in out_qp out_qn xq_p xq_n code0 code1 code2 code3 ib_cp ib_ct vdd 0 cp_load
 * next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCn_ip out_ip 0 cap_cmim w=18.26u l=18.26u
 XCn_in out_in 0 cap_cmim w=18.26u l=18.26u
@@ -104,12 +104,12 @@ Ib_inj 0 b_vg1 0 AC 0
 Vb_bp b_lna_p b_lna_pd 0
 Vb_bn b_lna_n b_lna_nd 0
 Xb_MIX b_lna_p b_lna_n b_lo_0 b_lo_90 b_lo_180 b_lo_270 b_out_ip b_out_in b_out_qp b_out_qn 0 iq_mixer
-Xb_BIAS b_iref b_ib_lna b_ib_gb b_ib_cp b_vdd 0 bias_gen
+Xb_BIAS b_iref b_ib_lna b_ib_gb b_ib_cp b_ib_ct b_ib_if b_vdd 0 bias_gen
 * the drawn core's wiring on its inner nets; vg1's on the amplifier's side of the break
 Xb_WC b_lna_p b_lna_n b_vin b_vg1a 0 core_wires
 * ---- the real load and the next stage, as in jamix_rx: cp_load at code 8 (code3 high), its
 * tail bias from bias_gen's ib_cp, xq_p/xq_n tied to the Q outputs; the level's wire loads
-Xb_LOAD b_out_ip b_out_in b_out_qp b_out_qn b_out_qp b_out_qn b_code0 b_code1 b_code2 b_code3 b_ib_cp b_vdd 0 cp_load
+Xb_LOAD b_out_ip b_out_in b_out_qp b_out_qn b_out_qp b_out_qn b_code0 b_code1 b_code2 b_code3 b_ib_cp b_ib_ct b_vdd 0 cp_load
 Xb_Wip b_out_ip 0 cparasitic c=15f
 Xb_Win b_out_in 0 cparasitic c=15f
 Xb_Wqp b_out_qp 0 cparasitic c=15f

@@ -3,7 +3,7 @@
 * tail-fed pmos pairs, Q->I and I->Q. an unselected segment has its gate on the pair's midpoint:
 * a current source to the differential signal, a diode to common mode. xq_p, xq_n are the
 * Q->I pair's gates, tied to out_qp, out_qn at the level; the loop bench breaks the loop there.
-.subckt cp_load out_ip out_in out_qp out_qn xq_p xq_n code0 code1 code2 code3 ib_cp vdd vss
+.subckt cp_load out_ip out_in out_qp out_qn xq_p xq_n code0 code1 code2 code3 ib_cp ib_ct vdd vss
 
 * code complements
 XIV0p code0_b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -126,11 +126,15 @@ XCD1_q out_qn out_qp cap_cmim w=52u l=52u
 XCD2_q out_qp out_qn cap_cmim w=52u l=52u
 XCD3_q out_qn out_qp cap_cmim w=52u l=52u
 
-* tail bias: ib_cp's 5 uA in one tail unit (gm/ID 17): tails need only 0.1 V of V_SD
-XTD ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* tail bias: ib_ct's 5 uA in one tail unit (gm/ID 17): tails need only 0.1 V of V_SD
+XTD ib_ct ib_ct vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 * tail gate decoupling; wire from bias_gen
-XCT vdd ib_cp cap_cmim w=20u l=20u
-XWT ib_cp vss cparasitic c=20f
+XCT vdd ib_ct cap_cmim w=20u l=20u
+XWT ib_ct vss cparasitic c=20f
+* bleeder bias: ib_cp's 5 uA in a tail unit of its own, so the bleeders keep a constant current
+XBD ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XCBD vdd ib_cp cap_cmim w=20u l=20u
+XWB ib_cp vss cparasitic c=20f
 
 * bleeders: 30 uA a node from a strong-inversion mirror (gm/ID 4), so the diodes carry only
 * 48 uA and g_L stays low at the diodes' V_SG. xb2 copies a tail unit into xn1; xn2 sinks it from
@@ -148,8 +152,8 @@ XBL_qn out_qn nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u
 * cross pairs: tails of 8.3 units, 44 uA; pair devices at gm/ID 24, g_c = 0.49 mS at tt, so that
 * with the core's own IF admittance (-0.06 mS of g_c, +0.1 mS of g_L) the image stays rejected;
 * body on the tail (own well): no body effect, no common-mode path to vdd
-XT_q tq ib_cp vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
-XT_i ti ib_cp vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
+XT_q tq ib_ct vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
+XT_i ti ib_ct vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
 * Q->I, uncrossed (the pmos inverts): I nodes get -g_c v_Q. to move the pole to -2 MHz swap the
 * drains of both pairs; swapping one pair alone makes the coupling real and the load latches.
 XCQp out_ip xq_p tq tq sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
