@@ -7,13 +7,15 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every drawn block; benches that simulate one need its GDS
+GDS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all stack stack-codes crossings two-tone boost plots test unit signoff bench layout extract layout-png lint sar flow flow-png model-plots rx-noise clean
 
 all: stack
 
 # the whole stack at tt, code 8: gain_i_db, gain_q_db, gain_db, power_uw, cm_split_mv
-stack:
+stack: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt
 
 # the corners of the lock and the crossings (crossings/jamix.toml, outside CI)
@@ -27,7 +29,7 @@ space     := $(empty) $(empty)
 # 600 ns, about 7 min each, SJ at a time, default 2); make stack-codes SC=tt for the typical alone
 SC ?= $(CORNERS)
 SJ ?= 2
-stack-codes:
+stack-codes: $(GDS)
 	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
 
 # each block's shortest bench, the trim (the engine on the model and its confirming stack run)
@@ -38,7 +40,7 @@ XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop trim
 XC ?= $(CROSSINGS)
 XS ?= $(CROSSINGS)
 XJ ?= 2
-crossings:
+crossings: $(GDS)
 	@mkdir -p build/crossings
 	@( for c in $(XS); do echo startup $$c; done; \
 	   for b in $(XB); do for c in $(XC); do echo $$b $$c; done; done ) | \
@@ -51,14 +53,14 @@ crossings:
 # level and the IM3 slope into build/two-tone/record.txt (9 runs of about 8 min of CPU)
 TT_PIN ?= -30,-25
 TT_PHI ?= 0,90,180,270
-two-tone:
+two-tone: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j 2 --out build/two-tone/tones
 	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
 	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
 	@cat build/two-tone/record.txt
 
 # what the gain boost buys at tt: R_in, the LNA's gain and nf with the boost in (1) and out (0)
-boost:
+boost: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml boost --corner tt --at boost=1,0 -j 2 --out build/boost
 
 # the datasheet's plots in doc/ from runs at tt kept in build/plots/ (each run once; start-up
@@ -73,17 +75,17 @@ model-plots:
 	$(PYTHON_EXE) -m analysis.model_plots --run $(R) --out doc
 
 # the load's and the next stage's noise at the IF at tt, for the receiver estimate (DR8)
-rx-noise:
+rx-noise: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml rx_noise --corner tt --out build/rx-noise
 
-build/plots/%.done:
+build/plots/%.done: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml $* --corner tt -j 2 --out build/plots/$*
 	@touch $@
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: layout extract lint unit signoff
@@ -91,19 +93,22 @@ test: layout extract lint unit signoff
 # one bench at one corner while designing: make bench B=s11 C=ss_cold
 B ?= stack
 C ?= tt
-bench:
+bench: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml $(B) --corner $(C)
 
-# the drawn core (Magic on the kit's generators), then EXTBlock over its rppd
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/blixer_core.tcl
-	$(PYTHON_EXE) layout/extblock.py build/gds/blixer_core.gds
+# the drawn blocks (Magic on the kit's generators), then EXTBlock over their rppd; each GDS is
+# remade when missing or older than its script
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # the core's extracted netlist, for tests/test_core_wires.py
-extract: layout
+extract: $(GDS)
 	$(SIGNOFF) extract signoff/blixer_core.toml
 
-layout-png: layout
+layout-png: $(GDS)
 	$(PYTHON_EXE) layout/png.py build/gds/blixer_core.gds doc/blixer_core_layout.png
 
 # the trim engine: lint and synthesis; then the sar bench (around the model, and the reset test)

@@ -176,12 +176,11 @@ class Runner(Model):
         return folder, log
 
 
-def characterise(runner, large=True):
-    """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
-    (table, emf of the stack's source, notes)."""
-    # the core's outputs held at the load's common mode, and the load biased with the core's own
-    # node current: first guessed by the probe at the load's common mode for the plan's 100 uA,
-    # then until the two agree within VCM_TOL (at most 3 passes)
+def core_at_load(runner):
+    """The extracted core with its outputs held at the load's common mode, and the load biased
+    with the core's own node current: first guessed by the probe at the load's common mode for
+    the plan's 100 uA, then until the two agree within VCM_TOL (at most 3 passes). Returns
+    (model_rf's small-signal run folder, the cp_ac sink parameter, the load, the held level)."""
     vcm = model_char.load_ac(runner.deck("cp_ac")[1])["vcm"]
     probe, _ = runner.deck("model_rf", control=PROBE_CONTROL, params={"vcm": f"{vcm:.6f}", "vt": "0", "rf_dbm": "-200"})
     guess = model_char.node_current(probe / "model_rf.dat", PROBE_WINDOW)
@@ -197,13 +196,20 @@ def characterise(runner, large=True):
     else:
         raise MeasureError(f"the load's common mode ({load['vcm']:.4f} V) and the core's held outputs ({vcm:.4f} V) "
                            "still differ after 3 passes")
+    return small, isink, load, vcm
+
+
+def characterise(runner, large=True):
+    """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
+    (table, emf of the stack's source, notes)."""
+    small, isink, load, vcm = core_at_load(runner)
     folder, _ = runner.deck("cp_dc", params=isink)
     cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in model_char.ENDS})
     _, mixer_log = runner.deck("mixer_in")
     g1 = model_char.lna_g1(mixer_log)
     im3 = runner.deck("model_im3", params={"vcm": f"{vcm:.6f}", "rf_dbm": f"{RF_IM3_DBM:g}"})[0] / "model_im3.dat" if large else None
     rf = model_char.core(small / "model_rf.dat", VT, emf_of(RF_SMALL_DBM), im3, emf_of(RF_IM3_DBM))
-    _, op_log = runner.deck("stack", control=OP_CONTROL)
+    _, op_log = runner.deck("stack", control=OP_CONTROL, params={"chain": "0"})
     state = model_char.t0_state(op_log)
     table = model_char.assemble(load, cubic, g1, rf, state)
     y = rf["y"]

@@ -211,6 +211,15 @@ def t0_state(text):
             "v0q": [got[f"v0q_c{code}"] for code in range(CODES)], "emf": got["emf"]}
 
 
+def core_admittance(rf):
+    """The core's IF output admittance as the pole sees it, from core()'s result: its symmetric
+    conductance (y_II + y_QQ)/2, its antisymmetric cross part (y_IQ - y_QI)/2 (the load's
+    convention: y_IQ = +g_c) and its capacitance, each a half-circuit (S, S, F)."""
+    y, (w_i, w_q) = rf["y"], rf["w"]
+    return (0.5 * (y[0, 0].real + y[1, 1].real), 0.5 * (y[0, 1].real - y[1, 0].real),
+            0.5 * (y[0, 0].imag / w_i + y[1, 1].imag / w_q))
+
+
 def assemble(load, cubic, g1, rf, state):
     """The model's parameter table (an ordered list of (name, value)).
 
@@ -219,10 +228,7 @@ def assemble(load, cubic, g1, rf, state):
     (y_IQ - y_QI)/2 as g_c (the load's convention: y_IQ = +g_c), its capacitance. c_m = G/g1 and
     g3 = G3/c_m, so that g1 c_m is the extracted core's transfer. e and t: the mixer's and the
     load's I/Q ratios together, (1 + e) e^(-j t) = iq_mixer iq_load."""
-    y, (w_i, w_q) = rf["y"], rf["w"]
-    g_o = 0.5 * (y[0, 0].real + y[1, 1].real)
-    gc_o = 0.5 * (y[0, 1].real - y[1, 0].real)
-    c_o = 0.5 * (y[0, 0].imag / w_i + y[1, 1].imag / w_q)
+    g_o, gc_o, c_o = core_admittance(rf)
     cm = rf["G"] / g1
     g3 = rf["G3"] / cm
     ratio = rf["iq"] * load["iq"]

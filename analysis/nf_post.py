@@ -109,14 +109,16 @@ def device_totals(values):
     return totals
 
 
-def group_powers(totals, groups=GROUPS):
-    """Output noise power of each group; fails on a device outside every group or an empty group."""
+def group_powers(totals, groups=GROUPS, source="rs"):
+    """Output noise power of each group, and of the source resistor (None: a deck without one);
+    fails on a device outside every group or an empty group."""
     powers = {name: 0.0 for name, _ in groups}
     seen = {name: 0 for name, _ in groups}
-    powers["rs"], seen["rs"] = 0.0, 0
+    if source:
+        powers[source], seen[source] = 0.0, 0
     for device, density in totals.items():
-        if device == "rs":
-            group = "rs"
+        if source and device == source:
+            group = source
         else:
             group = next((name for name, prefixes in groups if device.startswith(prefixes)), None)
             if group is None:

@@ -34,20 +34,26 @@ def final_value(t, y, final_window):
     return window_mean(t, y, t[-1] - final_window, t[-1])
 
 
-def settle_time(t, y, final_window, average_window, tol=TOL, step=None):
+def settle_time(t, y, final_window, average_window, tol=TOL, step=None, band=None):
     """Settle time of one signal. Returns dict: time (s from t = 0), final, settled (bool).
 
     average_window: the width of the centred moving average (a whole number of LO periods).
     step: the grid of the averaged record (default average_window / 8).
+    band: an absolute band about the final value in the signal's unit, for a signal whose final
+    value is near zero (default: tol times the final value).
     """
     t = check_scale(t)
     y = np.asarray(y, dtype=float)
-    if not (0 < tol < 1):
-        raise MeasureError(f"the settle band must be a fraction between 0 and 1, not {tol!r}")
     final = final_value(t, y, final_window)
-    band = tol * abs(final)
-    if not band > 0:
-        raise MeasureError("the final value is zero, so a band relative to it does not exist")
+    if band is not None:
+        if not (math.isfinite(band) and band > 0):
+            raise MeasureError(f"the settle band must be positive, not {band!r}")
+    else:
+        if not (0 < tol < 1):
+            raise MeasureError(f"the settle band must be a fraction between 0 and 1, not {tol!r}")
+        band = tol * abs(final)
+        if not band > 0:
+            raise MeasureError("the final value is zero, so a band relative to it does not exist")
     grid, mean = moving_average(t, y, average_window, step)
     error = np.abs(mean - final) - band
     outside = np.flatnonzero(error > 0)
@@ -70,14 +76,19 @@ def lo_window(periods, f_lo=F_LO):
     return int(periods) / f_lo
 
 
-def worst_settle(t, signals, final_window, average_window, tol=TOL):
-    """Settle times of several signals ({name: waveform}), and the latest.
+def worst_settle(t, signals, final_window, average_window, tol=TOL, bands=None):
+    """Settle times of several signals ({name: waveform}), and the latest; bands gives an
+    absolute band for some of them ({name: band}).
 
     Returns (name, time, {name: settle_time result}); an unsettled signal counts as the
     end of the run and is always the latest.
     """
     if not signals:
         raise MeasureError("no signals to time")
-    found = {name: settle_time(t, y, final_window, average_window, tol) for name, y in signals.items()}
+    bands = bands or {}
+    unknown = set(bands) - set(signals)
+    if unknown:
+        raise MeasureError(f"a band is given for {', '.join(sorted(unknown))}, which is no signal")
+    found = {name: settle_time(t, y, final_window, average_window, tol, band=bands.get(name)) for name, y in signals.items()}
     name = max(found, key=lambda key: (not found[key]["settled"], found[key]["time"]))
     return name, found[name]["time"], found

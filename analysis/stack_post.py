@@ -17,6 +17,15 @@ sources not; emf is the RF source's peak open-circuit voltage, the deck's one co
                         so the LO ripple cancels)
     op_current_err_pct  DR13: |I(t = 0) - mean I over the window| / mean I, percent
 
+With the IF chain in the deck (the bench's default), the deck also writes chain.dat with time
+v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if), and the post prints:
+
+    rx_gain_i_db        fitted gain of the chain's I output v(if_ip) - v(if_in), as gain_i_db
+    rx_gain_q_db        the same for its Q output
+    rx_gain_db          the lesser of the two
+    power_if_uw         vdd_if times the mean delivered current of the chain's supply, uW (record)
+    rx_power_uw         power_uw + power_if_uw: the receiver's both supply pins, uW (record)
+
 Any failure (missing or garbled data, a window not covered, no supply current) exits 1.
 """
 
@@ -80,13 +89,35 @@ def measure(path, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1, cm_win
     return {name: float(value) for name, value in figures.items()} | {"emf_v": emf}
 
 
+CHAIN_NAMES = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "i(vsup_if)")
+
+
+def measure_chain(path, emf, power_uw, vdd, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1):
+    """The chain's figures from chain.dat, with the stack's EMF and front-end power (uW)."""
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    t = waves.scale
+    ip, in_, qp, qn, isup = (waves.column(name) for name in CHAIN_NAMES)
+    gain_i = gainfit.gain_db(t, ip - in_, emf, f, t0, t1)
+    gain_q = gainfit.gain_db(t, qp - qn, emf, f, t0, t1)
+    current = window_mean(t, -isup, t0, t1)
+    if not current > 0:
+        raise MeasureError(f"{path}: the chain's supply delivers {current * 1e6:.4g} uA over the window, not a positive current")
+    power_if = vdd * current * 1e6
+    return {"rx_gain_i_db": float(gain_i), "rx_gain_q_db": float(gain_q), "rx_gain_db": float(min(gain_i, gain_q)),
+            "power_if_uw": float(power_if), "rx_power_uw": float(power_uw + power_if)}
+
+
 FORMATS = {"gain_i_db": "{:.4f}", "gain_q_db": "{:.4f}", "gain_db": "{:.4f}", "power_uw": "{:.3f}",
-           "cm_split_mv": "{:.4f}", "op_current_err_pct": "{:.3f}"}
+           "cm_split_mv": "{:.4f}", "op_current_err_pct": "{:.3f}", "rx_gain_i_db": "{:.4f}",
+           "rx_gain_q_db": "{:.4f}", "rx_gain_db": "{:.4f}", "power_if_uw": "{:.3f}", "rx_power_uw": "{:.3f}"}
+FRONT_END = ("gain_i_db", "gain_q_db", "gain_db", "power_uw", "cm_split_mv", "op_current_err_pct")
 
 
 def lines(figures, names=None):
     """'name = number' lines, fixed-point (no exponent, so no unit prefix is in doubt)."""
-    return [f"{name} = {FORMATS[name].format(figures[name])}" for name in (names or FORMATS)]
+    return [f"{name} = {FORMATS[name].format(figures[name])}" for name in (names or FRONT_END)]
 
 
 def _main(argv=None):
@@ -94,12 +125,22 @@ def _main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR")
     parser.add_argument("--data", default=os.path.join(folder, "stack.dat") if folder else None,
                         help="wrdata file (default $SIGNOFF_DIR/stack.dat)")
+    parser.add_argument("--chain", default=os.path.join(folder, "chain.dat") if folder else None,
+                        help="the chain's wrdata file (default $SIGNOFF_DIR/chain.dat); 'none' for a deck without the chain")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply voltage, V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     if not args.data:
         raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
-    figures = measure(args.data, number(args.vdd, "the supply voltage (--vdd or SIGNOFF_VDD)"))
+    vdd = number(args.vdd, "the supply voltage (--vdd or SIGNOFF_VDD)")
+    figures = measure(args.data, vdd)
     print("\n".join(lines(figures)))
+    if args.chain != "none":
+        if not args.chain:
+            raise MeasureError("no chain data file: give --chain or set SIGNOFF_DIR")
+        if not os.path.isfile(args.chain):
+            raise MeasureError(f"{args.chain}: no such file (the stack deck writes it with the IF chain in)")
+        chain = measure_chain(args.chain, figures["emf_v"], figures["power_uw"], vdd)
+        print("\n".join(lines(chain, list(chain))))
     return 0
 
 

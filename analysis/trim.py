@@ -51,7 +51,7 @@ def _main(argv=None):
     if code != expected and not any(abs(gains[c] - target) < 0.01 for c, _, _ in trials):
         raise MeasureError(f"the engine chose code {code}, successive approximation over the model's gains {expected}")
     start = decks.child_cpu()
-    folder, _ = runner.deck("stack", code=code)
+    folder, _ = runner.deck("stack", code=code, params={"chain": "0"})
     data = folder / "stack.dat"
     if not data.is_file():
         raise MeasureError(f"the stack run in {folder} wrote no stack.dat")

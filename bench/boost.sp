@@ -25,6 +25,8 @@ jamix boost: what the gain boost buys, R_in, the LNA's gain and nf at 2.44 GHz w
 
 * ---- parameters
 .param lbond = 1.5n
+* load code: the deck's code is fixed at 8 (code3 high); the line is for the deck builder
+.param code = 8
 * 1: boost in, 0: boost out
 .param boost = 1
 .param boosted = {boost}

@@ -1,10 +1,15 @@
 jamix stack: whole receiver at one code, 600 ns transient, conversion gain to the 2 MHz IF
-* Rows: function_typ (tt), function_corners (every corner); project rows stack_cm_split, stack_op_current.
+* Rows: function_typ (tt), function_corners (every corner); project rows stack_cm_split, stack_op_current,
+* rx_function (the IF chain's output). With chain = 1 (the bench) the deck holds jamix_top, the
+* front end and the IF chain on vdd_if, which is then the load's next stage, and writes chain.dat
+* as well; chain = 0 (the trim's and the model's runs) holds jamix_rx with the bench's next stage.
 * The deck writes stack.dat (with the source's EMF); analysis/stack_post.py fits a cos + b sin + c + d t at 2 MHz over
 * 200 to 600 ns on each differential output and prints gain_i_db, gain_q_db, gain_db (lesser),
 * power_uw, cm_split_mv and op_current_err_pct (DR13: stack current at t = 0 against the window's mean).
 
 * ---- includes: the levels; the leaf cells are supplied by signoff from their own files
+.include circuit/jamix_top.sp
+.include circuit/if_chain.sp
 .include circuit/jamix_rx.sp
 .include circuit/blixer_core.sp
 .include circuit/match_net.sp
@@ -14,6 +19,9 @@ jamix stack: whole receiver at one code, 600 ns transient, conversion gain to th
 .include circuit/iq_mixer.sp
 .include circuit/cp_load.sp
 .include circuit/bias_gen.sp
+.include circuit/if_biquad.sp
+.include circuit/ppf.sp
+.include circuit/if_buf.sp
 
 * ---- options
 .options method=gear reltol=1e-3
@@ -21,6 +29,9 @@ jamix stack: whole receiver at one code, 600 ns transient, conversion gain to th
 * ---- parameters
 * load trim code (the trim command replaces this line)
 .param code = 8
+* 1: the whole receiver with the IF chain; 0: the front end alone
+.param chain = 1
+.csparam chain_on = {chain}
 .param c3 = {floor(code/8)}
 .param c2 = {floor(code/4) - 2*floor(code/8)}
 .param c1 = {floor(code/2) - 2*floor(code/4)}
@@ -59,10 +70,20 @@ Rs  rfs rfb 50
 Lbond rfb rf_in {lbond}
 
 * ---- DUT
-* ib_if, the if chain's bias sink, open: the chain is on vdd_if, outside this bench
+.if (chain == 1)
+Vsup_if vdd_if 0 {vdd}
+Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn if_ip if_in if_qp if_qn code0 code1 code2 code3 iref vdd vdd_if 0 jamix_top
+* next stage on each of the chain's outputs: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
+XCip if_ip 0 cap_cmim w=18.26u l=18.26u
+XCin if_in 0 cap_cmim w=18.26u l=18.26u
+XCqp if_qp 0 cap_cmim w=18.26u l=18.26u
+XCqn if_qn 0 cap_cmim w=18.26u l=18.26u
+XRi if_ip if_in 0 rppd w=0.5u l=295u
+XRq if_qp if_qn 0 rppd w=0.5u l=295u
+.else
+* ib_if, the if chain's bias sink, open: the chain is on vdd_if, outside this deck
 Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref ib_if vdd 0 jamix_rx
-
-* ---- next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
+* next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCip out_ip 0 cap_cmim w=18.26u l=18.26u
 XCin out_in 0 cap_cmim w=18.26u l=18.26u
 XCqp out_qp 0 cap_cmim w=18.26u l=18.26u
@@ -70,14 +91,21 @@ XCqn out_qn 0 cap_cmim w=18.26u l=18.26u
 * 150 kohm: rppd 0.5u x 295u (577 squares with its heads)
 XRi out_ip out_in 0 rppd w=0.5u l=295u
 XRq out_qp out_qn 0 rppd w=0.5u l=295u
+.endif
 
 * ---- probes and control
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
+if chain_on > 0.5
+  save v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if)
+end
 tran 10p 600n 0 10p
 set wr_singlescale
 set wr_vecnames
 let emf = emf_v + 0*time
 wrdata stack.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) emf
+if chain_on > 0.5
+  wrdata chain.dat v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if)
+end
 .endc
 .end

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from conftest import CASES, F_LO, ROOT, W_IF, simulator_times, write_wrdata
-from analysis.stack_post import measure
+from analysis.stack_post import measure, measure_chain
 from analysis.waves import MeasureError
 
 NAMES = ["time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)", "emf"]
@@ -43,6 +43,46 @@ def _stack_file(amp_i, amp_q, cm_i, cm_q, sign, emf, current=400e-6, start_exces
                cm_q + amp_q / 2 * tone_q - 20e-3 * lo, cm_q - amp_q / 2 * tone_q - 20e-3 * lo,
                sign * current * (1 + start_excess * np.exp(-t / 3e-9)) * (1 + 0.3 * lo), np.full_like(t, emf)]
     return write_wrdata(FILES / f"stack{len(list(FILES.iterdir()))}.dat", NAMES, columns)
+
+
+CHAIN_NAMES = ["time", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "i(vsup_if)"]
+
+
+def chain_data(folder, amp_i, amp_q, current=150e-6, sign=-1.0):
+    """A chain.dat in folder: the chain's outputs with differential amplitudes amp_i, amp_q (V
+    peak), Q lagging I, on a 0.3 V common mode, and the chain's supply current."""
+    t = simulator_times(600e-9, 5e-12, 40e-12, seed=3)
+    tone_i, tone_q = np.cos(W_IF * t - 1.1), np.sin(W_IF * t - 1.1)
+    columns = [t, 0.3 + amp_i / 2 * tone_i, 0.3 - amp_i / 2 * tone_i, 0.3 + amp_q / 2 * tone_q,
+               0.3 - amp_q / 2 * tone_q, sign * current + 0 * t]
+    return write_wrdata(Path(folder) / "chain.dat", CHAIN_NAMES, columns)
+
+
+class Chain(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.dir = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_answers_in_both_orders(self):
+        for amp_i, amp_q in ((30e-3, 25e-3), (25e-3, 30e-3)):
+            figures = measure_chain(chain_data(self.dir, amp_i, amp_q), 2e-3, 640.0, 1.2)
+            self.assertAlmostEqual(figures["rx_gain_i_db"], 20 * math.log10(amp_i / 1e-3), delta=2e-3)
+            self.assertAlmostEqual(figures["rx_gain_q_db"], 20 * math.log10(amp_q / 1e-3), delta=2e-3)
+            self.assertAlmostEqual(figures["rx_gain_db"], 20 * math.log10(25), delta=2e-3)
+            self.assertAlmostEqual(figures["power_if_uw"], 180.0, delta=1e-6)
+            self.assertAlmostEqual(figures["rx_power_uw"], 820.0, delta=1e-6)
+
+    def test_emf_scales_the_gain(self):
+        a = measure_chain(chain_data(self.dir, 30e-3, 30e-3), 2e-3, 640.0, 1.2)
+        b = measure_chain(chain_data(self.dir, 30e-3, 30e-3), 4e-3, 640.0, 1.2)
+        self.assertAlmostEqual(a["rx_gain_db"] - b["rx_gain_db"], 20 * math.log10(2), delta=1e-6)
+
+    def test_chain_current_of_the_wrong_sign_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not a positive current"):
+            measure_chain(chain_data(self.dir, 30e-3, 30e-3, sign=+1.0), 2e-3, 640.0, 1.2)
 
 
 class Figures(unittest.TestCase):
@@ -127,13 +167,31 @@ class Command(unittest.TestCase):
     def test_prints_name_equals_number(self):
         with tempfile.TemporaryDirectory() as folder:
             stack_data(folder, 10e-3, 8e-3)
-            done = self.run_post(folder)
+            done = self.run_post(folder, "--chain", "none")
         self.assertEqual(done.returncode, 0, done.stderr)
         printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
         self.assertEqual(list(printed), ["gain_i_db", "gain_q_db", "gain_db", "power_uw", "cm_split_mv", "op_current_err_pct"])
         self.assertAlmostEqual(float(printed["gain_db"]), 20 * math.log10(8), delta=2e-3)
         self.assertAlmostEqual(float(printed["power_uw"]), 480.0, delta=0.2)
         self.assertNotIn("e", "".join(printed.values()))  # fixed point: no unit prefix in doubt
+
+    def test_prints_the_chain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stack_data(folder, 10e-3, 8e-3)
+            chain_data(folder, 30e-3, 25e-3)
+            done = self.run_post(folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+        self.assertEqual(list(printed)[6:], ["rx_gain_i_db", "rx_gain_q_db", "rx_gain_db", "power_if_uw", "rx_power_uw"])
+        self.assertAlmostEqual(float(printed["rx_gain_db"]), 20 * math.log10(25), delta=2e-3)
+        self.assertAlmostEqual(float(printed["rx_power_uw"]), 480.0 + 180.0, delta=0.2)
+
+    def test_missing_chain_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stack_data(folder, 10e-3, 8e-3)
+            done = self.run_post(folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("chain.dat: no such file", done.stderr)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
