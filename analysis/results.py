@@ -275,6 +275,29 @@ def records(run, values, two_tone, boost, rx_noise):
     if corners:
         lines += ["**Image rejection at each corner without mismatch** (model, after the engine's trim on the model; "
                   "the irr row itself is the tt mismatch run): " + ", ".join(corners) + ".", ""]
+    power, total = [], []
+    for corner in CORNERS:
+        log = os.path.join(run, "spec", "trim", corner, "command.log")
+        if os.path.isfile(log):
+            p, code = need(printed(log), ["power_uw", "code"], log)
+            power.append(f"{corner} {p:.1f} uW at code {code:.0f}")
+        log = os.path.join(run, "spec", "stack", corner, "post.log")
+        if os.path.isfile(log):
+            fe, chain, both = need(printed(log), ["power_uw", "power_if_uw", "rx_power_uw"], log)
+            total.append(f"{corner} {both:.1f} uW ({fe:.1f} on vdd, {chain:.1f} on vdd_if)")
+    if power:
+        lines += ["**Power after trim at every corner** (R5-4; a record: the power row binds at tt alone; the trim's "
+                  "confirming stack run, vdd with the bias reference, LO drive excluded; the run above): "
+                  + ", ".join(power) + ".", ""]
+    if total:
+        lines += ["**The receiver's power, both supply pins** (a record beside the power row: the stack with the IF "
+                  "chain at code 8, mean over its fit window; the run above): " + ", ".join(total) + ".", ""]
+    chain_noise = at("if_noise", "tt")
+    if nf and gain and chain_noise:
+        both = math.sqrt(noise ** 2 + chain_noise[0] ** 2)
+        lines += [f"**Receiver noise figure at the IF chain's output, an estimate:** {receiver_nf_db(nf[0], gain[0], both):.1f} dB "
+                  f"at tt: the estimate at the load above with the chain's own input-referred noise ({chain_noise[0]:.2f} "
+                  "nV/sqrt(Hz) differential at 2 MHz, if_noise, the run above) added to the load's at the chain's input.", ""]
     tone = printed(two_tone)
     iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
     model_iip3 = at("iip3", "tt")
@@ -298,7 +321,8 @@ def records(run, values, two_tone, boost, rx_noise):
               "Each made by a committed script from a run (`make plots`, `make model-plots`); the caption names the run.", "",
               "![gain against code](gain_code.png)", "", "![IF response](if_response.png)", "",
               "![S11 with bondwire](s11_bondwire.png)", "", "![NF shares](nf_shares.png)", "",
-              "![start-up](startup.png)", "", "![blixer_core layout](blixer_core_layout.png)", "",
+              "![start-up](startup.png)", "", "![IF response of load and chain](if_chain_response.png)", "",
+              "![blixer_core layout](blixer_core_layout.png)", "",
               "![trim_sar layout](trim_sar_layout.png)", ""]
     return lines
 

@@ -170,6 +170,14 @@ let hop = 20*log10(mag(oip))
 let hom = 20*log10(mag(oim))
 let hlp = 20*log10(mag(lip))
 let hlm = 20*log10(mag(lim))
+* a plot with a real frequency scale, so wrdata writes one column a vector
+setplot new
+let frequency = f
+let hop = {$pm}.hop
+let hom = {$pm}.hom
+let hlp = {$pm}.hlp
+let hlm = {$pm}.hlm
+setscale frequency
 set wr_singlescale
 set wr_vecnames
 wrdata if_ac.dat hop hom hlp hlm

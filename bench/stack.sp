@@ -44,6 +44,9 @@ jamix stack: whole receiver at one code, 600 ns transient, conversion gain to th
 .param emf = 2m
 .csparam emf_v = {emf}
 .param lbond = 1.5n
+* run length (make rx-chain runs longer for a steady window)
+.param tstop = 600n
+.csparam tstop_v = {tstop}
 * RF tone at LO + 2 MHz (LO - 2 MHz for the image)
 .param f_rf = 2.442e9
 
@@ -99,7 +102,7 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
 if chain_on > 0.5
   save v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if)
 end
-tran 10p 600n 0 10p
+tran 10p $&tstop_v 0 10p
 set wr_singlescale
 set wr_vecnames
 let emf = emf_v + 0*time
