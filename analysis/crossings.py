@@ -17,7 +17,8 @@ from pathlib import Path
 
 from analysis.waves import MeasureError, run_cli
 
-ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "trim", "startup", "stack"]
+ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "if_ac", "if_noise", "if_loop", "if_settle",
+         "trim", "startup", "stack"]
 _ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
 _EXIT = re.compile(r"^exit (\d+)$")
 _DETAIL = re.compile(r"^(\S+) ?(\S*) \((at (?:most|least)) (\S+)\)")

@@ -10,6 +10,9 @@ From a sign-off run's folder (signoff run or signoff sim ... --out):
     if_response.png the model's steady gain of I and Q against the tone's offset from the LO,
                     -8 to +8 MHz (the image at -2 MHz), at tt at the code that the model bench's
                     engine chose, from that run's own parameters (spec/model/tt/model.params)
+    if_chain_response.png  the load's I pair and the IF chain's I output against the IF offset,
+                    -30 to +30 MHz, both sequences of the mixer's currents, each against its own
+                    +2 MHz response (the if_ac bench at tt, spec/if_ac/tt/if_ac*/if_ac.dat)
 
 Each picture names the run folder in its caption, and the script prints one line per picture.
 Missing or garbled runs exit 1.
@@ -26,7 +29,7 @@ import numpy as np
 
 from analysis import model
 from analysis.plots import COLOURS, GREY, Axes, Canvas, _caption
-from analysis.waves import MeasureError, run_cli
+from analysis.waves import MeasureError, read_wrdata, run_cli
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 _GAINS = re.compile(r"^# model gain by code \(lesser of I and Q\), dB: (.*)$", re.M)
@@ -108,6 +111,39 @@ def plot_response(run, path):
     return gains[plus].min() - gains[minus].max()
 
 
+def chain_response(run):
+    """(offsets MHz, load dB, chain dB) from the if_ac bench's data at tt, each against its +2 MHz."""
+    found = sorted((Path(run) / "spec" / "if_ac" / "tt").glob("if_ac*/if_ac.dat"))
+    if len(found) != 1:
+        raise MeasureError(f"{Path(run) / 'spec' / 'if_ac' / 'tt'}: {len(found)} if_ac.dat files, not one")
+    waves = read_wrdata(found[0])
+    f = waves.scale / 1e6
+    k = int(np.argmin(abs(f - 2.0)))
+    if abs(f[k] - 2.0) > 1e-3:
+        raise MeasureError(f"{found[0]}: no point at 2 MHz")
+    hop, hom, hlp, hlm = (waves.column(name) for name in ("hop", "hom", "hlp", "hlm"))
+    offsets = np.concatenate([-f[::-1], f])
+    load = np.concatenate([hlm[::-1], hlp]) - hlp[k]
+    chain = np.concatenate([hom[::-1], hop]) - hop[k]
+    return offsets, load, chain, found[0]
+
+
+def plot_chain_response(run, path):
+    offsets, load, chain, source = chain_response(run)
+    canvas = Canvas(640, 420)
+    axes = Axes(canvas, (80, 80, 610, 380), (-30, 30), (-70, 10), range(-30, 31, 10), range(-70, 11, 10),
+                "IF offset, MHz (negative: the other sequence)", "against +2 MHz, dB",
+                "IF response at tt, code 8: load and chain")
+    for side in (offsets < 0, offsets > 0):
+        axes.plot(offsets[side], np.clip(load[side], -70, 10), COLOURS[0])
+        axes.plot(offsets[side], np.clip(chain[side], -70, 10), COLOURS[1])
+    axes.legend([("load", COLOURS[0]), ("load and chain", COLOURS[1])], "bottom left")
+    _caption(canvas, [source.parent])
+    canvas.save(path)
+    band = (offsets <= -1) & (offsets >= -3)
+    return -chain[band].max()
+
+
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.model_plots", description=__doc__.split("\n")[0])
     parser.add_argument("--run", default="build/signoff/jamix")
@@ -118,6 +154,8 @@ def _main(argv=None):
     print(f"{out / 'gain_code.png'}: from {Path(args.run) / 'spec' / 'trim'}")
     rejection = plot_response(args.run, out / "if_response.png")
     print(f"{out / 'if_response.png'}: from {Path(args.run) / 'spec' / 'model' / 'tt'} (image {rejection:.2f} dB down)")
+    rejection = plot_chain_response(args.run, out / "if_chain_response.png")
+    print(f"{out / 'if_chain_response.png'}: from {Path(args.run) / 'spec' / 'if_ac' / 'tt'} (image band {rejection:.2f} dB down)")
     return 0
 
 

@@ -40,6 +40,11 @@ TRIM_STATE = {
     "model": "after trim on the model (the engine's code)",
     "sar": "-",
     "flow": "-",
+    "boost_nf": "code 8",
+    "if_ac": "code 8",
+    "if_noise": "-",
+    "if_loop": "-",
+    "if_settle": "-",
 }
 # rows whose figure is not a transistor bench's: their source as the datasheet names it
 ROW_SOURCE = {
@@ -52,6 +57,14 @@ ROW_SOURCE = {
     "flow_route": "routed trim_sar (stock OpenROAD flow)",
     "flow_setup": "routed trim_sar (stock OpenROAD flow)",
     "flow_hold": "routed trim_sar (stock OpenROAD flow)",
+    "if_gain": "schematic (load and chain; the core's IF admittance from the extracted core)",
+    "if_irr": "schematic (load and chain; the core's IF admittance from the extracted core)",
+    "if_irr_mm": "schematic (load and chain; the core's IF admittance from the extracted core)",
+    "if_adjacent": "schematic (load and chain; the core's IF admittance from the extracted core)",
+    "if_alternate": "schematic (load and chain; the core's IF admittance from the extracted core)",
+    "if_power": "schematic",
+    "if_input_c": "schematic",
+    "irr_corners": "model (block benches, core extracted)",
 }
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 # the drawn core in a bench's simulated cells: Magic's extraction heads its netlist with this

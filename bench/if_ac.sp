@@ -99,7 +99,7 @@ alter @iq_n[acphase] = -90
 ac lin 296 0.5meg 30meg
 set pm = $curplot
 let f = real({$pp}.frequency)
-let ki = (f > 1.99e6) & (f < 2.01e6)
+let ki = (f gt 1.99e6) & (f lt 2.01e6)
 let k2 = vecmax(ki*vector(length(f)))
 * outputs and inputs, differential, both sequences
 let oip = {$pp}.v(if_ip) - {$pp}.v(if_in)
@@ -121,17 +121,17 @@ echo "if_gain_db = $&gmin"
 * rejection of each output against its own +2 MHz response
 let ri = mag(oip[k2])
 let rq = mag(oqp[k2])
-let band = (f > 0.99e6) & (f < 3.01e6)
+let band = (f gt 0.99e6) & (f lt 3.01e6)
 let wi = ri/mag(oim) + 1e30*(1 - band)
 let wq = rq/mag(oqm) + 1e30*(1 - band)
 let wmi = vecmin(wi)
 let wmq = vecmin(wq)
 let irr = 20*log10((wmi + wmq - abs(wmi - wmq))/2)
 echo "if_irr_db = $&irr"
-let k3 = vecmax(((f > 2.99e6) & (f < 3.01e6))*vector(length(f)))
-let k7 = vecmax(((f > 6.99e6) & (f < 7.01e6))*vector(length(f)))
-let k8 = vecmax(((f > 7.99e6) & (f < 8.01e6))*vector(length(f)))
-let k12 = vecmax(((f > 11.99e6) & (f < 12.01e6))*vector(length(f)))
+let k3 = vecmax(((f gt 2.99e6) & (f lt 3.01e6))*vector(length(f)))
+let k7 = vecmax(((f gt 6.99e6) & (f lt 7.01e6))*vector(length(f)))
+let k8 = vecmax(((f gt 7.99e6) & (f lt 8.01e6))*vector(length(f)))
+let k12 = vecmax(((f gt 11.99e6) & (f lt 12.01e6))*vector(length(f)))
 let a7x = ri/mag(oip[k7])
 let a7y = rq/mag(oqp[k7])
 let a7 = (a7x + a7y - abs(a7x - a7y))/2
@@ -172,7 +172,7 @@ let hlp = 20*log10(mag(lip))
 let hlm = 20*log10(mag(lim))
 * a plot with a real frequency scale, so wrdata writes one column a vector
 setplot new
-let frequency = f
+let frequency = {$pm}.f
 let hop = {$pm}.hop
 let hom = {$pm}.hom
 let hlp = {$pm}.hlp

@@ -99,7 +99,7 @@ XRq out_qp out_qn 0 rppd w=0.5u l=295u
 * ---- probes and control
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
-if chain_on > 0.5
+if chain_on gt 0.5
   save v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if)
 end
 tran 10p $&tstop_v 0 10p
@@ -107,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 let emf = emf_v + 0*time
 wrdata stack.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) emf
-if chain_on > 0.5
+if chain_on gt 0.5
   wrdata chain.dat v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vsup_if)
 end
 .endc

@@ -1,22 +1,25 @@
 # jamix
 
-jamix is a current-reuse 2.44 GHz IEEE 802.15.4 receiver front end for a wearable biosignal
-patch: a hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd; one supply of 1.14 to 1.26 V,
-0 to 70 C). A single-ended 50 ohm antenna port goes to differential I and Q outputs at a 2 MHz
-low IF, for at least 18 dB of conversion gain after a 4-bit production gain trim and at most
-760 uW at typical. Three stages share one bias current, stacked from vss to vdd: a
+jamix is a 2.44 GHz IEEE 802.15.4 receiver for a wearable biosignal patch: a hard macro on IHP
+SG13G2 (sg13_lv MOS, cap_cmim, rppd; 1.14 to 1.26 V, 0 to 70 C). A single-ended 50 ohm antenna
+port goes to differential I and Q outputs at a 2 MHz low IF. The receiver (`jamix_top`) has two
+parts on two supply pins. The front end (`jamix_rx`, on vdd) is a current-reuse stack: a
 common-gate/common-source balun-LNA with an AC-coupled gain-boost inverter, I/Q double-balanced
 passive mixers on a 4-phase 25 % LO, and a complex-pole load (trimmed diode segments and I/Q
-cross-coupled PMOS pairs) that filters blockers while they are still currents. The technique
-follows "A 2.4 GHz ZigBee Receiver Exploiting an RF-to-BB-Current-Reuse Blixer + Hybrid Filter
-Topology in 65 nm CMOS" (IEEE Journal of Solid-State Circuits, 2014), sections II and III.
+cross-coupled PMOS pairs) that filters blockers while they are still currents; it gives at least
+18 dB of conversion gain after a 4-bit production gain trim for at most 760 uW at typical. The IF
+chain (`if_chain`, on vdd_if) takes the load's two pairs through a current-mode biquad a channel
+and a three-stage RC-CR polyphase filter to output buffers: it adds gain, third-order channel
+selection and the image rejection that a low-IF receiver needs. The technique follows "A 2.4 GHz
+ZigBee Receiver Exploiting an RF-to-BB-Current-Reuse Blixer + Hybrid Filter Topology in 65 nm
+CMOS" (IEEE Journal of Solid-State Circuits, 2014), sections II and III.
 
 The whole receiver is transistors in ngspice and converts at all three corners. The
 balun-LNA, gain boost and mixer quads are drawn as one core (`layout/blixer_core.tcl`, Magic on
 the kit's generators, 173 x 82 um) that passes DRC and LVS; every bench that instantiates the
-core simulates its extracted netlist (capacitance). A real-number SystemVerilog model
-(`model/jamix_rx.sv`) takes its parameters from block benches simulated at the run's corner and
-seed; the 4-bit trim engine (`rtl/trim_sar.sv`) runs on that model, its code is confirmed on
+core simulates its extracted netlist (capacitance). A real-number SystemVerilog model of the front
+end (`model/jamix_rx.sv`) takes its parameters from block benches simulated at the run's corner
+and seed; the 4-bit trim engine (`rtl/trim_sar.sv`) runs on that model, its code is confirmed on
 transistors, and the engine goes through the kit's stock OpenROAD flow. The datasheet
 (`doc/datasheet.md`) lists every figure with its corner, trim state and source. `signoff` is the
 project's sign-off command; only SIGNOFF PASS is signed off, and what is not met yet stands in
@@ -30,30 +33,45 @@ project's sign-off command; only SIGNOFF PASS is signed off, and what is not met
  bench: 50R port -- Lbond 1.5n -- rf_in               LO 0/90/180/270 (bench: 50R, 25 %, 30 ps edges)
                                    |                                   |
  rf_in --+-- C_M --+-- vin --+--------------> M1 CG (source) -- lna_p --+   +------------+  out_ip/out_in
-         |         |         |                 ^ gate (AC-coupled)      +-->| iq_mixer   |-> out_qp/out_qn --> next stage
-        C_p     coil_lm      +-> gain_boost ---+ (inverting: gm-boost)      | 8 NMOS DBM |        |
+         |         |         |                 ^ gate (AC-coupled)      +-->| iq_mixer   |-> out_qp/out_qn --+
+        C_p     coil_lm      +-> gain_boost ---+ (inverting: gm-boost)      | 8 NMOS DBM |        |          |
          |     4.16n, Q=8    |                                          +-->|            |     cp_load: diode segments (code),
         vss        |         +-- C2 --> M2 CS (gate) ------- lna_n -----+   +------------+     C_d across each pair, tail-fed
                   vss                                                                          PMOS pairs Q->I and I->Q
- iref --> bias_gen --> ib_lna (M1/M2 bias diode), ib_gb (inverter PMOS), ib_cp (cross-pair tails)
+ iref --> bias_gen --> ib_lna, ib_gb, ib_cp (bleeders), ib_ct (cross-pair tails), ib_if (the chain)
  code[3:0] --> cp_load (default 8) <-- trim_sar (req / cmp_valid / cmp from the tester)
+ ........................................................................ jamix_rx on vdd | if_chain on vdd_if
+ out_ip/in --AC--> if_biquad (I) --+                                                       |
+                                   +--> ppf: 3 stages RC-CR, 4 phases --> if_buf --> if_ip/in, if_qp/qn --> next stage
+ out_qp/qn --AC--> if_biquad (Q) --+                                                 (0.5 pF a pin, 150 kohm a pair)
 ```
 
 Cells, one file each in `circuit/`: `coil_lm`, `match_net`, `balun_lna`, `gain_boost`,
-`iq_mixer`, `cp_load`, `bias_gen`; levels `blixer_core` (the drawn core: balun_lna, gain_boost,
-iq_mixer) and `jamix_rx` (the macro's top and its pins); `core_wires`, the drawn core's
-extracted wiring on its inner nets for benches that cut them.
+`iq_mixer`, `cp_load`, `bias_gen`, `if_biquad`, `ppf`, `if_buf`; levels `blixer_core` (the drawn
+core: balun_lna, gain_boost, iq_mixer), `jamix_rx` (the front end and its pins), `if_chain` (two
+if_biquads, the ppf, the buffers and their bias mirror) and `jamix_top` (the receiver);
+`core_wires`, the drawn core's extracted wiring on its inner nets for benches that cut them.
 
 ## Ports
+
+The receiver, `jamix_top`:
 
 | port | dir | what |
 |---|---|---|
 | rf_in | in | antenna port, single-ended 50 ohm, through the bondpad (bench: 1.5 nH bondwire) |
 | lo_0, lo_90, lo_180, lo_270 | in | 4-phase 25 % LO at 2.44 GHz, 0 to vdd (bench: 50 ohm sources, 30 ps edges) |
-| out_ip, out_in, out_qp, out_qn | out | IF outputs, differential I and Q at 2 MHz, each loaded by the next stage (0.5 pF, 150 kohm across each pair) |
+| if_ip, if_in, if_qp, if_qn | out | IF outputs, differential I and Q at 2 MHz, each loaded by the next stage (0.5 pF to vss a pin, 150 kohm across each pair) |
+| out_ip, out_in, out_qp, out_qn | out | the load's pairs, the chain's inputs, brought out for test |
 | code0..code3 | in | load trim code, CMOS levels; default 8 (1000b), set by trim_sar |
 | iref | in | bias reference, 10 uA into the pin |
-| vdd, vss | supply | 1.14 to 1.26 V |
+| vdd | supply | the front end, 1.14 to 1.26 V |
+| vdd_if | supply | the IF chain, 1.14 to 1.26 V |
+| vss | supply | ground |
+
+The front end, `jamix_rx`, has the same pins less the IF outputs and vdd_if, plus `ib_if`, a
+5 uA sink from bias_gen that biases the chain (open where a bench holds the front end alone).
+Its benches are those of the specification's rows; with the chain absent, each output pair is
+loaded by the next stage that the chain's input presents (0.5 pF a node, 150 kohm a pair).
 
 trim_sar (`rtl/trim_sar.sv`, `doc/trim_sar.md`): clk, rst_n, start, cmp_valid, cmp (1 = gain above
 20 dB, from the production tester), code[3:0], req, busy, done.
@@ -237,7 +255,9 @@ OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), the IHP
 `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python
 packages and fails when a tool is missing).
 
-    make          # the main job: the whole stack at typical, code 8; prints the conversion gain
+    make          # the main job: draws the core if its GDS is missing or older than its script,
+                  # then the whole receiver at typical, code 8; prints the conversion gain at the
+                  # load and at the IF chain's output, and both supply pins' power
     make test     # draws the core, extracts it, lints trim_sar, runs the unit tests, then
                   # `signoff run` on each configuration in signoff/
 
@@ -257,7 +277,8 @@ its benches; `make flow` takes it through the stock flow into build/flow and `ma
 draws it. Outside CI, each recorded below with its run: `make stack-codes` (the stack at codes 0,
 8 and 15 at every corner and crossing), `make crossings` (each block's shortest bench, the trim
 and start-up at the five crossings of `crossings/jamix.toml`, XJ runs at a time), `make
-two-tone` (the transistor two-tone at tt), `make boost` (the gain boost in and out), `make
+two-tone` (the transistor two-tone at tt), `make rx-chain` (the whole receiver at tt at its
+trimmed code with tones at LO+2 and LO-2 MHz, steady window), `make boost` (the gain boost in and out), `make
 rx-noise` (the load's noise at the IF), `make plots` and `make model-plots` (the datasheet's
 pictures), and `python3 -m analysis.results` (the README's table and the datasheet from a run).
 
@@ -270,7 +291,7 @@ wire loads.
 
 | bench | what it does | view | rows |
 |---|---|---|---|
-| `stack` | whole receiver, 600 ns transient, code 8; `analysis/stack_post.py` fits the IF tone | extracted | function_typ, function_corners, stack_op_current, stack_cm_split |
+| `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8; `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
 | `startup` | 100 ns supply ramp in a 2 us run, LO running; `analysis/startup_post.py` | extracted | startup, startup_cm_split |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
 | `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code; 30 samples | extracted (mixer_in: schematic) | iip3, irr |
@@ -283,6 +304,12 @@ wire loads.
 | `lna_boost` | inverter current, boost gain, R_in, branch currents, the I pair's t = 0 offset and power; 30 samples | schematic | inverter_current, branch_balance, op_power, t0_offset |
 | `mixer_in` | switch current over LNA branch current at 2.44 GHz, each LO phase held; 30 samples | schematic | mixer_in_loss, mixer_quad_balance |
 | `cp_ac` | the load's g_L at all 16 codes, pole centre and bandwidth, IRR and I/Q balance at codes 0, 8, 15; 30 samples | none (load alone) | load_headroom, trim_step, cm_conductance, load_irr, load_iq_gain, load_iq_phase, load_pole_centre |
+| `boost_nf` | command (`analysis/boost_nf.py`): the boost bench with the gain boost in and out, nf of each (R5-1) | schematic | boost_nf |
+| `if_ac` | command (`analysis/if_ac.py`): the core's node current and IF output admittance at the corner (cp_ac and model_rf, as the model takes them), then `bench/if_ac.sp`: cp_load and the IF chain driven at the load's nodes by the mixer's four currents in either sequence, .ac 0.5 to 30 MHz; 30 samples | schematic (the core's admittance: extracted) | if_gain, if_irr, if_irr_mm, if_adjacent, if_alternate, if_power, if_input_c |
+| `if_noise` | the chain alone, .noise at 2 MHz on its I output, referred to its input by its +IF gain; shares by block (`analysis/if_noise_post.py`) | none (chain alone) | if_noise |
+| `if_loop` | Tian's probe on the biquad's loops, its input AC-grounded through the coupling | none (biquad alone) | if_stability |
+| `if_settle` | the chain alone, 100 ns supply ramp, its inputs stepping as the load's outputs do at start-up, 8 us (`analysis/if_settle_post.py`) | none (chain alone) | if_settle |
+| `ppf_ac` | (block bench) the polyphase filter and buffers driven from 20 kohm in both sequences, RC at 0.75, 1 and 1.25 of nominal | none | none |
 | `core_rc` | (blixer_core.toml) omega R_sw C of each LNA drain net from the impedance into the outputs, LO 0 held | extracted | drain_loss, drain_balance |
 | `two_tone` | (record) the whole stack at code 8 with tones at LO+12 and LO+22 MHz, two levels, four start phases each; `analysis/two_tone_post.py` | extracted | none |
 | `boost` | (record) R_in, the LNA's gain, S11 and nf with the gain boost in and out | schematic | none |
@@ -290,9 +317,10 @@ wire loads.
 
 Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): `m2_gate_from_boost`
 (a circuit slip, caught by lna_polarity), `cd_width_slip` (the load's C_d a tenth of its size,
-moving the model's pole and IM3: caught by iip3), `sar_restart_drops_req` (a logic slip in
-trim_sar's restart, caught by sar_bench), and in blixer_core.toml `quad_lo_swapped` (a layout
-slip, caught by LVS).
+moving the model's pole and IM3: caught by iip3), `ppf_phases_swapped` (the polyphase filter's
+two Q inputs exchanged, the mirror-image wiring: caught by if_irr), `sar_restart_drops_req` (a
+logic slip in trim_sar's restart, caught by sar_bench), and in blixer_core.toml
+`quad_lo_swapped` (a layout slip, caught by LVS).
 
 <!-- times:begin -->
 CPU time of one run of each bench at tt (single-thread ngspice). The stack and start-up from the

@@ -265,3 +265,45 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
 
 With the first two the whole `.ci/run` of commit 6e00af6 took 191 core-minutes (`/usr/bin/time`,
 alone on 8 cores), inside the plan's 200.
+
+## Fourth stage: gain boost, tails and the IF chain
+
+1. **The gain boost costs noise (boost_nf, pending).** With the boost in, the balun-LNA's nf is
+   0.06 dB higher than with it out at tt (5.52 against 5.46 dB), 0.01 dB at ss_cold and 0.11 dB
+   at ff_hot (boost_nf, the core's cells as schematics with its extracted wiring), against the
+   0.3 dB that the row asks it to buy. Cause: the boost's gain on vg1 is 0.3 at 60 deg off
+   inversion, since the inverter's g_m (about 2.2 mS at 73 uA) against vg1's capacitance (M1's
+   C_gs through C1, the inverter's drains, 31 fF of wiring) has its unity gain near 2 GHz; so the
+   boost lowers the LNA's own share only from 1.44 to 1.35 of the source's noise (boost_post's
+   shares at tt) while its own noise on M1's gate adds 0.18. Attempts, each with `signoff sim
+   signoff/jamix.toml boost_nf` on a copy with one cell changed:
+   - first: R_L, the boost's phase-restoring resistor, from 130 ohm to 65, 260, 520 and 1040 ohm
+     and open: -0.04, -0.13, -0.29, -0.50 and -0.99 dB at tt. A larger R_L raises the boost's
+     gain but turns it towards a capacitive load and puts R_L's own noise on M1's gate; a smaller
+     one gives less boost and less noise, and approaches the boost taken out;
+   - second: MN at half its width (7 um, one finger), less drain capacitance on vg1: -0.087,
+     -0.041 and -0.133 dB at tt, ss_cold and ff_hot (R_in ratio 1.16, 1.17, 1.14);
+   - third: C1 at 0.5 pF, less of M1's gate on vg1: -0.045, +0.005 and -0.092 dB.
+   Best: -0.04 dB (R_L 65 ohm, tt), far from +0.3 dB; the cell is unchanged. What is left (the
+   plan's levers): a narrower M1 on a bias diode of its own, which costs branch balance under
+   mismatch (R6-6), or more inverter current, which the power rows do not leave.
+2. **Polyphase filter: stage order.** The lowest pole first (0.8, 1.79, 4 MHz from the input)
+   lost 8.1 dB from a 20 kohm source in an RC model, because the 30.6 kohm stage at the end loaded
+   the others. Fix: the 4 MHz stage (lowest R) next to the source and the 153 kohm stage into the
+   buffer: 3.5 dB in the model, 3.66 dB simulated (ppf_ac, tt).
+3. **Buffer: device choice.** A PMOS follower with its body on its source gives -0.9 dB, but its
+   output sits 0.41 to 0.47 V above its input: 1.31 to 1.37 V for a 0.9 V input, above the supply,
+   so its current source leaves saturation. An NMOS follower in an isolated p-well (the kit's
+   isolbox, body on source) gave -1.09 dB, but the specification builds the circuits from
+   sg13_lv MOS, cap_cmim and rppd alone, and the isolbox model is marked initial, reverse bias
+   only, without statistics. Fix: NMOS followers with the body on vss: -1.82 dB at tt, output
+   common mode 0.41 to 0.55 V over the corners (ppf_ac).
+4. **Polyphase filter: the noise deck.** The first noise run of ppf_ac's scratch copy was void:
+   its .save list left out the noise vectors; once saved, the spectrum plot was noise8, not
+   noise1 (ngspice numbers plots after the earlier analyses). Fix: the noise vectors saved by
+   name, the plot chosen with setplot previous.
+5. **Polyphase filter at the RC corner's edge.** With every R at 0.75 of its value on top of
+   ff_hot (whose RC is already 18 % low), the filter alone rejects the image by 24.8 dB: 39 % of
+   RC is outside the +-25 % that a 5:1 pole spread covers (a 12:1 spread would cover it with a
+   floor near 24 dB). Within the window: 32.1 to 32.6 dB nominal, 31.5 dB worst of 30 samples
+   (ppf_ac). Kept: the kit's RC moves +20.5 % at ss_cold and -18.4 % at ff_hot.
