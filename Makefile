@@ -25,12 +25,13 @@ comma     := ,
 empty     :=
 space     := $(empty) $(empty)
 
-# DR5: the stack at codes 0, 8 and 15 at every corner and crossing (outside CI: 24 runs of
-# 600 ns, about 7 min each, SJ at a time, default 2); make stack-codes SC=tt for the typical alone
+# DR5: the front end's stack (chain = 0) at codes 0, 8 and 15 at every corner and crossing (outside
+# CI: 24 runs of 600 ns, about 7 min each, SJ at a time, default 2); make stack-codes SC=tt for the
+# typical alone
 SC ?= $(CORNERS)
 SJ ?= 2
 stack-codes: $(GDS)
-	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
+	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 --at chain=0 -j $(SJ) --out build/stack-codes
 
 # each block's shortest bench, the trim (the engine on the model and its confirming stack run)
 # and start-up at each crossing, XJ runs at a time (start-up about 23 min of CPU a corner, so it

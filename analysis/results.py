@@ -5,7 +5,7 @@
 Reads the run's spec/values.csv (every judged figure, a row per corner and parameter) and
 report.json (each row's verdict), the configuration's rows (signoff/jamix.toml and the locked
 limits it includes), signoff/pending and the records made outside the run (make two-tone, make
-boost, make rx-noise), and writes:
+boost, make rx-noise, make rx-chain), and writes:
   doc/datasheet.md                        every row with its limit, its figure at each corner,
                                           before or after trim, and its source
   README.md, between the results markers  one line a row: worst figure, where, status
@@ -259,7 +259,7 @@ def receiver_nf_db(nf_db, gain_db, load_noise_nv):
     return 10 * math.log10(10 ** (nf_db / 10) + (load_noise_nv * 1e-9 / source) ** 2)
 
 
-def records(run, values, two_tone, boost, rx_noise):
+def records(run, values, two_tone, boost, rx_noise, rx_chain):
     """The datasheet's figures from outside the sign-off run, each with its source."""
     at = lambda row, corner: [v[2] for v in values if v[0] == row and v[1].split(" ")[0] == corner]
     lines = ["## Records outside the sign-off run", ""]
@@ -305,12 +305,36 @@ def records(run, values, two_tone, boost, rx_noise):
     if total:
         lines += ["**The receiver's power, both supply pins** (a record beside the power row: the stack with the IF "
                   "chain at code 8, mean over its fit window; the run above): " + ", ".join(total) + ".", ""]
+    inputs = []
+    for corner in CORNERS:
+        log = os.path.join(run, "spec", "if_ac", corner, "command.log")
+        if os.path.isfile(log):
+            rin, cin, irl = need(printed(log), ["if_rin_kohm", "if_cin_pf", "load_irr_2mhz_db"], log)
+            inputs.append(f"{corner} {rin:.0f} kohm and {cin:.3f} pF (the load's own image rejection at 2 MHz there: {irl:.2f} dB)")
+    if inputs:
+        lines += ["**The chain's input at 2 MHz** (if_ac, the run above; the front end's benches load each pair with "
+                  "150 kohm across it and 0.5 pF a node, the cross loop's damping): resistance across a pair and "
+                  "capacitance a node, " + ", ".join(inputs) + ".", ""]
     chain_noise = at("if_noise", "tt")
     if nf and gain and chain_noise:
         both = math.sqrt(noise ** 2 + chain_noise[0] ** 2)
         lines += [f"**Receiver noise figure at the IF chain's output, an estimate:** {receiver_nf_db(nf[0], gain[0], both):.1f} dB "
                   f"at tt: the estimate at the load above with the chain's own input-referred noise ({chain_noise[0]:.2f} "
                   "nV/sqrt(Hz) differential at 2 MHz, if_noise, the run above) added to the load's at the chain's input.", ""]
+    chain = printed(rx_chain)
+    names = [f"{part}_{side}_db" for part in ("load_i", "load_q", "chain_i", "chain_q") for side in ("plus", "minus", "irr")]
+    got = dict(zip(names, need(chain, names, rx_chain)))
+    codes = re.findall(r"^# trimmed code at tt: (\d+)$", open(rx_chain).read(), re.M)
+    if len(codes) != 1:
+        raise MeasureError(f"{rx_chain}: no line '# trimmed code at tt: N'")
+    lines += [f"**The whole receiver at tt, in a steady window** (`make rx-chain`, `{rx_chain}`: the stack with the IF "
+              f"chain at the trim's code {codes[0]} at tt, 2 us, tones at LO+2 and LO-2 MHz, fitted at 2 MHz over 1 to 2 us, "
+              "extracted core):", "",
+              "| output | gain, tone at LO+2 MHz | gain, tone at LO-2 MHz | image rejection |", "|---|---|---|---|"]
+    for part, label in (("load_i", "load, I pair"), ("load_q", "load, Q pair"), ("chain_i", "chain, I output"),
+                        ("chain_q", "chain, Q output")):
+        lines.append(f"| {label} | {got[part + '_plus_db']:.2f} dB | {got[part + '_minus_db']:.2f} dB | {got[part + '_irr_db']:.2f} dB |")
+    lines.append("")
     tone = printed(two_tone)
     iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
     model_iip3 = at("iip3", "tt")
@@ -359,8 +383,9 @@ def _main(argv=None):
     parser.add_argument("--two-tone", default="build/two-tone/record.txt", help="make two-tone's record")
     parser.add_argument("--boost", default="build/boost/spec/boost", help="make boost's run folders")
     parser.add_argument("--rx-noise", default="build/rx-noise/spec/rx_noise/tt/post.log", help="make rx-noise's post log")
+    parser.add_argument("--rx-chain", default="build/rx-chain/record.txt", help="make rx-chain's record")
     args = parser.parse_args(argv)
-    block, sheet = build(args.run, args.config, args.pending, args.label, (args.two_tone, args.boost, args.rx_noise))
+    block, sheet = build(args.run, args.config, args.pending, args.label, (args.two_tone, args.boost, args.rx_noise, args.rx_chain))
     text = open(args.readme).read()
     open(args.readme, "w").write(replace_block(text, "<!-- results:begin -->", "<!-- results:end -->", block))
     open(args.datasheet, "w").write(sheet)
