@@ -19,19 +19,14 @@ import os
 import sys
 
 from analysis import settle
-from analysis.waves import MeasureError, number, read_wrdata, run_cli
+from analysis.waves import MeasureError, number, read_from_zero, run_cli
 
 AVERAGE = 10e-9
 
 
 def measure(path, final_window=500e-9, band=1e-3, tol=settle.TOL):
     """(if_settle_ns, details) from the deck's data file."""
-    waves = read_wrdata(path)
-    if waves.names[0].lower() != "time":
-        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
-    t = waves.scale
-    if abs(t[0]) > 1e-15:
-        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    waves, t = read_from_zero(path)
     ip, in_, qp, qn = (waves.column(name) for name in ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)"))
     signals = {"supply_current": -waves.column("i(vdd_if)"), "cm_i": 0.5 * (ip + in_), "cm_q": 0.5 * (qp + qn),
                "diff_i": ip - in_, "diff_q": qp - qn}
@@ -51,10 +46,7 @@ def _main(argv=None):
     if not args.data:
         raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
     time, details = measure(args.data, number(args.final_ns, "--final-ns") * 1e-9, number(args.band_mv, "--band-mv") * 1e-3)
-    for name, found in details["signals"].items():
-        state = "settles" if found["settled"] else "never settles (the run's end is counted)"
-        print(f"# {name}: final {found['final']:.6g}, {state} at {found['time'] * 1e9:.2f} ns")
-    print(f"# latest: {details['latest']}")
+    print("\n".join(settle.detail_lines(details)))
     print(f"if_settle_ns = {time:.2f}")
     return 0
 

@@ -92,3 +92,13 @@ def worst_settle(t, signals, final_window, average_window, tol=TOL, bands=None):
     found = {name: settle_time(t, y, final_window, average_window, tol, band=bands.get(name)) for name, y in signals.items()}
     name = max(found, key=lambda key: (not found[key]["settled"], found[key]["time"]))
     return name, found[name]["time"], found
+
+
+def detail_lines(details):
+    """Comment lines for a worst_settle result ({latest, signals}): each signal's final value and
+    settle time, then the latest."""
+    lines = []
+    for name, found in details["signals"].items():
+        state = "settles" if found["settled"] else "never settles (the run's end is counted)"
+        lines.append(f"# {name}: final {found['final']:.6g}, {state} at {found['time'] * 1e9:.2f} ns")
+    return lines + [f"# latest: {details['latest']}"]

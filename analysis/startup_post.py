@@ -21,19 +21,14 @@ import os
 import sys
 
 from analysis import settle, stack_post
-from analysis.waves import MeasureError, number, read_wrdata, run_cli, window_mean
+from analysis.waves import MeasureError, number, read_from_zero, run_cli, window_mean
 
 CM_WINDOW = stack_post.CM_WINDOW
 
 
 def measure(path, final_window=200e-9, periods=4, f_lo=settle.F_LO, tol=settle.TOL, cm_window=CM_WINDOW):
     """(figures, details): figures {settle_ns, cm_split_mv}; details {latest, per-signal results}."""
-    waves = read_wrdata(path)
-    if waves.names[0].lower() != "time":
-        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
-    t = waves.scale
-    if abs(t[0]) > 1e-15:
-        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    waves, t = read_from_zero(path)
     ip, in_, qp, qn = (waves.column(name) for name in ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"))
     signals = {"supply_current": -waves.column("i(vsup)"), "cm_i": 0.5 * (ip + in_), "cm_q": 0.5 * (qp + qn)}
     latest, time, found = settle.worst_settle(t, signals, final_window, settle.lo_window(periods, f_lo), tol)
@@ -58,10 +53,7 @@ def _main(argv=None):
     periods = number(args.periods, "--periods")
     figures, details = measure(args.data, number(args.final_ns, "--final-ns") * 1e-9, periods,
                                number(args.f_lo, "--f-lo"), number(args.tol, "--tol"))
-    for name, found in details["signals"].items():
-        state = "settles" if found["settled"] else "never settles (the run's end is counted)"
-        print(f"# {name}: final {found['final']:.6g}, {state} at {found['time'] * 1e9:.2f} ns")
-    print(f"# latest: {details['latest']}")
+    print("\n".join(settle.detail_lines(details)))
     print(f"settle_ns = {figures['settle_ns']:.2f}")
     print(f"cm_split_mv = {figures['cm_split_mv']:.4f}")
     return 0

@@ -45,7 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import gainfit, stack_post
-from analysis.waves import MeasureError, read_wrdata, run_cli
+from analysis.waves import MeasureError, read_from_zero, read_wrdata, run_cli
 
 F_IM3, F_TONE1, F_TONE2 = 2e6, 12e6, 22e6
 FREQS = (F_IM3, F_TONE1, F_TONE2)
@@ -67,12 +67,7 @@ def _wrap_deg(angle):
 
 def fit_run(path):
     """One run's level (dBm a tone), phase of the LO+12 MHz tone (deg) and line fits of I and Q."""
-    waves = read_wrdata(path)
-    if waves.names[0].lower() != "time":
-        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
-    t = waves.scale
-    if abs(t[0]) > 1e-15:
-        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    waves, t = read_from_zero(path)
     constants = {}
     for name, low, high in ((LEVEL, -400, 30), (PHASE, -360, 360)):
         value = waves.column(name)

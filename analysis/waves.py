@@ -51,6 +51,17 @@ class Waves:
         return self.data[:, keys.index(want)]
 
 
+def read_from_zero(path):
+    """A transient's wrdata file (read_wrdata) that must run over time from t = 0: (waves, t)."""
+    waves = read_wrdata(path)
+    if waves.names[0].lower() != "time":
+        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
+    t = waves.scale
+    if abs(t[0]) > 1e-15:
+        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
+    return waves, t
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames. Returns Waves."""
     path = Path(path)

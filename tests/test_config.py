@@ -1,4 +1,4 @@
-"""The trim and model commands simulate what the stack bench simulates: every drawn cell of
+"""The trim, model and if_ac commands simulate what the stack bench simulates: every drawn cell of
 signoff/jamix.toml (one with a layout key) is in their cell lists, so that SIGNOFF_NETLIST
 carries its extracted netlist and the decks' schematic includes are dropped; and every cell that
 their decks include (mixer_in's core cells and core_wires among them) is listed."""
@@ -17,10 +17,13 @@ def bench(config, name):
     return found[0]
 
 
-COMMANDS = ("trim", "model")
+# the commands that run the drawn core (boost_nf runs the core's cells as schematics)
+COMMANDS = ("trim", "model", "if_ac")
 # the decks that each command runs through SIGNOFF_NETLIST
 DECKS = {"trim": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf"),
-         "model": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf", "model_im3")}
+         "model": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf", "model_im3"),
+         "if_ac": ("cp_ac", "model_rf", "if_ac"),
+         "boost_nf": ("boost",)}
 
 
 class CommandCells(unittest.TestCase):
@@ -36,11 +39,11 @@ class CommandCells(unittest.TestCase):
             self.assertEqual(drawn - listed, set(), f"drawn cells missing from the {name} bench's cell list")
 
     def test_listed_cells_exist(self):
-        for name in COMMANDS:
+        for name in DECKS:
             self.assertEqual(set(bench(self.config, name)["cell"]) - self.cells, set())
 
     def test_included_leaf_cells_are_listed(self):
-        for name in COMMANDS:
+        for name in DECKS:
             listed = set(bench(self.config, name)["cell"])
             for deck in DECKS[name]:
                 text = (ROOT / "bench" / f"{deck}.sp").read_text()
