@@ -35,27 +35,27 @@ XRBn gn ib vss rppd w=0.5u l=142u $ 74 kohm: tau 1.0 us with c_c
 * bias: ib's 5 uA through a replica of an input device (1/6) on a replica tail unit; ib sets the
 * pair's gate level and the tail's gate, so the tail sees the replica's v_gs and v_ds (both in triode)
 XMRI ib ib sr vss sg13_lv_nmos w=12u l=0.75u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ 1/6 of an input device
-XMRT sr ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tail unit: v_ds 0.07 V sets s
+XMRT sr ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ tail unit; l 3u: the tail's v_ds (0.05 V) amplifies its mismatch
 XCB ib vss cap_cmim w=20u l=20u $ 0.6 pF: quiet bias node
 * pmos bias: a copy of the replica stack feeds a pmos diode of two units, 2.5 uA each
 XMRC pb ib sr2 vss sg13_lv_nmos w=12u l=0.75u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMTC sr2 ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMTC sr2 ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMPDa pb pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ v_dsat 0.28 V: headroom at ss_cold
 XMPDb pb pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* tail: 12 replica units, 60 uA
-XMT0 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT1 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT2 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT3 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT4 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT5 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT6 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT7 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT8 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT9 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT10 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT11 s ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* tail: 12 replica units, 60 uA, in triode at the replica's v_ds
+XMT0 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT1 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT2 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT3 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT4 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT5 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT6 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT7 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT8 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT9 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT10 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMT11 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * input pair: 30 uA each, gm/ID 24 (0.71 mS): noise; l 0.75u halves g_ds at node a
 XMIp ap gp s vss sg13_lv_nmos w=72u l=0.75u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u $ gm/ID 24: noise
@@ -64,11 +64,11 @@ XMIn an gn s vss sg13_lv_nmos w=72u l=0.75u ng=12 ad=13.68p as=15.48p pd=76.56u 
 * biquad. m1 common gate at gm/ID 9 (0.26 mS): its noise reaches the output at 2 MHz
 XM1p outp bp ap vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
 XM1n outn bn an vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
-* m2 regulates node a, 5 uA at gm/ID 17 (84 uS): near g_ds(a) + g_mb1, the least noise at b
-XM2p bp g2p vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ v_gs 0.29 V: input pair's v_ds
-XM2n bn g2n vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ v_gs 0.29 V: input pair's v_ds
+* m2 regulates node a, 5 uA at gm/ID 17 (90 uS): near g_ds(a) + g_mb1, the least noise at b
+XM2p bp g2p vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ v_gs 0.26 V: input pair's v_ds; l 3u: matching
+XM2n bn g2n vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ v_gs 0.26 V: input pair's v_ds; l 3u: matching
 * m3 cancels m1's body effect: g_mb1 v_a feeds a zero near f_0 past it; m3 draws g_m3 v_a from
-* the same output, at m2's density, 1.7 uA
+* the same output, 1.7 uA
 XM3p outp g2p vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
 XM3n outn g2n vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
 * m2's load: two pmos units, 5 uA; l 6u: low g_m, its noise lands at b
@@ -76,24 +76,24 @@ XMSpa bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.
 XMSpb bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSna bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSnb bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* c2: 7.5 pF b to a a side in 6 units; sets q with c1 (q = sqrt(gm1 c1 / (gm2 c2)) less damping)
-XC2p0 bp ap cap_cmim w=28.9u l=28.9u
-XC2p1 bp ap cap_cmim w=28.9u l=28.9u
-XC2p2 bp ap cap_cmim w=28.9u l=28.9u
-XC2p3 bp ap cap_cmim w=28.9u l=28.9u
-XC2p4 bp ap cap_cmim w=28.9u l=28.9u
-XC2p5 bp ap cap_cmim w=28.9u l=28.9u
-XC2n0 bn an cap_cmim w=28.9u l=28.9u
-XC2n1 bn an cap_cmim w=28.9u l=28.9u
-XC2n2 bn an cap_cmim w=28.9u l=28.9u
-XC2n3 bn an cap_cmim w=28.9u l=28.9u
-XC2n4 bn an cap_cmim w=28.9u l=28.9u
-XC2n5 bn an cap_cmim w=28.9u l=28.9u
-* c1: 2.9 pF across the pair (5.8 pF a side) in 4 units, plates alternated
-XCD0 ap an cap_cmim w=21.95u l=21.95u
-XCD1 an ap cap_cmim w=21.95u l=21.95u
-XCD2 ap an cap_cmim w=21.95u l=21.95u
-XCD3 an ap cap_cmim w=21.95u l=21.95u
+* c2: 7.8 pF b to a a side in 6 units; sets q with c1 (q = sqrt(gm1 c1 / (gm2 c2)) less damping)
+XC2p0 bp ap cap_cmim w=29.5u l=29.5u
+XC2p1 bp ap cap_cmim w=29.5u l=29.5u
+XC2p2 bp ap cap_cmim w=29.5u l=29.5u
+XC2p3 bp ap cap_cmim w=29.5u l=29.5u
+XC2p4 bp ap cap_cmim w=29.5u l=29.5u
+XC2p5 bp ap cap_cmim w=29.5u l=29.5u
+XC2n0 bn an cap_cmim w=29.5u l=29.5u
+XC2n1 bn an cap_cmim w=29.5u l=29.5u
+XC2n2 bn an cap_cmim w=29.5u l=29.5u
+XC2n3 bn an cap_cmim w=29.5u l=29.5u
+XC2n4 bn an cap_cmim w=29.5u l=29.5u
+XC2n5 bn an cap_cmim w=29.5u l=29.5u
+* c1: 3.0 pF across the pair (6.0 pF a side) in 4 units, plates alternated
+XCD0 ap an cap_cmim w=22.4u l=22.4u
+XCD1 an ap cap_cmim w=22.4u l=22.4u
+XCD2 ap an cap_cmim w=22.4u l=22.4u
+XCD3 an ap cap_cmim w=22.4u l=22.4u
 
 * output: 14.2 kohm a side, 31.7 uA: 0.45 V under vdd, gain gm1 r about 20 dB
 XROp vdd outp vss rppd w=1u l=54u $ 14.2 kohm: 0.75 V output
