@@ -61,23 +61,26 @@ XMT11 s ib vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=2
 XMIp ap gp s vss sg13_lv_nmos w=72u l=0.75u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u $ gm/ID 24: noise
 XMIn an gn s vss sg13_lv_nmos w=72u l=0.75u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u $ gm/ID 24: noise
 
-* biquad. m1 common gate at gm/ID 9 (0.26 mS): its noise reaches the output at 2 MHz
+* biquad: m1's source sees 1/g_m1 + s c2/(g_m1 g_m2) against c1, as the current-mode biquad of
+* "A 2.4 GHz ZigBee Receiver Exploiting an RF-to-BB-Current-Reuse Blixer + Hybrid Filter Topology",
+* section III-D (after Pirola et al., "Current-mode, WCDMA channel filter with in-band noise shaping").
+* m1 common gate at gm/ID 9 (0.26 mS): its noise reaches the output at 2 MHz
 XM1p outp bp ap vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
 XM1n outn bn an vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
 * m2 regulates node a, 5 uA at gm/ID 17 (90 uS): near g_ds(a) + g_mb1, the least noise at b
 XM2p bp g2p vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ v_gs 0.26 V: input pair's v_ds; l 3u: matching
 XM2n bn g2n vss vss sg13_lv_nmos w=12u l=3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ v_gs 0.26 V: input pair's v_ds; l 3u: matching
-* m3 cancels m1's body effect: g_mb1 v_a feeds a zero near f_0 past it; m3 draws g_m3 v_a from
-* the same output, 1.7 uA
+* m3 cancels m1's body effect, which would feed g_mb1 v_a to the output (a zero just above f_0):
+* m3 draws g_m3 v_a from the same output, 1.7 uA
 XM3p outp g2p vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
 XM3n outn g2n vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
 * m2's load: two pmos units, 5 uA; l 6u: low g_m, its noise lands at b
-XMSpa bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMSpa bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ unit of the pmos diode
 XMSpb bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSna bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSnb bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * c2: 7.8 pF b to a a side in 6 units; sets q with c1 (q = sqrt(gm1 c1 / (gm2 c2)) less damping)
-XC2p0 bp ap cap_cmim w=29.5u l=29.5u
+XC2p0 bp ap cap_cmim w=29.5u l=29.5u $ 1.3 pF units: f_0 3.6 MHz
 XC2p1 bp ap cap_cmim w=29.5u l=29.5u
 XC2p2 bp ap cap_cmim w=29.5u l=29.5u
 XC2p3 bp ap cap_cmim w=29.5u l=29.5u
@@ -95,9 +98,9 @@ XCD1 an ap cap_cmim w=22.4u l=22.4u
 XCD2 ap an cap_cmim w=22.4u l=22.4u
 XCD3 an ap cap_cmim w=22.4u l=22.4u
 
-* output: 14.2 kohm a side, 31.7 uA: 0.45 V under vdd, gain gm1 r about 20 dB
-XROp vdd outp vss rppd w=1u l=54u $ 14.2 kohm: 0.75 V output
-XROn vdd outn vss rppd w=1u l=54u $ 14.2 kohm: 0.75 V output
+* output: 14.1 kohm a side, 31 uA: 0.42 V under vdd; gain g_m r about 20 dB
+XROp vdd outp vss rppd w=1u l=54u $ 14.1 kohm: 0.78 V output at tt
+XROn vdd outn vss rppd w=1u l=54u $ 14.1 kohm: 0.78 V output at tt
 
 * estimated wire loads: coupling and capacitor arrays, 100 to 200 um a net
 XWgp gp vss cparasitic c=20f
