@@ -1,9 +1,10 @@
 if_noise: the IF chain's input-referred noise at 2 MHz
 * Row if_noise. The chain alone on vdd_if, its inputs driven by ideal sources at the load's common
 * mode (no source noise). .ac gives the chain's gain for a +IF input (Q lagging I by 90 deg,
-* 1 V across each input pair); .noise gives the output noise density of the I output pair. The
-* deck writes the noise plot, with the gain as chain_gain, to if_noise.raw; analysis/if_noise_post.py
-* refers it to the input and prints each block's share. The next stage's devices are left out.
+* 1 V across each input pair), and for the I pair alone; .noise gives the output noise density
+* of the I output pair. The deck writes the noise plot, with the gains as chain_gain and
+* chain_gain_i, to if_noise.raw; analysis/if_noise_post.py refers it to the input and prints each
+* block's share. The next stage's devices are left out.
 
 * ---- includes
 .include circuit/bias_gen.sp
@@ -48,9 +49,16 @@ XRq if_qp if_qn 0 rppd w=0.5u l=295u
 ac lin 1 2e6 2e6
 let g = mag(v(if_ip) - v(if_in))
 set acp = $curplot
+* the I input alone, for the noise referred to one channel (a record)
+alter @vin_qp[acmag] = 0
+alter @vin_qn[acmag] = 0
+ac lin 1 2e6 2e6
+let g1 = mag(v(if_ip) - v(if_in))
+set acp1 = $curplot
 noise v(if_ip, if_in) vin_ip lin 1 2e6 2e6 1
-setplot noise1
+* the spectral density plot is the current one after .noise (its name is numbered after the .ac runs)
 let chain_gain = {$acp}.g
+let chain_gain_i = {$acp1}.g1
 set filetype=ascii
 write if_noise.raw
 .endc

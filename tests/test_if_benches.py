@@ -27,7 +27,8 @@ def noise_plot(densities_nv, gain=GAIN, drop=(), extra=()):
         pairs.append((f"onoise_{name}_thermal noise", nv * 0.5e-9))
         total += (nv * 1e-9) ** 2
     pairs += list(extra)
-    pairs += [("onoise_spectrum", math.sqrt(total)), ("inoise_spectrum", 1e-9), ("chain_gain", gain)]
+    pairs += [("onoise_spectrum", math.sqrt(total)), ("inoise_spectrum", 1e-9), ("chain_gain", gain),
+              ("chain_gain_i", gain / 2)]
     return pairs
 
 
@@ -42,6 +43,7 @@ class IfNoise(unittest.TestCase):
         chain = math.sqrt(30 ** 2 * 2 + 20 ** 2 + 10 ** 2 + 2 ** 2 + 1)
         self.assertAlmostEqual(got["if_out_noise_nv"], chain, delta=1e-6)
         self.assertAlmostEqual(got["if_noise_nv"], chain / GAIN, delta=1e-6)
+        self.assertAlmostEqual(got["if_noise_i_nv"], 2 * chain / GAIN, delta=1e-6)
         self.assertAlmostEqual(got["share_ppf_pct"], 100 * 400 / chain ** 2, delta=1e-6)
         self.assertNotIn("share_next_pct", got)
 
