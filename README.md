@@ -246,6 +246,20 @@ Each departure has its cause and the run that showed it in `doc/failures.md`.
 - The model's IIP3: the core's IM3 has memory, so its g3 comes from the core's own IM3 line at
   the row's tones (model_im3), not from one tone's compression.
 - Bias: ib_lna 25 uA, 50 uA in bias_gen's branches (plan 30 uA).
+- jamix_rx gains one pin, ib_if: the chain's bias is a 5 uA sink in bias_gen, mirrored from iref
+  like the front end's, so the front end's level must bring it out. Its other pins and its
+  benches are as before; where a bench holds the front end alone the sink is left open.
+- The IF chain's biquad is a regulated common-gate stage on an AC-coupled NMOS pair (the
+  current-mode biquad of the reference's section III-D, after Pirola et al.), with m3 cancelling
+  m1's body effect; its output resistance is 13.5 kohm a side, not the plan's 20 kohm, which the
+  filter's loss allows. Its coupling (13.5 pF and 74 kohm a side, tau 1.0 us) is set by the
+  coupling resistors' noise (if_noise).
+- The output buffers are NMOS followers with their body on vss (-1.8 dB, the plan's -1 dB): a
+  follower in its own well would need the kit's isolated p-well, outside the specification's
+  devices.
+- if_noise refers the chain's output noise to its input through the chain's gain for the wanted
+  +IF signal (on both input pairs); referred to the I pair alone (a record, if_noise_i_nv) it
+  is twice that, since the filter takes half of each output from each channel.
 
 ## Use
 
