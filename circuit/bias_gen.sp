@@ -1,6 +1,5 @@
-* bias_gen: bias mirrors from the bench reference iref (10 uA into the pin). Each block turns its
-* current into a gate voltage on its own diode, so the bias nets carry no precision voltage.
-* Unit devices are repeated instances, each with its own mismatch draw.
+* bias_gen: mirrors from the bench reference iref (10 uA into the pin), and the cross-pair tails'
+* sink partly proportional to T. each block turns its current into a gate voltage on its own diode.
 .subckt bias_gen iref ib_lna ib_gb ib_cp ib_ct ib_if vdd vss
 * nmos reference: W 3u L 6u a unit, 5 uA each; area for 1.4 % matching, long L for V_DS
 XMN0a iref iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -21,12 +20,41 @@ XMP1g ib_lna npb vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.
 XMP1h ib_lna npb vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMP1i ib_lna npb vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMP1j ib_lna npb vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* sinks: ib_gb (boost pmos diode), ib_cp (load bleeders), ib_ct (cross-pair tails) and ib_if
-* (the if chain's diode on vdd_if), 5 uA each
+* sinks: ib_gb (boost pmos diode), ib_cp (load bleeders) and ib_if (the if chain's diode on
+* vdd_if), 5 uA each
 XMN2 ib_gb iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN3 ib_cp iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMN4 ib_ct iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN5 ib_if iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* ib_ct (cross-pair tails): 2.0 uA constant and 3.0 uA proportional to T at tt, so that g_c =
+* I/(n U_T) of the weak-inversion pairs rises 4 % from tt to ff_hot instead of falling 9 %. the
+* share is set by the rppd's +-10 % corners: a whole ptat current gives g_c +20 % at ff_hot (bcs),
+* past the cross loop's margin. ib_ct 4.35, 4.99, 5.99 uA at ss_cold, tt, ff_hot
+* constant part: L 18u for 2.0 uA
+XMN4 ib_ct iref vss vss sg13_lv_nmos w=3u l=18u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* ptat part: beta multiplier in weak inversion, I = n U_T ln(8) / R: 2.3 uA, 74 mV over the rppd
+* pmos mirror: L 8u, strong inversion for matching
+XMPa nb pb vdd vdd sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPb pb pb vdd vdd sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* nmos units W 20u L 4u: weak inversion (V_GS 0.15 to 0.24 V); area for 1 % current match
+XMNa nb nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb1 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb2 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb3 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb4 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb5 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb6 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb7 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNb8 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* rppd 0.5 x 64 um: tc1 170 ppm/K, so the current stays ptat
+XRP nr vss vss rppd w=0.5u l=64u
+* output: a unit copy of XMNa; at V_DS 0.8 V against XMNa's 0.2 V it gives 1.3 times (DIBL)
+XMNo ib_ct nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* start-up: the multiplier also rests at zero current. XMS1 (40 nA from the iref mirror) holds
+* nsu high until XMS3 sees the multiplier's current; XMS2 then pulls pb down from its zero state
+XMS1 nsu npb vdd vdd sg13_lv_pmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMS3 nsu nb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* L 2u: under 4 nA of leakage into pb at ff_hot
+XMS2 pb nsu vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * gate decoupling against lo and supply coupling, 0.6 pF each
 XCn iref vss cap_cmim w=20u l=20u
 XCp vdd npb cap_cmim w=20u l=20u

@@ -15,13 +15,14 @@ XIV2n code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XIV3p code3_b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIV3n code3_b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* diode segments: unit W 0.65u L 1u, 48 uA in 27 units; base 12 units and binary segments 1, 2,
+* diode segments: unit W 0.65u L 1u, 48 uA in 28 units; base 13 units and binary segments 1, 2,
 * 4, 8 (code3 the msb); L 1u: g_ds 1 % of g_m. The unit's width sets V_SG (headroom at ss_cold)
 * against g_L at t = 0 (LO 0 held, all of the branch current on the I pair), where a higher g_L
-* weakens the drains' DIBL feedback on the branch balance under mismatch.
+* weakens the drains' DIBL feedback on the branch balance under mismatch. base 13, not 12: g_L(0)
+* keeps the cross loop's margin at ff_hot, where the ptat tails raise g_c and take diode current.
 * select tg ties a segment's gate to its node when codeN = 1, deselect tg to the midpoint when 0.
 * -- out_ip
-XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XLB_ip out_ip out_ip vdd vdd sg13_lv_pmos w=8.45u l=1u ng=13 ad=1.606p as=1.701p pd=13.39u ps=15.29u
 XL0_ip out_ip g0_ip vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XL1_ip out_ip g1_ip vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
 XL2_ip out_ip g2_ip vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
@@ -43,7 +44,7 @@ XS3p_ip g3_ip code3_b out_ip vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_ip g3_ip code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_ip g3_ip code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_in
-XLB_in out_in out_in vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XLB_in out_in out_in vdd vdd sg13_lv_pmos w=8.45u l=1u ng=13 ad=1.606p as=1.701p pd=13.39u ps=15.29u
 XL0_in out_in g0_in vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XL1_in out_in g1_in vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
 XL2_in out_in g2_in vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
@@ -65,7 +66,7 @@ XS3p_in g3_in code3_b out_in vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_in g3_in code3_b mid_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_in g3_in code3 mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qp
-XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XLB_qp out_qp out_qp vdd vdd sg13_lv_pmos w=8.45u l=1u ng=13 ad=1.606p as=1.701p pd=13.39u ps=15.29u
 XL0_qp out_qp g0_qp vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XL1_qp out_qp g1_qp vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
 XL2_qp out_qp g2_qp vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
@@ -87,7 +88,7 @@ XS3p_qp g3_qp code3_b out_qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XD3n_qp g3_qp code3_b mid_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XD3p_qp g3_qp code3 mid_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * -- out_qn
-XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=7.80u l=1u ng=12 ad=1.482p as=1.677p pd=12.36u ps=14.26u
+XLB_qn out_qn out_qn vdd vdd sg13_lv_pmos w=8.45u l=1u ng=13 ad=1.606p as=1.701p pd=13.39u ps=15.29u
 XL0_qn out_qn g0_qn vdd vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
 XL1_qn out_qn g1_qn vdd vdd sg13_lv_pmos w=1.30u l=1u ng=2 ad=0.247p as=0.442p pd=2.06u ps=3.96u
 XL2_qn out_qn g2_qn vdd vdd sg13_lv_pmos w=2.60u l=1u ng=4 ad=0.494p as=0.689p pd=4.12u ps=6.02u
@@ -126,8 +127,9 @@ XCD1_q out_qn out_qp cap_cmim w=52u l=52u
 XCD2_q out_qp out_qn cap_cmim w=52u l=52u
 XCD3_q out_qn out_qp cap_cmim w=52u l=52u
 
-* tail bias: ib_ct's 5 uA in one tail unit (gm/ID 17): tails need only 0.1 V of V_SD
-XTD ib_ct ib_ct vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* tail bias: ib_ct's 5 uA in one tail unit (gm/ID 19): tails need only 0.1 V of V_SD.
+* L 2u: area, as the unit's mismatch moves both tails and the pole centre with them
+XTD ib_ct ib_ct vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 * tail gate decoupling; wire from bias_gen
 XCT vdd ib_ct cap_cmim w=20u l=20u
 XWT ib_ct vss cparasitic c=20f
@@ -149,11 +151,12 @@ XBL_in out_in nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u
 XBL_qp out_qp nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
 XBL_qn out_qn nbl vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u
 
-* cross pairs: tails of 8.3 units, 44 uA; pair devices at gm/ID 24, g_c = 0.49 mS at tt, so that
-* with the core's own IF admittance (-0.06 mS of g_c, +0.1 mS of g_L) the image stays rejected;
-* body on the tail (own well): no body effect, no common-mode path to vdd
-XT_q tq ib_ct vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
-XT_i ti ib_ct vdd vdd sg13_lv_pmos w=132u l=1u ng=33 ad=25.08p as=26.28p pd=144.5u ps=153.2u
+* cross pairs: tails of 8.6 units of XTD, 42 uA at tt (37 uA at ss_cold, 51 uA at ff_hot: ib_ct is
+* partly ptat); pair devices at gm/ID 24, g_c = 0.50 mS at tt and 0.52 mS at ff_hot, so that with
+* the core's own IF admittance (-0.06 to -0.14 mS of g_c, +0.1 to +0.2 mS of g_L) the image stays
+* rejected; body on the tail (own well): no body effect, no common-mode path to vdd
+XT_q tq ib_ct vdd vdd sg13_lv_pmos w=276u l=2u ng=69 ad=52.44p as=53.64p pd=302.2u ps=310.8u
+XT_i ti ib_ct vdd vdd sg13_lv_pmos w=276u l=2u ng=69 ad=52.44p as=53.64p pd=302.2u ps=310.8u
 * Q->I, uncrossed (the pmos inverts): I nodes get -g_c v_Q. to move the pole to -2 MHz swap the
 * drains of both pairs; swapping one pair alone makes the coupling real and the load latches.
 XCQp out_ip xq_p tq tq sg13_lv_pmos w=120u l=0.5u ng=24 ad=22.8p as=24.27p pd=129.1u ps=139.4u
