@@ -54,8 +54,9 @@ crossings: $(GDS)
 # level and the IM3 slope into build/two-tone/record.txt (9 runs of about 8 min of CPU)
 TT_PIN ?= -30,-25
 TT_PHI ?= 0,90,180,270
+TJ ?= 2
 two-tone: $(GDS)
-	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j 2 --out build/two-tone/tones
+	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j $(TJ) --out build/two-tone/tones
 	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
 	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
 	@cat build/two-tone/record.txt

@@ -3,7 +3,9 @@ Design review of the plan: findings and their coverage
 
 The plan was reviewed once before design work (findings DR1 to DR13), a second time by
 reading (cases R2-1 and R2-2); the first circuit was reviewed (R3-1 to R3-5) and the revised
-plan once more (R4-1 to R4-5); each finding was fixed in the plan or in the design. This table
+plan once more (R4-1 to R4-5); the released design was reviewed (R5-1 to R5-5) and the plan of
+its fourth stage, the repairs and the IF chain (R6-1 to R6-6); each finding was fixed in the plan
+or in the design. This table
 keeps the failing case, its severity, the fix, the test or run that covers it, and its status.
 Statuses name the run that was made; "pending" points at a row of ``signoff/pending``.
 Figures marked *tt* and *3 corners* come from the ``signoff run signoff/jamix.toml`` recorded
@@ -249,3 +251,97 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The trim's 3-run predictor; start-up recorded as CPU; faults aimed at short benches.
      - The README's CPU table and the run's total core-minutes.
      - fixed: the trim is the engine on the model with one confirming stack run; the model-moving fault aims at iip3 (three model runs), not at irr's 30 samples; the model's node current is guessed by a short run and model_im3 runs at reltol 1e-3 (``doc/failures.md``, "Run time"). The whole ``.ci/run`` of 6e00af6 took 191 core-minutes against the plan's 200 (README's CPU table).
+   * - R5-1
+     - major
+     - The gain boost buys nothing for its 72 uA (13 % of the power): R_in 240 against 283 ohm
+       and nf 5.52 against 5.46 dB with the boost in and out at tt; its gain on vg1 is 0.3 at
+       60 deg off inversion.
+     - Less capacitance on vg1 or more g_m per uA; the boost's row is the nf that it buys.
+     - Project row ``boost_nf`` (command bench ``boost_nf``: the boost bench with the boost in
+       and out, nf out minus nf in, at least 0.3 dB) at the three corners; three attempts in
+       ``doc/failures.md``.
+     - STATUS_R51
+   * - R5-2
+     - major
+     - Image rejection at ff_hot: 5.65 dB on transistors and 5.39 dB on the model at the
+       trimmed code 0; the weak-inversion cross pairs lose g_c as T rises on constant tails.
+     - The cross pairs' tails partly proportional to absolute temperature from ``bias_gen``
+       (``ib_ct``), the bleeders on the constant current (``ib_cp``).
+     - Project row ``irr_corners`` (the model's irr at every corner without mismatch, at least
+       6 dB); ``loop`` at every corner and crossing; ``make stack-codes``, ``make crossings``.
+     - STATUS_R52
+   * - R5-3
+     - major
+     - The model's IIP3 is optimistic against the transistors' two-tone (ss_cold code 7:
+       -10.7 against -9.45 dBm; tt: -10.42 against -7.49 dBm).
+     - The model takes the IF nodes' nonlinearity from its block benches (the plan's fifth stage).
+     - The transistor two-tone at tt and ss_cold (``make two-tone``) with the model's iip3
+       beside it, within 1 dB at both.
+     - STATUS_R53
+   * - R5-4
+     - minor
+     - Power printed at tt alone; 794.7 uW at ff_hot at code 0.
+     - The datasheet prints the trim's power at every corner beside the row, as a record.
+     - ``analysis/results.py`` (the datasheet's records).
+     - STATUS_R54
+   * - R5-5
+     - major
+     - No image rejection to speak of for a low-IF receiver: 6.5 dB worst of 30 samples,
+       5.4 dB at ff_hot.
+     - The IF chain: a current-mode biquad a channel and a three-stage RC-CR polyphase filter
+       outside the stack, on their own supply and current.
+     - Rows ``if_irr`` (three corners), ``if_irr_mm`` (30 samples at tt), ``if_adjacent``,
+       ``if_alternate`` (``if_ac``); ``make rx-chain`` (whole receiver at tt, steady window);
+       planted fault ``ppf_phases_swapped`` caught by ``if_irr``.
+     - STATUS_R55
+   * - R6-1
+     - blocker
+     - The chain on the macro's one supply lands in the locked power row (about 895 uW); in
+       power-down every bench draws the 10 uA reference.
+     - The chain on its own supply pin vdd_if in its own level (``if_chain`` in ``jamix_top``);
+       ``jamix_rx``'s rows unchanged; both pins' power printed as a record.
+     - ``power`` and ``op_power`` unchanged; ``if_power`` on vdd_if (tt); ``stack`` prints
+       ``power_if_uw`` and ``rx_power_uw``; the power-down bench in the fifth stage.
+     - STATUS_R61
+   * - R6-2
+     - major
+     - The 7 nV/sqrt(Hz) budget cannot be met at the budgeted current: the input pair alone is
+       6.6 nV at 27 C and 7.5 nV at 70 C.
+     - ``if_noise`` at most 12 nV/sqrt(Hz) at every corner, every contributor counted.
+     - ``if_noise`` at three corners (shares by block, ``analysis/if_noise_post.py``).
+     - STATUS_R62
+   * - R6-3
+     - blocker
+     - Tails proportional to T through ib_cp move the bleeders too (headroom 0.484 V at
+       ss_cold); g_c fully restored costs the cross loop (43.8 deg); the chain's AC-coupled
+       input drops the benches' 150 kohm; the tails buy only about 0.4 dB of reach.
+     - Only the tails take the temperature-proportional current; the chain's input presents
+       about 150 kohm across each pair; trim reach from G_m or pending.
+     - ``irr_corners``, ``load_headroom``, ``stability`` at every corner; ``make crossings``;
+       ``if_ac`` prints the chain's input resistance and capacitance (row ``if_input_c``);
+       trim_reach's third attempt in ``doc/failures.md``.
+     - STATUS_R63
+   * - R6-4
+     - major
+     - The AC-coupled chain cannot settle within 1 us, and on vdd it would move the locked
+       start-up row's supply measure.
+     - The chain's own settling row, at most 5 us from its supply ramp, coupling tau at least
+       0.45 us, its supply outside the start-up measure.
+     - ``if_settle`` on a chain-only deck at three corners.
+     - STATUS_R64
+   * - R6-5
+     - major
+     - The whole circuit must run in ngspice at every corner; a tt record does not do it for the
+       chain, and the chain in every deck costs about 45 core-minutes.
+     - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
+       each new bench's CPU measured.
+     - ``rx_function`` at three corners; the README's CPU table.
+     - STATUS_R65
+   * - R6-6
+     - major
+     - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a
+       sigma; the other levers give about 1.2 times on R_in, not 1.4.
+     - The boost's row is the nf that it buys (at least 0.3 dB at every corner); a narrower M1
+       only with a bias that keeps branch_balance_mm and t0_offset.
+     - ``boost_nf`` at three corners; ``branch_balance_mm`` and ``t0_offset`` at 30 samples.
+     - STATUS_R66
