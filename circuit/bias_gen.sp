@@ -52,7 +52,8 @@ XMNo ib_ct nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=
 * start-up: the multiplier also rests at zero current. XMS1 (40 nA from the iref mirror) holds
 * nsu high until XMS3 sees the multiplier's current; XMS2 then pulls pb down from its zero state
 XMS1 nsu npb vdd vdd sg13_lv_pmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMS3 nsu nb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* W/L 0.08 of XMNa: lets go at about 0.5 uA, so pb stays pulled while nb's 6 pF charges
+XMS3 nsu nb vss vss sg13_lv_nmos w=2u l=5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * L 2u: under 4 nA of leakage into pb at ff_hot
 XMS2 pb nsu vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * gate decoupling against lo and supply coupling, 0.6 pF each
