@@ -27,7 +27,7 @@ XMN3 ib_cp iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMN5 ib_if iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * ib_ct (cross-pair tails): 2.0 uA constant and 3.0 uA proportional to T at tt, so that g_c =
 * I/(n U_T) of the weak-inversion pairs rises 4 % from tt to ff_hot instead of falling 9 %. the
-* share is set by the rppd's +-10 % corners: a whole ptat current gives g_c +20 % at ff_hot (bcs),
+* share is set by the rppd's +-10 % corners: a whole ptat current gives g_c about +19 % at ff_hot (bcs),
 * past the cross loop's margin. ib_ct 4.35, 4.99, 5.99 uA at ss_cold, tt, ff_hot
 * constant part: L 18u for 2.0 uA
 XMN4 ib_ct iref vss vss sg13_lv_nmos w=3u l=18u ad=1.02p as=1.02p pd=6.68u ps=6.68u
