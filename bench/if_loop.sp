@@ -1,4 +1,4 @@
-if_loop: stability of the if_biquad's regulation loops (Tian's probe), differential and common mode
+if_loop: stability of the if_biquad's regulation loops (Tian's probe), differential and common mode, and of its input's common-mode servo
 * Includes
 .include circuit/if_biquad.sp
 
@@ -9,6 +9,9 @@ if_loop: stability of the if_biquad's regulation loops (Tian's probe), different
 * probe: vl = voltage injection, il = current injection; phn = 180 for the differential loop
 * (p and n lines in antiphase), 0 for the common-mode loop
 .param vl=1 il=0 phn=180
+* servo probe (common mode only) and a dc current out of each gate that sets the servo working:
+* ig > 0 pulls the gates down (the pull-ups answer), ig < 0 up (the pull-downs); 0: its dead band
+.param svl=0 sil=0 ig=0
 
 * Sources
 Vdd vdd 0 {vdd}
@@ -23,16 +26,24 @@ Vlp g2p ap dc 0 ac {vl}
 Vln g2n an dc 0 ac {vl} {phn}
 Ilp 0 ap dc 0 ac {il}
 Iln 0 an dc 0 ac {il} {phn}
+* the servo's probe in both lines where its pull devices meet the gates: a side = gp/gn (forward,
+* into the sense pair and the bias resistors), b side = pgp/pgn (return, from the pull devices)
+Vsp gp pgp dc 0 ac {svl}
+Vsn gn pgn dc 0 ac {svl}
+Isp 0 pgp dc 0 ac {sil}
+Isn 0 pgn dc 0 ac {sil}
+Igp gp 0 dc {ig}
+Ign gn 0 dc {ig}
 
 * DUT: the cell's core with m2's gates on pins (if_biquad ties them to ap/an)
-Xd inp inn outp outn ib ap an g2p g2n vdd 0 if_biquad_core
+Xd inp inn outp outn ib ap an g2p g2n gp gn pgp pgn vdd 0 if_biquad_core
 * stand-in of the polyphase filter: 1.3 pF cap_cmim to vss a node, 100 kohm rppd across the pair
 XCLp outp 0 cap_cmim w=29.4u l=29.4u
 XCLn outn 0 cap_cmim w=29.4u l=29.4u
 XRL outp outn 0 rppd w=0.5u l=192u
 
 * Probes
-.save v(g2p) v(g2n) v(ap) v(an) i(vlp) i(vln) v(outp) v(outn)
+.save v(g2p) v(g2n) v(ap) v(an) i(vlp) i(vln) v(outp) v(outn) v(gp) v(gn) v(pgp) v(pgn) i(vsp) i(vsn)
 
 .control
 * Method as bench/loop.sp: Tv = -v_b/v_a from the voltage run; Ti = -(i_a - i_inj)/i_a from the
@@ -115,7 +126,71 @@ foreach mode 180 0
     set pmmin = "$&pm"
   end
 end
-echo * the least of the two loops:
+* the servo's loop, common mode, in its dead band and with each pull working
+alterparam vl=0
+alterparam il=0
+alterparam phn=0
+set pmsv = 180
+foreach igv 0 -0.5e-6 -2e-6 0.5e-6 2e-6
+  alterparam ig=$igv
+  alterparam svl=1
+  alterparam sil=0
+  reset
+  op
+  let vgcm = (v(gp) + v(gn))/2
+  echo * servo at ig = $igv A: gates at $&vgcm V
+  ac dec 50 1e3 1e10
+  set pvr = $curplot
+  alterparam svl=0
+  alterparam sil=1
+  reset
+  ac dec 50 1e3 1e10
+  set pir = $curplot
+  let tv = -({$pvr}.v(pgp) + {$pvr}.v(pgn))/({$pvr}.v(gp) + {$pvr}.v(gn))
+  let ia = -({$pir}.i(vsp) + {$pir}.i(vsn))
+  let ti = -(ia - 2)/ia
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let mg = mag(t)
+  let phd = 180/pi*cph(t)
+  let t0 = real(t[0])
+  let ph0 = phd[0]
+  let phd = phd - 360*floor((ph0 + 180)/360)
+  let g0db = db(mg[0])
+  echo * servo loop: gain at 1 kHz $&g0db dB, phase $&ph0 deg
+  let np = length(mg)
+  let pm = 180
+  let k = 1
+  while k < np
+    let ga = mg[k-1] - 1
+    let gb = mg[k] - 1
+    if ga*gb < 0
+      let fr = ga/(ga - gb)
+      let phx = phd[k-1] + fr*(phd[k] - phd[k-1])
+      let pmx = 180 - abs(phx)
+      if pmx < pm
+        let pm = pmx
+      end
+      let fx = frequency[k-1]
+      echo * servo loop: unity crossing near $&fx Hz, margin $&pmx deg
+    end
+    let k = k + 1
+  end
+  if t0 < 0
+    echo * servo loop: positive feedback at dc: phase margin taken as 0
+    let pm = 0
+  end
+  if pm < $pmsv
+    set pmsv = "$&pm"
+  end
+end
+alterparam ig=0
+alterparam svl=0
+alterparam sil=0
+echo "pm_servo_deg = $pmsv"
+if $pmsv < $pmmin
+  set pmmin = $pmsv
+end
+echo * the least of the three loops:
 echo "phase_margin_deg = $pmmin"
 .endc
 .end

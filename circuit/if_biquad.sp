@@ -1,11 +1,12 @@
 * if_biquad: ac-coupled transconductor and current-mode second-order low-pass, one channel, fully differential.
 * input pair -> regulated common-gate stage (m1, m2, c1, c2) -> output resistors; f_0 = sqrt(gm1 gm2 / (c1 c2))
 .subckt if_biquad inp inn outp outn ib vdd vss
-* the core's g2 pins (m2's gates) tied to its nodes a; bench/if_loop.sp breaks the loop there
-Xc inp inn outp outn ib ap an ap an vdd vss if_biquad_core
+* the core's g2 pins (m2's gates) tied to its nodes a, its pg pins (the servo's pull devices) to
+* the pair's gates g; bench/if_loop.sp breaks the loops there
+Xc inp inn outp outn ib ap an ap an gp gn gp gn vdd vss if_biquad_core
 .ends if_biquad
 
-.subckt if_biquad_core inp inn outp outn ib ap an g2p g2n vdd vss
+.subckt if_biquad_core inp inn outp outn ib ap an g2p g2n gp gn pgp pgn vdd vss
 
 * coupling: 10 units of 1.35 pF and 74 kohm a side, tau 1.0 us (corner 0.16 MHz)
 XCCp0 inp gp cap_cmim w=30u l=30u $ 1.35 pF units, drawable
@@ -31,6 +32,29 @@ XCCn9 inn gn cap_cmim w=30u l=30u
 * 74 kohm a side to the bias node: 150 kohm across the pair damps cp_load's cross loop
 XRBp gp ib vss rppd w=0.5u l=142u $ 74 kohm: tau 1.0 us with c_c
 XRBn gn ib vss rppd w=0.5u l=142u $ 74 kohm: tau 1.0 us with c_c
+
+* common-mode servo: a pmos pair compares the gates' mean with ib; each side's current beyond a
+* sink (0.55 of the tail) is mirrored onto both gates, pull-down (ib side) or pull-up (gate side).
+* at tt and ss_cold both pulls are off at rest (dead band about 10 mV): no current, noise or load.
+* at ff_hot the sinks fall to 0.5 of the tail and the pulls meet at 3 uA: a noise cost there.
+XMST st pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 2.5 uA: a unit of the pmos diode
+* bulk on the common source: headroom for the tail at ss_cold
+XMSR da ib st st sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ reference side; weak inversion
+XMSGp db gp st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
+XMSGn db gn st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
+XMFA da ib vss vss sg13_lv_nmos w=3u l=3.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
+XMFB db ib vss vss sg13_lv_nmos w=3u l=3.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
+* 100 kohm under each diode: at 1 uA of excess the mirror's gain is ten times its rest value
+XMDA da da ra vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the ib side
+XRDA ra vss vss rppd w=0.5u l=192u $ 100 kohm: boost
+XMDp pgp da vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=17.2u ps=34.7u $ 1:16 pull-down; more: less phase margin
+XMDn pgn da vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=17.2u ps=34.7u $ 1:16 pull-down; more: less phase margin
+XMDB db db rb vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the gate side
+XRDB rb vss vss rppd w=0.5u l=192u $ 100 kohm: boost
+XMKB pu db vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1:3 to the pmos mirror
+XMPU pu pu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small: pu releases fast
+XMUp pgp pu vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ 1:10 pull-up
+XMUn pgn pu vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ 1:10 pull-up
 
 * bias: ib's 5 uA through a replica of an input device (1/6) on a replica tail unit; ib sets the
 * pair's gate level and the tail's gate, so the tail sees the replica's v_gs and v_ds (both in triode)
@@ -112,4 +136,6 @@ XWbn bn vss cparasitic c=15f
 XWoutp outp vss cparasitic c=15f
 XWoutn outn vss cparasitic c=15f
 XWib ib vss cparasitic c=20f
+XWpu pu vss cparasitic c=10f
+XWda da vss cparasitic c=10f
 .ends if_biquad_core
