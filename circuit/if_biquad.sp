@@ -42,13 +42,13 @@ XMST st pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMSR da ib st st sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ reference side; weak inversion
 XMSGp db gp st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
 XMSGn db gn st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
-XMFA da ib vss vss sg13_lv_nmos w=3u l=3.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
-XMFB db ib vss vss sg13_lv_nmos w=3u l=3.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
+XMFA da ib vss vss sg13_lv_nmos w=3u l=2.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
+XMFB db ib vss vss sg13_lv_nmos w=3u l=2.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 uA, 0.55 of the tail: dead band
 * 100 kohm under each diode: at 1 uA of excess the mirror's gain is ten times its rest value
 XMDA da da ra vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the ib side
 XRDA ra vss vss rppd w=0.5u l=192u $ 100 kohm: boost
-XMDp pgp da vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=17.2u ps=34.7u $ 1:16 pull-down; more: less phase margin
-XMDn pgn da vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=17.2u ps=34.7u $ 1:16 pull-down; more: less phase margin
+XMDp pgp da vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=13.2u ps=26.7u $ 1:12 pull-down; more: less phase margin, more input c
+XMDn pgn da vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=13.2u ps=26.7u $ 1:12 pull-down; more: less phase margin, more input c
 XMDB db db rb vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the gate side
 XRDB rb vss vss rppd w=0.5u l=192u $ 100 kohm: boost
 XMKB pu db vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1:3 to the pmos mirror
@@ -103,24 +103,26 @@ XMSpa bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.
 XMSpb bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSna bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMSnb bn pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* c2: 7.8 pF b to a a side in 6 units; sets q with c1 (q = sqrt(gm1 c1 / (gm2 c2)) less damping)
-XC2p0 bp ap cap_cmim w=29.5u l=29.5u $ 1.3 pF units: f_0 3.6 MHz
+* c2: 9.1 pF b to a a side in 7 units; sets q with c1 (q = sqrt(gm1 c1 / (gm2 c2)) less damping)
+XC2p0 bp ap cap_cmim w=29.5u l=29.5u $ 1.3 pF units: f_0 3.1 MHz
 XC2p1 bp ap cap_cmim w=29.5u l=29.5u
 XC2p2 bp ap cap_cmim w=29.5u l=29.5u
 XC2p3 bp ap cap_cmim w=29.5u l=29.5u
 XC2p4 bp ap cap_cmim w=29.5u l=29.5u
 XC2p5 bp ap cap_cmim w=29.5u l=29.5u
+XC2p6 bp ap cap_cmim w=29.5u l=29.5u
 XC2n0 bn an cap_cmim w=29.5u l=29.5u
 XC2n1 bn an cap_cmim w=29.5u l=29.5u
 XC2n2 bn an cap_cmim w=29.5u l=29.5u
 XC2n3 bn an cap_cmim w=29.5u l=29.5u
 XC2n4 bn an cap_cmim w=29.5u l=29.5u
 XC2n5 bn an cap_cmim w=29.5u l=29.5u
-* c1: 3.0 pF across the pair (6.0 pF a side) in 4 units, plates alternated
-XCD0 ap an cap_cmim w=22.4u l=22.4u
-XCD1 an ap cap_cmim w=22.4u l=22.4u
-XCD2 ap an cap_cmim w=22.4u l=22.4u
-XCD3 an ap cap_cmim w=22.4u l=22.4u
+XC2n6 bn an cap_cmim w=29.5u l=29.5u
+* c1: 3.5 pF across the pair (7.0 pF a side) in 4 units, plates alternated
+XCD0 ap an cap_cmim w=24.2u l=24.2u
+XCD1 an ap cap_cmim w=24.2u l=24.2u
+XCD2 ap an cap_cmim w=24.2u l=24.2u
+XCD3 an ap cap_cmim w=24.2u l=24.2u
 
 * output: 14.1 kohm a side, 31 uA: 0.42 V under vdd; gain g_m r about 20 dB
 XROp vdd outp vss rppd w=1u l=54u $ 14.1 kohm: 0.78 V output at tt

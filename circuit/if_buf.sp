@@ -8,15 +8,15 @@ XMD1 ib ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XCD ib vss cap_cmim w=20u l=20u
 XWB ib vss cparasitic c=20f
 
-* sinks: 1:1 copies of the diode, two units each, 5 uA a follower
-XS0_ip oip ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1_ip oip ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS0_in oin ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1_in oin ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS0_qp oqp ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1_qp oqp ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS0_qn oqn ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1_qn oqn ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* sinks: copies of the diode at l 2.5u, two units each, 4.3 uA a follower (the chain's power)
+XS0_ip oip ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1_ip oip ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS0_in oin ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1_in oin ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS0_qp oqp ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1_qp oqp ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS0_qn oqn ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1_qn oqn ib vss vss sg13_lv_nmos w=2u l=2.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * followers: gm/ID about 23 (W 20u L 0.5u) against the load's 13 uS a side; body on vss (sg13_lv
 * mos only): body effect costs about 0.7 dB against a follower in its own well
