@@ -307,3 +307,68 @@ alone on 8 cores), inside the plan's 200.
    RC is outside the +-25 % that a 5:1 pole spread covers (a 12:1 spread would cover it with a
    floor near 24 dB). Within the window: 32.1 to 32.6 dB nominal, 31.5 dB worst of 30 samples
    (ppf_ac). Kept: the kit's RC moves +20.5 % at ss_cold and -18.4 % at ff_hot.
+6. **Cross-pair tails: the mirror at L 2 um.** Moving the tails' diode and the tails from L 1 to
+   L 2 um (four times the diode's area, for the pole centre under mismatch, which read 2.457 MHz
+   at one of 30 samples once the tails had a bias branch of their own) at the same 8.25 ratio gave
+   40.7 uA tails instead of 44 and g_c 0.486 mS at tt: the tails' low V_SD (0.23 V) against the
+   diode's acts differently at the two lengths. Fix: 69 fingers (W 276 um), g_c 0.501 mS at tt;
+   pole centre 2.311 to 2.431 MHz over 30 samples (cp_ac).
+7. **Tails proportional to T alone cannot hold both rows at ff_hot.** With a 38 to 48 % share of
+   the tails' current proportional to T and the diode base at 12 units, ff_hot gave irr 6.00 dB
+   (model, code 1) and a cross-loop margin of 44.75 deg at code 0 (g_c/g_L(0) 2.62): the tails
+   take diode current at hot, the gain rises, the trim lands a code higher and the added g_L eats
+   the image rejection; C_d 5.8 % larger left the margin where it was. Fix: a 60 % share with the
+   diode base at 13 units: irr 6.12 dB at ff_hot (model, code 1), loop 45.9 deg there, headroom
+   0.4965 V at ss_cold (cp_ac). The rppd's +-10 % corners set the share: a tail current wholly
+   proportional to T would raise g_c 19 % at ff_hot (bcs) and cost the loop its margin.
+8. **The tails' generator started slowly.** Its first start-up device let go at about 40 nA,
+   leaving the beta multiplier's 6 pF of weak-inversion gate capacitance to charge on its own
+   current: start-up at ss_cold rose from 690 to 860 ns. Fix: the sensing device at 0.08 of the
+   multiplier unit's W/L, so it lets go near 0.5 uA: 696 ns (startup, ss_cold).
+9. **Trim reach, third attempt (G_m; not kept).** ib_lna from 10 to 11 units (+10 % branch
+   current) with the bleeders from 6 to 8 fingers (+10 uA a node, so the diodes' current and the
+   load's headroom stay): code 0 at the ff_hot_wcs crossing 20.46 dB (+0.53 dB, against 21.5 dB
+   needed), code 8 at tt 19.71 dB at 700.9 uW; op_power 712.7 uW worst of 30 samples, branch
+   balance 2.90 %, t0 offset 21.5 mV; headroom 0.4966 V at ss_cold; loop 43.7 deg at the ff_cold
+   crossing, under 45. G_m buys about 0.5 dB for 10 % of current; 1.45 dB would take about 30 %,
+   past op_power's 720 uW. With the tails alone code 0 at ff_hot_wcs gives 19.94 dB (stack on the
+   extracted core, `signoff sim crossings/jamix.toml stack --at code=0`): trim_reach stays open.
+10. **Biquad: first-order roll-off.** The first regulated common-gate biquad fell at 6 dB an
+   octave past about 2.6 MHz: m1's body effect fed g_mb1 v_a to the output, and node a swings by
+   volts near f_0, so a zero sat near f_0. Fix: m3 (g_m3 about g_mb1, gate on node a) draws the same
+   current from the same output; m2's g_m raised to about g_ds(a) + g_mb1.
+11. **Biquad noise 10.6 nV/sqrt(Hz) at tt, 11.7 at ff_hot (the biquad alone).** The input pair at
+   L 0.5 um put 35 uS on node a, so c1 had to be large, which let the noise at node b (m2 and its
+   loads) through at 2 MHz, and m1 carried flicker noise. Fix: the pair at L 0.75 um and 30 uA,
+   m1 at gm/ID 9 and L 2 um, longer pmos loads: 8.5 and 10.3 nV/sqrt(Hz).
+12. **Biquad I/Q mismatch 0.74 dB and 3.4 deg, worst of 30.** The tail runs in triode at 0.05 to
+   0.07 V, so a replica's V_T offset moves the pair's sources and is amplified into tail current.
+   Fix: replica and tail units and m2 at 12 x 3 um (nine times the area): 0.23 dB and 1.3 deg. A
+   saturated tail from a replica stack left the pair 0.05 V of V_DS at ff_hot (gain 10 dB, Q
+   0.26): not taken. m2's pmos loads were in triode at ss_cold at 1.5 x 6 um: widened to 3 um.
+13. **A comment read as a subcircuit.** A `*` comment after a device line made signoff read its
+   word "matched" as a subcircuit name. Fix: reasons beside devices after `$`, which signoff and
+   ngspice both strip.
+14. **The chain cut off in the whole-receiver deck.** The stack deck's operating point holds one LO
+   phase high (DR13), so the load's I pair starts at 0.42 V and its Q pair at 1.20 V; once the LO
+   runs both go to 0.61 V in about 20 ns. Through the coupling (tau 1 us) the Q biquad's gates fell
+   to about -0.3 V and its pair was off for microseconds: the chain's output read 18.7 dB at tt
+   and 10.1 dB at ss_cold over 200 to 600 ns (rx_function, 27 dB). The same step comes with every
+   supply ramp. Fix: a common-mode servo on the coupled gates (a pmos pair senses their mean
+   against the bias node; each side's current beyond a sink drives pull-downs or pull-ups onto
+   both gates, off at rest inside a dead band): the chain's output within 0.4 dB of its steady
+   gain over 200 to 600 ns at tt in a chain-only step deck. On the way: a 1:120 pull-up
+   overshot by 170 mV; with the pair's bulk on vdd the servo died at ss_cold (bulk now on its
+   common source); 1:40 pull-downs left 30 deg of loop margin; with sinks at 0.55 of the servo's
+   tail the pulls met at 2.7 uA at ff_hot at rest, which raised the chain's noise to 13.8
+   nV/sqrt(Hz) and its input capacitance to 0.52 pF there: sinks at L 2.6 um and pull-downs 1:12
+   leave them off at every corner (if_noise 11.1 at ff_hot, if_input_c 0.499 pF). What is left:
+   the bias node that the coupling resistors share also feeds the servo's reference, so a large
+   step drags both (the chain's output 3.7 dB short of steady over 200 to 600 ns at ss_cold in
+   the step deck).
+15. **Adjacent channel at ff_hot.** With f_0 at 3.6 MHz the chain's +7 MHz rejection at ff_hot
+   read 19.6 dB (if_ac, the row 20 dB). Fix: c1 and c2 a sixth larger (f_0 about 3.1 MHz, Q
+   kept): 21.1 dB at ff_hot, 0.24 dB less gain at 2 MHz.
+16. **The chain's power with the servo.** The servo's tails and a 2 mV gate offset at rest took
+   the chain to 251.6 uW at tt (if_power, 250). Fix: the buffers' sinks at L 2.5 um (4.3 uA a
+   follower, -1.9 dB): 248.4 uW.
