@@ -57,19 +57,21 @@ TT_PHI ?= 0,90,180,270
 TJ ?= 2
 two-tone: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j $(TJ) --out build/two-tone/tones
-	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
+	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at chain=0 --out build/two-tone/stack
 	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
 	@cat build/two-tone/record.txt
 
 # the whole receiver at tt (outside CI): the trim at tt for its code, then the stack with the IF
 # chain at that code for 2 us, tones at LO+2 and LO-2 MHz; gain and image rejection at the load's
-# and the chain's outputs over 1 to 2 us into build/rx-chain/record.txt (about 40 min of CPU a run)
+# and the chain's outputs over 1 to 2 us into build/rx-chain/record.txt (about 40 min of CPU a run).
+# signoff sim's exit is not checked there: its rows judge other windows and may miss; the record's
+# post fails on a run that wrote no data or no code
 rx-chain: $(GDS)
 	@mkdir -p build/rx-chain
-	$(SIGNOFF) sim signoff/jamix.toml trim --corner tt --out build/rx-chain/trim
+	-$(SIGNOFF) sim signoff/jamix.toml trim --corner tt --out build/rx-chain/trim
 	code=$$($(PYTHON) -m analysis.rx_chain_post --trim-code build/rx-chain/trim/spec/trim/tt/command.log) && \
-	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at code=$$code --at tstop=2u --at f_rf=2.442e9,2.438e9 -j 2 --out build/rx-chain/runs && \
-	( echo "# trimmed code at tt: $$code"; $(PYTHON) -m analysis.rx_chain_post --runs build/rx-chain/runs ) > build/rx-chain/record.txt
+	{ $(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at code=$$code --at tstop=2u --at f_rf=2.442e9,2.438e9 -j 2 --out build/rx-chain/runs; \
+	  ( echo "# trimmed code at tt: $$code"; $(PYTHON) -m analysis.rx_chain_post --runs build/rx-chain/runs ) > build/rx-chain/record.txt; }
 	@cat build/rx-chain/record.txt
 
 # what the gain boost buys at tt: R_in, the LNA's gain and nf with the boost in (1) and out (0)
