@@ -6,7 +6,7 @@ output on transistors, in a steady window.
 
 --trim-code prints the code of the trim bench's output (its line 'code = N'). --runs reads the
 two stack runs that make rx-chain made at that code under DIR/spec/stack/, one with the tone at
-LO+2 MHz (folder name with f_rf_2.442e9) and one at LO-2 MHz (f_rf_2.438e9), each with
+LO+2 MHz (f_rf 2.442e9 in its folder's name) and one at LO-2 MHz (f_rf 2.438e9), each with
 stack.dat and chain.dat, and fits each output pair at 2 MHz over the window (analysis.gainfit)
 against the source's EMF/2. Printed: the gain of the load's and of the chain's I and Q outputs
 for each tone, and the image rejection (the LO+2 MHz gain over the LO-2 MHz gain) of each output.
@@ -20,7 +20,8 @@ from pathlib import Path
 from analysis import gainfit, stack_post
 from analysis.waves import MeasureError, number, read_wrdata, run_cli
 
-TONES = (("plus", "f_rf_2.442e9"), ("minus", "f_rf_2.438e9"))
+TONES = (("plus", 2.442e9), ("minus", 2.438e9))
+_F_RF = re.compile(r"(?:^|_)f_rf_([0-9.eE+-]+?)(?:_|$)")
 PAIRS = {"load_i": ("stack", "v(out_ip)", "v(out_in)"), "load_q": ("stack", "v(out_qp)", "v(out_qn)"),
          "chain_i": ("chain", "v(if_ip)", "v(if_in)"), "chain_q": ("chain", "v(if_qp)", "v(if_qn)")}
 
@@ -34,10 +35,16 @@ def trim_code(path):
     return int(codes[0])
 
 
-def run_folder(runs, tag):
-    found = [p.parent for p in Path(runs).glob("spec/stack/*/stack.dat") if tag in p.parent.name]
+def run_folder(runs, f_rf):
+    """The one stack run under runs whose folder name gives f_rf (signoff names a run's folder
+    after its --at values, f_rf_2442000000.0 or f_rf_2.442e9)."""
+    found = []
+    for path in Path(runs).glob("spec/stack/*/stack.dat"):
+        match = _F_RF.search(path.parent.name)
+        if match and abs(float(match[1]) - f_rf) < 1e3:
+            found.append(path.parent)
     if len(found) != 1:
-        raise MeasureError(f"{runs}: {len(found)} stack runs named with {tag}, not one")
+        raise MeasureError(f"{runs}: {len(found)} stack runs with f_rf {f_rf:.4g} Hz, not one")
     return found[0]
 
 

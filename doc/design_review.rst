@@ -260,7 +260,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - Project row ``boost_nf`` (command bench ``boost_nf``: the boost bench with the boost in
        and out, nf out minus nf in, at least 0.3 dB) at the three corners; three attempts in
        ``doc/failures.md``.
-     - STATUS_R51
+     - open, pending ``jamix:spec:boost_nf``: -0.06, -0.01 and -0.11 dB at tt, ss_cold and ff_hot (boost_nf); three attempts (R_L from 65 ohm to open, MN at half width, C1 at 0.5 pF) reach -0.04 dB at best (``doc/failures.md``, "Fourth stage", item 1).
    * - R5-2
      - major
      - Image rejection at ff_hot: 5.65 dB on transistors and 5.39 dB on the model at the
@@ -269,7 +269,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        (``ib_ct``), the bleeders on the constant current (``ib_cp``).
      - Project row ``irr_corners`` (the model's irr at every corner without mismatch, at least
        6 dB); ``loop`` at every corner and crossing; ``make stack-codes``, ``make crossings``.
-     - STATUS_R52
+     - fixed: 60 % of the tails' current from a weak-inversion beta multiplier on an rppd in ``bias_gen``, 40 % constant, the diode base at 13 units; the model's irr 7.52 dB at tt, 8.83 dB at ss_cold and 6.12 dB at ff_hot (model, signoff sim on the tails' commit b850d34), g_c 0.519 mS at ff_hot against 0.501 at tt; the cross loop 45.9 deg at ff_hot and 48.2 deg or more at the crossings (loop). The whole run's figures are in the README's table.
    * - R5-3
      - major
      - The model's IIP3 is optimistic against the transistors' two-tone (ss_cold code 7:
@@ -277,13 +277,13 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The model takes the IF nodes' nonlinearity from its block benches (the plan's fifth stage).
      - The transistor two-tone at tt and ss_cold (``make two-tone``) with the model's iip3
        beside it, within 1 dB at both.
-     - STATUS_R53
+     - open, pending ``model_if_nodes`` (the plan's fifth stage): the two-tone at tt is recorded again on this stage's front end (-10.37 dBm, README), the one at ss_cold is not run.
    * - R5-4
      - minor
      - Power printed at tt alone; 794.7 uW at ff_hot at code 0.
      - The datasheet prints the trim's power at every corner beside the row, as a record.
      - ``analysis/results.py`` (the datasheet's records).
-     - STATUS_R54
+     - fixed: the datasheet's records print the trim's power at tt, ss_cold and ff_hot beside the row, and the receiver's power on both pins.
    * - R5-5
      - major
      - No image rejection to speak of for a low-IF receiver: 6.5 dB worst of 30 samples,
@@ -293,7 +293,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - Rows ``if_irr`` (three corners), ``if_irr_mm`` (30 samples at tt), ``if_adjacent``,
        ``if_alternate`` (``if_ac``); ``make rx-chain`` (whole receiver at tt, steady window);
        planted fault ``ppf_phases_swapped`` caught by ``if_irr``.
-     - STATUS_R55
+     - fixed: the chain's image rejection over -1 to -3 MHz is 36.4 dB worst at the corners (if_ac, ff_hot) and the 30-sample row is in the README's run; the planted fault is caught there; the whole-receiver record at tt is in the README (``make rx-chain``).
    * - R6-1
      - blocker
      - The chain on the macro's one supply lands in the locked power row (about 895 uW); in
@@ -302,14 +302,14 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        ``jamix_rx``'s rows unchanged; both pins' power printed as a record.
      - ``power`` and ``op_power`` unchanged; ``if_power`` on vdd_if (tt); ``stack`` prints
        ``power_if_uw`` and ``rx_power_uw``; the power-down bench in the fifth stage.
-     - STATUS_R61
+     - fixed: ``jamix_top`` holds ``jamix_rx`` on vdd and ``if_chain`` on vdd_if; the chain draws 248.4 uW at tt (if_power); power and op_power measure the front end as before; the stack prints both pins (897 uW at tt in all). The power-down bench is the fifth stage's (pending ``power_down``).
    * - R6-2
      - major
      - The 7 nV/sqrt(Hz) budget cannot be met at the budgeted current: the input pair alone is
        6.6 nV at 27 C and 7.5 nV at 70 C.
      - ``if_noise`` at most 12 nV/sqrt(Hz) at every corner, every contributor counted.
      - ``if_noise`` at three corners (shares by block, ``analysis/if_noise_post.py``).
-     - STATUS_R62
+     - fixed: 8.1, 7.1 and 11.1 nV/sqrt(Hz) at tt, ss_cold and ff_hot (if_noise, referred through the chain's gain for the wanted +IF signal; twice that referred to the I pair alone, a printed record).
    * - R6-3
      - blocker
      - Tails proportional to T through ib_cp move the bleeders too (headroom 0.484 V at
@@ -320,7 +320,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - ``irr_corners``, ``load_headroom``, ``stability`` at every corner; ``make crossings``;
        ``if_ac`` prints the chain's input resistance and capacitance (row ``if_input_c``);
        trim_reach's third attempt in ``doc/failures.md``.
-     - STATUS_R63
+     - fixed in part: only the tails take the temperature-proportional share; load_headroom 0.4965 V at ss_cold; the chain's input presents 139 to 176 kohm across a pair and at most 0.499 pF a node (if_ac, three corners); the cross loop as in R5-2. trim_reach's third attempt (G_m) reached +0.53 dB of 1.45 and is not kept (pending ``trim_reach``).
    * - R6-4
      - major
      - The AC-coupled chain cannot settle within 1 us, and on vdd it would move the locked
@@ -328,7 +328,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain's own settling row, at most 5 us from its supply ramp, coupling tau at least
        0.45 us, its supply outside the start-up measure.
      - ``if_settle`` on a chain-only deck at three corners.
-     - STATUS_R64
+     - fixed: coupling tau 1.0 to 1.2 us (corner about 0.15 MHz); the chain settles within 3.0, 4.2 and 1.4 us at tt, ss_cold and ff_hot (if_settle).
    * - R6-5
      - major
      - The whole circuit must run in ngspice at every corner; a tt record does not do it for the
@@ -336,7 +336,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
        each new bench's CPU measured.
      - ``rx_function`` at three corners; the README's CPU table.
-     - STATUS_R65
+     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function reads 30.2 dB at tt and 28.4 dB at ff_hot but 22.8 dB at ss_cold, where the chain has not recovered from the deck's operating-point step by 600 ns (pending ``jamix:spec:rx_function``); the CPU of each new bench is in the README.
    * - R6-6
      - major
      - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a
@@ -344,4 +344,4 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The boost's row is the nf that it buys (at least 0.3 dB at every corner); a narrower M1
        only with a bias that keeps branch_balance_mm and t0_offset.
      - ``boost_nf`` at three corners; ``branch_balance_mm`` and ``t0_offset`` at 30 samples.
-     - STATUS_R66
+     - open with R5-1: no narrower M1 was taken; branch_balance_mm and t0_offset keep their rows (2.91 % and 20.6 mV worst of 30, lna_boost).

@@ -35,7 +35,7 @@ class RxChain(unittest.TestCase):
                 if swap:
                     plus = (plus[0][::-1], plus[1][::-1])
                     minus = (minus[0][::-1], minus[1][::-1])
-                run(base / "tt_code_4_f_rf_2.442e9_tstop_2u", *plus)
+                run(base / "tt_code_3.0_f_rf_2442000000.0_tstop_2u", *plus)
                 run(base / "tt_code_4_f_rf_2.438e9_tstop_2u", *minus)
                 got = measure(d, 1e-6, 2e-6)
             i, q = ("q", "i") if swap else ("i", "q")
@@ -48,7 +48,7 @@ class RxChain(unittest.TestCase):
     def test_a_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as d:
             run(Path(d) / "spec" / "stack" / "tt_code_4_f_rf_2.442e9_tstop_2u", (1e-2, 1e-2), (1e-2, 1e-2))
-            with self.assertRaisesRegex(MeasureError, "0 stack runs named with f_rf_2.438e9"):
+            with self.assertRaisesRegex(MeasureError, "0 stack runs with f_rf 2.438e\\+09 Hz"):
                 measure(d, 1e-6, 2e-6)
 
     def test_trim_code(self):

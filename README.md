@@ -337,17 +337,21 @@ logic slip in trim_sar's restart, caught by sar_bench), and in blixer_core.toml
 `quad_lo_swapped` (a layout slip, caught by LVS).
 
 <!-- times:begin -->
-CPU time of one run of each bench at tt (single-thread ngspice). The stack and start-up from the
-previous stage's measure (`/usr/bin/time` on `signoff sim`, the same decks and core); the trim
-and the model from the ngspice CPU that they print in the README run; the short benches as
-measured before, their circuits differing only in cp_load's sizes.
+CPU time of one run of each bench at tt (single-thread ngspice). The stack with the IF chain, the
+chain's benches and boost_nf measured here (`/usr/bin/time` on `signoff sim`, or the ngspice CPU
+that a command prints); the start-up, trim and model as measured in the previous stage on the same
+decks and core; the short benches as measured before.
 
 | bench | view | CPU time of one run |
 |---|---|---|
-| stack | extracted | about 470 s (600 ns; 400 to 417 s a run inside the trim) |
+| stack | extracted, with the IF chain | about 450 s (600 ns); the chain adds little to the front end's 470 s |
 | startup | extracted | about 1,376 s (2 us) |
-| trim | extracted | block benches about 75 s (the 20 ns model_rf, then one pass; before it 60 s at tt and 130 s at ss_cold and ff_hot with two passes), then one stack run, 400 to 417 s |
-| model | extracted | block benches about 330 s at a nominal corner (model_im3 about 230 s of it at reltol 1e-3); 75 to 78 s a mismatch sample (a 20 ns model_rf for the node current, then one pass, no model_im3); Icarus about 15 s a run |
+| trim | extracted | block benches about 75 s, then one stack run (front end alone), 400 to 417 s |
+| model | extracted | block benches about 330 s at a nominal corner; 75 to 78 s a mismatch sample; Icarus about 15 s a run |
+| if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
+| if_noise, if_settle, if_loop | chain alone | 1.4 s, 2.8 s and 1.3 s |
+| boost_nf | schematic | 2.0 s (two boost runs) |
+| ppf_ac | filter and buffers alone | 1.2 s |
 | cp_ac | load alone | 2.7 s; 56 s with its 30 samples |
 | loop | schematic | 8.9 s |
 | s11, nf, lna_pol, lna_boost, mixer_in | extracted or schematic | 1.3 to 3.6 s each; lna_boost and mixer_in about 20 s with their 30 samples |
@@ -355,13 +359,7 @@ measured before, their circuits differing only in cp_load's sizes.
 | flow | routed | about 75 s (the stock flow and two OpenSTA sessions) |
 | blixer_core.toml | extracted | 17 s for the whole configuration |
 
-The model bench's ngspice CPU over its 33 runs of the `.ci/run` of 67b61ab (three corners and 30
-samples) was 4,190 s, before the two savings of `doc/failures.md` ("Run time": the node current's
-first guess, model_im3 at reltol 1e-3), which cut about 22 s a sample and 100 s a nominal corner.
-The planted iip3 fault runs the model again at three corners. The whole `.ci/run` of commit
-6e00af6 (the README run), alone on this 8-core machine under `/usr/bin/time`, took 47.6 minutes
-and 191 core-minutes (11,419 s user, 67 s system), inside the plan's 200 (R4-5): about 96 minutes
-on 2 cores. The release run of 7eef4cb took 48 minutes.
+CI_TIMES_PLACEHOLDER
 <!-- times:end -->
 
 ## Files

@@ -349,23 +349,33 @@ alone on 8 cores), inside the plan's 200.
 13. **A comment read as a subcircuit.** A `*` comment after a device line made signoff read its
    word "matched" as a subcircuit name. Fix: reasons beside devices after `$`, which signoff and
    ngspice both strip.
-14. **The chain cut off in the whole-receiver deck.** The stack deck's operating point holds one LO
-   phase high (DR13), so the load's I pair starts at 0.42 V and its Q pair at 1.20 V; once the LO
-   runs both go to 0.61 V in about 20 ns. Through the coupling (tau 1 us) the Q biquad's gates fell
-   to about -0.3 V and its pair was off for microseconds: the chain's output read 18.7 dB at tt
-   and 10.1 dB at ss_cold over 200 to 600 ns (rx_function, 27 dB). The same step comes with every
-   supply ramp. Fix: a common-mode servo on the coupled gates (a pmos pair senses their mean
-   against the bias node; each side's current beyond a sink drives pull-downs or pull-ups onto
-   both gates, off at rest inside a dead band): the chain's output within 0.4 dB of its steady
-   gain over 200 to 600 ns at tt in a chain-only step deck. On the way: a 1:120 pull-up
-   overshot by 170 mV; with the pair's bulk on vdd the servo died at ss_cold (bulk now on its
-   common source); 1:40 pull-downs left 30 deg of loop margin; with sinks at 0.55 of the servo's
-   tail the pulls met at 2.7 uA at ff_hot at rest, which raised the chain's noise to 13.8
-   nV/sqrt(Hz) and its input capacitance to 0.52 pF there: sinks at L 2.6 um and pull-downs 1:12
-   leave them off at every corner (if_noise 11.1 at ff_hot, if_input_c 0.499 pF). What is left:
-   the bias node that the coupling resistors share also feeds the servo's reference, so a large
-   step drags both (the chain's output 3.7 dB short of steady over 200 to 600 ns at ss_cold in
-   the step deck).
+14. **The chain cut off in the whole-receiver deck (rx_function, pending at ss_cold).** The stack
+   deck's operating point holds one LO phase high (DR13), so the load's I pair starts at 0.42 V
+   and its Q pair at 1.20 V; once the LO runs both go to 0.61 V in about 20 ns. Through the
+   coupling (tau 1 us) the Q biquad's gates fall to about -0.3 V and its pair is off for
+   microseconds. The same step comes with every supply ramp. Attempts, each with `signoff sim
+   signoff/jamix.toml stack` (rx_gain_db, the chain's output over 200 to 600 ns; the row is 27 dB,
+   the steady figure about 34 to 36 dB):
+   - first, the biquad as designed (no common-mode path but the coupling's resistors): 18.7 dB at
+     tt, 10.1 dB at ss_cold, 16.8 dB at ff_hot;
+   - second, a common-mode servo on the coupled gates (a pmos pair senses their mean against the
+     bias node; each side's current beyond a sink, 0.55 of the servo's tail, drives 1:16
+     pull-downs or 1:10 pull-ups onto both gates, off at rest inside a dead band): 32.6 dB at tt
+     and 30.9 dB at ss_cold (commit d5d9b8e, before the tails' change), but at ff_hot the sinks
+     fall to 0.50 of the tail and the pulls meet at 2.7 uA at rest: the chain's noise 13.8
+     nV/sqrt(Hz) (if_noise, 12), its input 0.518 pF a node (if_input_c, 0.5) and 251.6 uW at tt
+     (if_power, 250);
+   - third, the sinks at L 2.6 um and the pull-downs 1:12, so that the pulls rest off at every
+     corner (noise 11.1 at ff_hot, 0.499 pF, 248.4 uW with the buffers' sinks at L 2.5 um): 30.2
+     dB at tt, 28.4 dB at ff_hot, 22.8 dB at ss_cold, where the wider dead band leaves the I
+     biquad's gates (stepped up by 0.2 V) about 30 mV high through the window; a chain-only step
+     deck gives the chain's output 3.6 dB under its steady gain at ss_cold with the sinks at
+     L 3.0 um too.
+   Cause left: the servo's tail comes from the pmos bias and its sinks from the nmos bias node ib,
+   which track differently over the corners, and ib is also the node that the coupling's
+   resistors return to, so a large step drags the servo's reference. Next: the sinks mirrored
+   from a copy of the servo's own tail (a fixed dead band at every corner), and the resistors'
+   common node on a bias of its own. The third is the design in the repository.
 15. **Adjacent channel at ff_hot.** With f_0 at 3.6 MHz the chain's +7 MHz rejection at ff_hot
    read 19.6 dB (if_ac, the row 20 dB). Fix: c1 and c2 a sixth larger (f_0 about 3.1 MHz, Q
    kept): 21.1 dB at ff_hot, 0.24 dB less gain at 2 MHz.
