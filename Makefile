@@ -25,13 +25,12 @@ comma     := ,
 empty     :=
 space     := $(empty) $(empty)
 
-# DR5: the front end's stack (chain = 0) at codes 0, 8 and 15 at every corner and crossing (outside
-# CI: 24 runs of 600 ns, about 7 min each, SJ at a time, default 2); make stack-codes SC=tt for the
-# typical alone
+# DR5: the stack at codes 0, 8 and 15 at every corner and crossing (outside CI: 24 runs of 600 ns,
+# about 8 min each, SJ at a time, default 2); make stack-codes SC=tt for the typical alone
 SC ?= $(CORNERS)
 SJ ?= 2
 stack-codes: $(GDS)
-	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 --at chain=0 -j $(SJ) --out build/stack-codes
+	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
 
 # each block's shortest bench, the trim (the engine on the model and its confirming stack run)
 # and start-up at each crossing, XJ runs at a time (start-up about 23 min of CPU a corner, so it
@@ -57,7 +56,7 @@ TT_PHI ?= 0,90,180,270
 TJ ?= 2
 two-tone: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j $(TJ) --out build/two-tone/tones
-	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at chain=0 --out build/two-tone/stack
+	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
 	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
 	@cat build/two-tone/record.txt
 
@@ -70,7 +69,7 @@ rx-chain: $(GDS)
 	@mkdir -p build/rx-chain
 	-$(SIGNOFF) sim signoff/jamix.toml trim --corner tt --out build/rx-chain/trim
 	code=$$($(PYTHON) -m analysis.rx_chain_post --trim-code build/rx-chain/trim/spec/trim/tt/command.log) && \
-	{ $(SIGNOFF) sim signoff/jamix.toml stack --corner tt --at code=$$code --at tstop=2u --at f_rf=2.442e9,2.438e9 -j 2 --out build/rx-chain/runs; \
+	{ $(SIGNOFF) sim crossings/jamix.toml stack --corner tt --at code=$$code --at tstop=2u --at f_rf=2.442e9,2.438e9 -j 2 --out build/rx-chain/runs; \
 	  ( echo "# trimmed code at tt: $$code"; $(PYTHON) -m analysis.rx_chain_post --runs build/rx-chain/runs ) > build/rx-chain/record.txt; }
 	@cat build/rx-chain/record.txt
 

@@ -64,6 +64,7 @@ ROW_SOURCE = {
     "if_alternate": "schematic (load and chain; the core's IF admittance from the extracted core)",
     "if_power": "schematic",
     "if_input_c": "schematic",
+    "if_stability": "schematic (biquad alone)",
     "irr_corners": "model (block benches, core extracted)",
 }
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}

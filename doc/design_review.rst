@@ -269,7 +269,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        (``ib_ct``), the bleeders on the constant current (``ib_cp``).
      - Project row ``irr_corners`` (the model's irr at every corner without mismatch, at least
        6 dB); ``loop`` at every corner and crossing; ``make stack-codes``, ``make crossings``.
-     - fixed: 60 % of the tails' current from a weak-inversion beta multiplier on an rppd in ``bias_gen``, 40 % constant, the diode base at 13 units; the model's irr 7.52 dB at tt, 8.83 dB at ss_cold and 6.12 dB at ff_hot (model, signoff sim on the tails' commit b850d34), g_c 0.519 mS at ff_hot against 0.501 at tt; the cross loop 45.9 deg at ff_hot and 48.2 deg or more at the crossings (loop). The whole run's figures are in the README's table.
+     - fixed: 60 % of the tails' current from a weak-inversion beta multiplier on an rppd in ``bias_gen``, 40 % constant, the diode base at 13 units; the model's irr 7.52, 8.83 and 6.12 dB at tt, ss_cold and ff_hot (irr_corners, README run), 6.21 dB worst of 30 samples (irr); g_c 0.519 mS at ff_hot against 0.501 at tt; the cross loop 45.9 deg worst at the corners and 48.2 deg at the crossings (loop); load_headroom 0.4965 V at ss_cold; start-up 695.7 ns worst, 717.8 ns at the crossings. Thin: 0.12 dB of image rejection and 0.9 deg of loop margin at ff_hot.
    * - R5-3
      - major
      - The model's IIP3 is optimistic against the transistors' two-tone (ss_cold code 7:
@@ -293,7 +293,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - Rows ``if_irr`` (three corners), ``if_irr_mm`` (30 samples at tt), ``if_adjacent``,
        ``if_alternate`` (``if_ac``); ``make rx-chain`` (whole receiver at tt, steady window);
        planted fault ``ppf_phases_swapped`` caught by ``if_irr``.
-     - fixed: the chain's image rejection over -1 to -3 MHz is 36.4 dB worst at the corners (if_ac, ff_hot) and the 30-sample row is in the README's run; the planted fault is caught there; the whole-receiver record at tt is in the README (``make rx-chain``).
+     - fixed: the image rejection of load and chain over -1 to -3 MHz is 36.4 dB worst at the corners (if_ac, ff_hot), 30.6 dB worst of 30 samples at tt (if_irr_mm) and 34.4 dB worst at the crossings; the planted fault ``ppf_phases_swapped`` is caught by if_irr (README run); the whole-receiver record at tt is in the README (``make rx-chain``).
    * - R6-1
      - blocker
      - The chain on the macro's one supply lands in the locked power row (about 895 uW); in
@@ -309,7 +309,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        6.6 nV at 27 C and 7.5 nV at 70 C.
      - ``if_noise`` at most 12 nV/sqrt(Hz) at every corner, every contributor counted.
      - ``if_noise`` at three corners (shares by block, ``analysis/if_noise_post.py``).
-     - fixed: 8.1, 7.1 and 11.1 nV/sqrt(Hz) at tt, ss_cold and ff_hot (if_noise, referred through the chain's gain for the wanted +IF signal; twice that referred to the I pair alone, a printed record).
+     - fixed: 7.1 to 11.1 nV/sqrt(Hz) at the corners and 11.15 at the crossings (if_noise, README run; referred through the chain's gain for the wanted +IF signal; twice that referred to the I pair alone, a printed record).
    * - R6-3
      - blocker
      - Tails proportional to T through ib_cp move the bleeders too (headroom 0.484 V at
@@ -320,7 +320,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - ``irr_corners``, ``load_headroom``, ``stability`` at every corner; ``make crossings``;
        ``if_ac`` prints the chain's input resistance and capacitance (row ``if_input_c``);
        trim_reach's third attempt in ``doc/failures.md``.
-     - fixed in part: only the tails take the temperature-proportional share; load_headroom 0.4965 V at ss_cold; the chain's input presents 139 to 176 kohm across a pair and at most 0.499 pF a node (if_ac, three corners); the cross loop as in R5-2. trim_reach's third attempt (G_m) reached +0.53 dB of 1.45 and is not kept (pending ``trim_reach``).
+     - fixed in part: only the tails take the temperature-proportional share; load_headroom 0.4965 V at ss_cold, 0.5013 V at the crossings; the chain's input presents 139 to 176 kohm across a pair and at most 0.499 pF a node at the corners (if_ac), 0.5004 pF at the ff_lv_hot crossing (pending ``if_input_c_ff_lv_hot``); the cross loop as in R5-2. trim_reach's third attempt (G_m) reached +0.53 dB of 1.45 and is not kept (pending ``trim_reach``).
    * - R6-4
      - major
      - The AC-coupled chain cannot settle within 1 us, and on vdd it would move the locked
@@ -328,7 +328,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain's own settling row, at most 5 us from its supply ramp, coupling tau at least
        0.45 us, its supply outside the start-up measure.
      - ``if_settle`` on a chain-only deck at three corners.
-     - fixed: coupling tau 1.0 to 1.2 us (corner about 0.15 MHz); the chain settles within 3.0, 4.2 and 1.4 us at tt, ss_cold and ff_hot (if_settle).
+     - fixed: coupling tau 1.0 to 1.2 us (corner about 0.15 MHz); the chain settles within 4.2 us at the corners and 3.6 us at the crossings (if_settle, README run).
    * - R6-5
      - major
      - The whole circuit must run in ngspice at every corner; a tt record does not do it for the
@@ -336,7 +336,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
        each new bench's CPU measured.
      - ``rx_function`` at three corners; the README's CPU table.
-     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function reads 30.2 dB at tt and 28.4 dB at ff_hot but 22.8 dB at ss_cold, where the chain has not recovered from the deck's operating-point step by 600 ns (pending ``jamix:spec:rx_function``); the CPU of each new bench is in the README.
+     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function reads 30.2 dB at tt and 28.4 dB at ff_hot but 22.8 dB at ss_cold, where the chain has not recovered from the deck's operating-point step by 600 ns (pending ``jamix:spec:rx_function``, three attempts); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs (pending ``ci_time``).
    * - R6-6
      - major
      - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a

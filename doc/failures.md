@@ -382,3 +382,9 @@ alone on 8 cores), inside the plan's 200.
 16. **The chain's power with the servo.** The servo's tails and a 2 mV gate offset at rest took
    the chain to 251.6 uW at tt (if_power, 250). Fix: the buffers' sinks at L 2.5 um (4.3 uA a
    follower, -1.9 dB): 248.4 uW.
+17. **stack-codes on the front end alone.** With the stack deck's chain = 0 the post found no
+   chain.dat and failed after printing the front end's figures, so the 24 runs of `make
+   stack-codes` (README) count their rows as not measured, and `make rx-chain` first met the
+   stack bench's 45-minute limit with its 2 us runs under the load of the CI run. Fix: stack-codes
+   and two-tone run the stack as the bench does (the chain costs little: 450 s against 470 s at
+   tt); the crossings' configuration carries patience = 3 for the long records.
