@@ -260,6 +260,17 @@ def receiver_nf_db(nf_db, gain_db, load_noise_nv):
     return 10 * math.log10(10 ** (nf_db / 10) + (load_noise_nv * 1e-9 / source) ** 2)
 
 
+def corner_figures(run, bench, log_name, names):
+    """[(corner, [figure, ...])] from a bench's log at each corner of the run that has one; a log
+    that lacks a name fails."""
+    found = []
+    for corner in CORNERS:
+        log = os.path.join(run, "spec", bench, corner, log_name)
+        if os.path.isfile(log):
+            found.append((corner, need(printed(log), names, log)))
+    return found
+
+
 def records(run, values, two_tone, boost, rx_noise, rx_chain):
     """The datasheet's figures from outside the sign-off run, each with its source."""
     at = lambda row, corner: [v[2] for v in values if v[0] == row and v[1].split(" ")[0] == corner]
@@ -289,16 +300,10 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain):
     if corners:
         lines += ["**Image rejection at each corner without mismatch** (model, after the engine's trim on the model; "
                   "the irr row itself is the tt mismatch run): " + ", ".join(corners) + ".", ""]
-    power, total = [], []
-    for corner in CORNERS:
-        log = os.path.join(run, "spec", "trim", corner, "command.log")
-        if os.path.isfile(log):
-            p, code = need(printed(log), ["power_uw", "code"], log)
-            power.append(f"{corner} {p:.1f} uW at code {code:.0f}")
-        log = os.path.join(run, "spec", "stack", corner, "post.log")
-        if os.path.isfile(log):
-            fe, chain, both = need(printed(log), ["power_uw", "power_if_uw", "rx_power_uw"], log)
-            total.append(f"{corner} {both:.1f} uW ({fe:.1f} on vdd, {chain:.1f} on vdd_if)")
+    power = [f"{corner} {p:.1f} uW at code {code:.0f}"
+             for corner, (p, code) in corner_figures(run, "trim", "command.log", ["power_uw", "code"])]
+    total = [f"{corner} {both:.1f} uW ({fe:.1f} on vdd, {chain:.1f} on vdd_if)"
+             for corner, (fe, chain, both) in corner_figures(run, "stack", "post.log", ["power_uw", "power_if_uw", "rx_power_uw"])]
     if power:
         lines += ["**Power after trim at every corner** (R5-4; a record: the power row binds at tt alone; the trim's "
                   "confirming stack run, vdd with the bias reference, LO drive excluded; the run above): "
@@ -306,12 +311,9 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain):
     if total:
         lines += ["**The receiver's power, both supply pins** (a record beside the power row: the stack with the IF "
                   "chain at code 8, mean over its fit window; the run above): " + ", ".join(total) + ".", ""]
-    inputs = []
-    for corner in CORNERS:
-        log = os.path.join(run, "spec", "if_ac", corner, "command.log")
-        if os.path.isfile(log):
-            rin, cin, irl = need(printed(log), ["if_rin_kohm", "if_cin_pf", "load_irr_2mhz_db"], log)
-            inputs.append(f"{corner} {rin:.0f} kohm and {cin:.3f} pF (the load's own image rejection at 2 MHz there: {irl:.2f} dB)")
+    inputs = [f"{corner} {rin:.0f} kohm and {cin:.3f} pF (the load's own image rejection at 2 MHz there: {irl:.2f} dB)"
+              for corner, (rin, cin, irl) in corner_figures(run, "if_ac", "command.log",
+                                                            ["if_rin_kohm", "if_cin_pf", "load_irr_2mhz_db"])]
     if inputs:
         lines += ["**The chain's input at 2 MHz** (if_ac, the run above; the front end's benches load each pair with "
                   "150 kohm across it and 0.5 pF a node, the cross loop's damping): resistance across a pair and "

@@ -37,7 +37,7 @@ import sys
 import numpy as np
 
 from analysis import gainfit, settle
-from analysis.waves import MeasureError, number, read_wrdata, run_cli, window_mean
+from analysis.waves import MeasureError, number, read_from_zero, run_cli, window_mean
 
 NAMES = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)")
 EMF_NAME = "emf"
@@ -58,14 +58,9 @@ def measure(path, vdd=None, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1, cm_win
     that the deck wrote (key emf_v, not printed)."""
     if vdd is None or not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"the supply voltage must be positive, not {vdd!r} (give --vdd or SIGNOFF_VDD)")
-    waves = read_wrdata(path)
-    if waves.names[0].lower() != "time":
-        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
-    t = waves.scale
+    waves, t = read_from_zero(path)
     ip, in_, qp, qn, isup = (waves.column(name) for name in NAMES)
     emf = source_emf(waves, path)
-    if abs(t[0]) > 1e-15:
-        raise MeasureError(f"{path}: the data starts at {t[0]:.6g} s, not at t = 0")
     gain_i = gainfit.gain_db(t, ip - in_, emf, f, t0, t1)
     gain_q = gainfit.gain_db(t, qp - qn, emf, f, t0, t1)
     delivered = -isup
@@ -94,10 +89,7 @@ CHAIN_NAMES = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "i(vsup_if)")
 
 def measure_chain(path, emf, power_uw, vdd, f=gainfit.F_IF, t0=gainfit.T0, t1=gainfit.T1):
     """The chain's figures from chain.dat, with the stack's EMF and front-end power (uW)."""
-    waves = read_wrdata(path)
-    if waves.names[0].lower() != "time":
-        raise MeasureError(f"{path}: the data is over {waves.names[0]}, not time")
-    t = waves.scale
+    waves, t = read_from_zero(path)
     ip, in_, qp, qn, isup = (waves.column(name) for name in CHAIN_NAMES)
     gain_i = gainfit.gain_db(t, ip - in_, emf, f, t0, t1)
     gain_q = gainfit.gain_db(t, qp - qn, emf, f, t0, t1)
