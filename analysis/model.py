@@ -84,8 +84,8 @@ wrdata model_rf.dat i(vip) i(vin) i(vqp) i(vqn)
 PROBE_WINDOW = (10e-9, 20e-9)
 
 OP_CONTROL = """.control
-* the stack's t = 0 state at every code: LO 0 held as at t = 0 (lo_0 high, the PULSE sources at
-* their initial values)
+* the stack's t = 0 state at every code: all four LO phases high for the first LO period, as
+* the stack deck's sources start (R7-1)
 op
 let vhi = v(vdd)
 set vh = "$&vhi"

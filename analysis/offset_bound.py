@@ -1,7 +1,8 @@
 """The largest t = 0 offset of the I pair that the fitted gain can bear.
 
-With LO 0 held (the stack's t = 0 state) the I pair carries the two LNA branches, so it
-starts from an offset V0. Once the LO runs, the complex pole turns that state at f_c and
+In the stack's t = 0 state (all four LO phases high, R7-1) each pair starts from the offset
+that mismatch leaves, V0 on the I pair (an offset on the Q pair turns the same way, a quarter
+turn on, and is bounded alike). Once the LO runs, the complex pole turns that state at f_c and
 lets it decay with tau = C/g_L: v_I = V0 exp(-t/tau) cos(w_c t), v_Q = V0 exp(-t/tau)
 sin(w_c t). With f_c at the IF this is a tone to the gain fit (analysis.gainfit), which
 adds it to the wanted tone at whatever phase the RF start gives. At the worst phase it

@@ -92,6 +92,7 @@ XRq out_qp out_qn 0 rppd w=0.5u l=295u
 .control
 unset units
 op
+let vhi = v(vdd)
 let iinv = 1e6*(i(vgbs) - i(vgbi))
 let im1 = 1e6*i(vbp)
 let im2 = 1e6*i(vbn)
@@ -112,12 +113,9 @@ echo "out_q_v = $&voq"
 echo "lna_p_v = $&vlp"
 echo "lna_n_v = $&vln"
 echo "vg1_dc_v = $&vg1dc"
-* the stack's t = 0 state: the I pair's offset, which the complex pole turns onto the IF tone,
-* and the supply power (Vsup feeds every block and the bench reference; the LO is held by its own
-* sources, which draw no DC)
-let t0off = 1e3*(v(out_ip) - v(out_in))
+* the supply power with LO 0 held (Vsup feeds every block and the bench reference; the LO is
+* held by its own sources, which draw no DC)
 let pop = -1e6*v(vdd)*i(vsup)
-echo "t0_offset_mv = $&t0off"
 echo "op_power_uw = $&pop"
 ac lin 1 2.44e9 2.44e9
 let bg = mag(v(vg1)/v(vin))
@@ -132,5 +130,20 @@ echo "boost_phase_deg = $&bph"
 echo "rin_lna_ohm = $&rl"
 echo "rin_ohm = $&ra"
 echo "cin_lna_ff = $&cl"
+* the stack's t = 0 state (R7-1): all four LO phases high. t0_offset_mv is the larger offset of
+* the two pairs, with its sign, which the complex pole turns onto the IF tone
+alter vlo90 dc = $&vhi
+alter vlo180 dc = $&vhi
+alter vlo270 dc = $&vhi
+op
+let t0i = 1e3*(v(out_ip) - v(out_in))
+let t0q = 1e3*(v(out_qp) - v(out_qn))
+let t0off = t0i
+if abs(t0q) > abs(t0i)
+  let t0off = t0q
+end
+echo "t0_offset_i_mv = $&t0i"
+echo "t0_offset_q_mv = $&t0q"
+echo "t0_offset_mv = $&t0off"
 .endc
 .end

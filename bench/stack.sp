@@ -58,11 +58,14 @@ Vc0 code0 0 {vdd*c0}
 Vc1 code1 0 {vdd*c1}
 Vc2 code2 0 {vdd*c2}
 Vc3 code3 0 {vdd*c3}
-* LO: lo_0 high in [0, T/4) so the operating point has the stack's current path (DR13)
-Vlo0   lo0s   0 PULSE({vdd} 0 {tlo/4-tedge/2}   {tedge} {tedge} {3*tlo/4-tedge} {tlo})
-Vlo90  lo90s  0 PULSE(0 {vdd} {tlo/4-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
-Vlo180 lo180s 0 PULSE(0 {vdd} {tlo/2-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
-Vlo270 lo270s 0 PULSE(0 {vdd} {3*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+* LO: all four phases high for the first LO period, then the 25 % LO from t = T (R7-1). At the
+* operating point each load output carries a quarter of the branch current, its running mean, and
+* the stack keeps its current path (DR13); lohold falls at T as lo_0 rises, so lo_0 stays high
+Vhold  lohold 0 PWL(0 {vdd} {tlo-tedge/2} {vdd} {tlo+tedge/2} 0)
+Vlo0   lo0s   lohold PULSE(0 {vdd} {tlo-tedge/2}     {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo90  lo90s  lohold PULSE(0 {vdd} {5*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo180 lo180s lohold PULSE(0 {vdd} {3*tlo/2-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo270 lo270s lohold PULSE(0 {vdd} {7*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
 Rlo0   lo0s   lo_0   50
 Rlo90  lo90s  lo_90  50
 Rlo180 lo180s lo_180 50
