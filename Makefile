@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # every drawn block; benches that simulate one need its GDS
 GDS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all stack stack-codes crossings two-tone rx-chain boost plots test unit signoff bench layout extract layout-png lint sar flow flow-png model-plots rx-noise clean
+.PHONY: all stack stack-codes crossings two-tone rx-chain rx-long boost plots test unit signoff bench layout extract layout-png lint sar flow flow-png model-plots rx-noise clean
 
 all: stack
 
@@ -61,8 +61,10 @@ two-tone: $(GDS)
 	@cat build/two-tone/record.txt
 
 # the whole receiver at tt (outside CI): the trim at tt for its code, then the stack with the IF
-# chain at that code for 2 us, tones at LO+2 and LO-2 MHz; gain and image rejection at the load's
-# and the chain's outputs over 1 to 2 us into build/rx-chain/record.txt (about 40 min of CPU a run).
+# chain at that code for 2 us from the deck's four-phase start, tones at LO+2 and LO-2 MHz; gain
+# and image rejection at the load's and the chain's outputs over 1 to 2 us (two IF periods), the
+# load's I/Q balance and the chain's supply current at the window's ends into
+# build/rx-chain/record.txt (about 40 min of CPU a run).
 # signoff sim's exit is not checked there: its rows judge other windows and may miss; the record's
 # post fails on a run that wrote no data or no code
 rx-chain: $(GDS)
@@ -72,6 +74,15 @@ rx-chain: $(GDS)
 	{ $(SIGNOFF) sim crossings/jamix.toml stack --corner tt --at code=$$code --at tstop=2u --at f_rf=2.442e9,2.438e9 -j 2 --out build/rx-chain/runs; \
 	  ( echo "# trimmed code at tt: $$code"; $(PYTHON) -m analysis.rx_chain_post --runs build/rx-chain/runs ) > build/rx-chain/record.txt; }
 	@cat build/rx-chain/record.txt
+
+# R7-7: the receiver for 6 us at tt, code 8 (outside CI, about 110 min of CPU): each supply pin's
+# current and the chain's output common modes a microsecond at a time, and each pin's power and
+# the chain's gain over the last microsecond, into build/rx-long/record.txt
+rx-long: $(GDS)
+	@mkdir -p build/rx-long
+	-$(SIGNOFF) sim crossings/jamix.toml stack --corner tt --at tstop=6u --out build/rx-long/run
+	$(PYTHON) -m analysis.rx_chain_post --long "$$(dirname build/rx-long/run/spec/stack/*/stack.dat)" > build/rx-long/record.txt
+	@cat build/rx-long/record.txt
 
 # what the gain boost buys at tt: R_in, the LNA's gain and nf with the boost in (1) and out (0)
 boost: $(GDS)

@@ -14,7 +14,8 @@ From a sign-off run's folder (signoff run or signoff sim ... --out):
                     -30 to +30 MHz, both sequences of the mixer's currents, each against its own
                     +2 MHz response (the if_ac bench at tt, spec/if_ac/tt/if_ac*/if_ac.dat)
 
-Each picture names the run folder in its caption, and the script prints one line per picture.
+Each picture's caption names the command and the commit that drew it (never a path of the
+machine); the script prints one line per picture with its run folder.
 Missing or garbled runs exit 1.
 """
 
@@ -28,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import model
-from analysis.plots import COLOURS, GREY, Axes, Canvas, _caption
+from analysis.plots import COLOURS, GREY, Axes, Canvas, _caption, provenance
 from analysis.waves import MeasureError, read_wrdata, run_cli
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -51,7 +52,7 @@ def trim_log(path):
     return table, float(values["gain_db"]), int(values["code"])
 
 
-def plot_gain(run, path):
+def plot_gain(run, path, caption):
     canvas = Canvas(640, 420)
     axes = Axes(canvas, (80, 80, 610, 380), (0, 15), (16, 24), range(0, 16, 3), range(16, 25, 2),
                 "load code", "gain, dB", "gain: model (lines), transistors (squares)")
@@ -67,7 +68,7 @@ def plot_gain(run, path):
         canvas.fill(x - 5, y - 5, x + 5, y + 5, colour)
         legend.append((f"{corner} code {code} {gain:.2f} db", colour))
     axes.legend(legend, "bottom left")
-    _caption(canvas, [Path(run) / "spec" / "trim"])
+    _caption(canvas, caption)
     canvas.save(path)
 
 
@@ -92,7 +93,7 @@ def response(run, offsets, folder):
     return code, np.array(gains)
 
 
-def plot_response(run, path):
+def plot_response(run, path, caption):
     offsets = [f * 1e6 for f in np.arange(-8.0, 8.01, 0.5) if abs(f) > 0.01]
     with tempfile.TemporaryDirectory() as folder:
         code, gains = response(run, offsets, folder)
@@ -105,7 +106,7 @@ def plot_response(run, path):
         for side in (f < 0, f > 0):
             axes.plot(f[side], gains[side, index], colour)
     axes.legend([("I", COLOURS[0]), ("Q", COLOURS[1])])
-    _caption(canvas, [Path(run) / "spec" / "model" / "tt"])
+    _caption(canvas, caption)
     canvas.save(path)
     plus, minus = offsets.index(2e6), offsets.index(-2e6)
     return gains[plus].min() - gains[minus].max()
@@ -128,7 +129,7 @@ def chain_response(run):
     return offsets, load, chain, found[0]
 
 
-def plot_chain_response(run, path):
+def plot_chain_response(run, path, caption):
     offsets, load, chain, source = chain_response(run)
     canvas = Canvas(640, 420)
     axes = Axes(canvas, (80, 80, 610, 380), (-30, 30), (-70, 10), range(-30, 31, 10), range(-70, 11, 10),
@@ -138,7 +139,7 @@ def plot_chain_response(run, path):
         axes.plot(offsets[side], np.clip(load[side], -70, 10), COLOURS[0])
         axes.plot(offsets[side], np.clip(chain[side], -70, 10), COLOURS[1])
     axes.legend([("load", COLOURS[0]), ("load and chain", COLOURS[1])], "bottom left")
-    _caption(canvas, [source.parent])
+    _caption(canvas, caption)
     canvas.save(path)
     band = (offsets <= -1) & (offsets >= -3)
     return -chain[band].max()
@@ -150,11 +151,12 @@ def _main(argv=None):
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    plot_gain(args.run, out / "gain_code.png")
+    caption = provenance("make model-plots")
+    plot_gain(args.run, out / "gain_code.png", caption)
     print(f"{out / 'gain_code.png'}: from {Path(args.run) / 'spec' / 'trim'}")
-    rejection = plot_response(args.run, out / "if_response.png")
+    rejection = plot_response(args.run, out / "if_response.png", caption)
     print(f"{out / 'if_response.png'}: from {Path(args.run) / 'spec' / 'model' / 'tt'} (image {rejection:.2f} dB down)")
-    rejection = plot_chain_response(args.run, out / "if_chain_response.png")
+    rejection = plot_chain_response(args.run, out / "if_chain_response.png", caption)
     print(f"{out / 'if_chain_response.png'}: from {Path(args.run) / 'spec' / 'if_ac' / 'tt'} (image band {rejection:.2f} dB down)")
     return 0
 

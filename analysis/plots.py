@@ -12,8 +12,8 @@ plots runs them); the runs are found under it by their data files:
     startup.png       supply current and the I and Q common modes from the 100 ns supply ramp,
                       each averaged over 4 LO periods (startup.dat; settle_ns from post.log)
 
-Each picture names the run folder that it was drawn from in its caption, and the script prints
-one line per picture with the same. Matplotlib is not on the machine: the axes, curves and
+Each picture's caption names the command and the commit that drew it (never a path of the
+machine); the script prints one line per picture with its run folder. Matplotlib is not on the machine: the axes, curves and
 text (KLayout's stroke font, upper case only) are shapes of a layout in pixel units, drawn by
 KLayout's LayoutView. Missing or garbled runs exit 1.
 """
@@ -21,6 +21,7 @@ KLayout's LayoutView. Missing or garbled runs exit 1.
 import argparse
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,6 +33,7 @@ from analysis.waves import MeasureError, moving_average, read_wrdata, run_cli
 BLACK, GREY, LIGHT, BAND = 0x000000, 0x888888, 0xdddddd, 0xe4eefa
 COLOURS = (0x1f77b4, 0xd62728, 0x2ca02c, 0xff7f0e, 0x9467bd)
 FONT_HEIGHT = 0.8  # the default stroke font's line height at magnification 1, um
+ROOT = Path(__file__).resolve().parents[1]
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -191,10 +193,22 @@ def _runs(folder, data):
     return found
 
 
-def _caption(canvas, runs):
-    common = Path(*Path(runs[0]).parts[:min(len(Path(run).parts) for run in runs) - 1]) if len(runs) > 1 else runs[0]
-    canvas.text(12, 10, f"run: {common}", 10, GREY)
-    return common
+def provenance(command, root=ROOT):
+    """A picture's run for its caption: 'COMMAND at commit HASH', HASH the checkout's HEAD, with
+    '+' where tracked files differ from it; never a path of the machine."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("git is not installed: a plot's caption names its commit") from None
+    if head.returncode != 0 or dirty.returncode != 0 or not head.stdout.strip():
+        raise MeasureError(f"{root}: not a git checkout, so no commit for the caption")
+    return f"{command} at commit {head.stdout.strip()}{'+' if dirty.stdout.strip() else ''}"
+
+
+def _caption(canvas, caption):
+    canvas.text(12, 10, caption, 10, GREY)
 
 
 def s11_data(folder):
@@ -208,7 +222,7 @@ def s11_data(folder):
     return sorted(curves, key=lambda curve: curve[0])
 
 
-def plot_s11(folder, path):
+def plot_s11(folder, path, caption):
     curves = s11_data(folder)
     floor = max(-60, 5 * math.floor(min(float(curve[2].min()) for curve in curves) / 5))
     canvas = Canvas(760, 470)
@@ -226,16 +240,16 @@ def plot_s11(folder, path):
         axes.plot(frequency / 1e9, s11, colour)
         entries.append((f"bondwire {lbond * 1e9:g} nH", colour))
     axes.legend(entries, "bottom right")
-    common = _caption(canvas, [curve[3] for curve in curves])
+    _caption(canvas, caption)
     canvas.save(path)
-    return common
+    return curves[0][3].parent
 
 
 GROUP_LABELS = (("core", "core (LNA, boost, switches)"), ("coil", "coil"), ("match", "match"), ("bias", "bias"),
                 ("lo", "LO ports"), ("rs", "source 50 ohm"), ("load", "load (left out)"), ("next", "next stage (left out)"))
 
 
-def plot_nf(folder, path):
+def plot_nf(folder, path, caption):
     runs = _runs(folder, "post.log")
     if len(runs) != 1:
         raise MeasureError(f"{folder}: {len(runs)} nf runs, not one")
@@ -257,12 +271,12 @@ def plot_nf(folder, path):
         canvas.fill(xa, ya, xb, yb, LIGHT if left_out else COLOURS[0])
         canvas.text(292, (ya + yb) / 2, label, 11, align="right", valign="middle")
         canvas.text(xb + 6, (ya + yb) / 2, f"{share:.1f}", 11, valign="middle")
-    _caption(canvas, runs)
+    _caption(canvas, caption)
     canvas.save(path)
     return runs[0]
 
 
-def plot_startup(folder, path, periods=4):
+def plot_startup(folder, path, caption, periods=4):
     runs = _runs(folder, "startup.dat")
     if len(runs) != 1:
         raise MeasureError(f"{folder}: {len(runs)} start-up runs, not one")
@@ -297,7 +311,7 @@ def plot_startup(folder, path, periods=4):
             x, _ = axes.map(settle_ns, 0)
             canvas.line([x, x], [axes.box[1], axes.box[3]], GREY, 1.2)
         canvas.text(x + 6, 340, f"settled {settle_ns:.0f} ns", 11, GREY)
-    _caption(canvas, runs)
+    _caption(canvas, caption)
     canvas.save(path)
     return runs[0]
 
@@ -316,9 +330,10 @@ def _main(argv=None):
     out = Path(args.out)
     if not out.is_dir():
         raise MeasureError(f"{out}: no such folder")
+    caption = provenance("make plots")
     for folder, name, plot in jobs:
         if folder:
-            source = plot(folder, out / name)
+            source = plot(folder, out / name, caption)
             print(f"{out / name}: from {source}")
     return 0
 

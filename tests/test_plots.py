@@ -2,6 +2,7 @@
 SPICE numbers, the deck's last .param, post.log figures, the S11 runs by bondwire, and missing or
 garbled runs."""
 
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
@@ -69,6 +70,27 @@ class Readers(unittest.TestCase):
             with self.assertRaisesRegex(MeasureError, "no .param lbond"):
                 plots.s11_data(root)
 
+
+
+class Caption(unittest.TestCase):
+    def test_the_command_and_commit_never_a_path(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            git = lambda *args: subprocess.run(["git", "-C", folder, *args], check=True, capture_output=True)
+            git("init", "-q")
+            (root / "a.sp").write_text("* a\n")
+            git("add", "a.sp")
+            git("-c", "user.name=jamix", "-c", "user.email=jamix@localhost", "commit", "-qm", "a")
+            head = subprocess.run(["git", "-C", folder, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True).stdout.strip()
+            self.assertEqual(plots.provenance("make plots", root), f"make plots at commit {head}")
+            (root / "a.sp").write_text("* b\n")
+            self.assertEqual(plots.provenance("make plots", root), f"make plots at commit {head}+")
+            self.assertNotIn(folder, plots.provenance("make plots", root))
+
+    def test_outside_a_checkout_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "not a git checkout"):
+                plots.provenance("make plots", Path(folder))
 
 if __name__ == "__main__":
     unittest.main()
