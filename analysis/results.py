@@ -5,7 +5,7 @@
 Reads the run's spec/values.csv (every judged figure, a row per corner and parameter) and
 report.json (each row's verdict), the configuration's rows (signoff/jamix.toml and the locked
 limits it includes), signoff/pending and the records made outside the run (make two-tone, make
-boost, make rx-noise, make rx-chain), and writes:
+boost, make rx-noise, make rx-chain, make rx-long), and writes:
   doc/datasheet.md                        every row with its limit, its figure at each corner,
                                           before or after trim, and its source
   README.md, between the results markers  one line a row: worst figure, where, status
@@ -271,7 +271,7 @@ def corner_figures(run, bench, log_name, names):
     return found
 
 
-def records(run, values, two_tone, boost, rx_noise, rx_chain):
+def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long):
     """The datasheet's figures from outside the sign-off run, each with its source."""
     at = lambda row, corner: [v[2] for v in values if v[0] == row and v[1].split(" ")[0] == corner]
     lines = ["## Records outside the sign-off run", ""]
@@ -330,14 +330,28 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain):
     codes = re.findall(r"^# trimmed code at tt: (\d+)$", open(rx_chain).read(), re.M)
     if len(codes) != 1:
         raise MeasureError(f"{rx_chain}: no line '# trimmed code at tt: N'")
+    balance = need(chain, ["load_iq_gain_db", "load_iq_phase_deg", "chain_supply_start_ua", "chain_supply_end_ua"], rx_chain)
     lines += [f"**The whole receiver at tt, in a steady window** (`make rx-chain`, `{rx_chain}`: the stack with the IF "
-              f"chain at the trim's code {codes[0]} at tt, 2 us, tones at LO+2 and LO-2 MHz, fitted at 2 MHz over 1 to 2 us, "
-              "extracted core):", "",
+              f"chain at the trim's code {codes[0]} at tt from the deck's four-phase start, 2 us, tones at LO+2 and LO-2 MHz, "
+              "fitted at 2 MHz over 1 to 2 us (two IF periods), extracted core):", "",
               "| output | gain, tone at LO+2 MHz | gain, tone at LO-2 MHz | image rejection |", "|---|---|---|---|"]
     for part, label in (("load_i", "load, I pair"), ("load_q", "load, Q pair"), ("chain_i", "chain, I output"),
                         ("chain_q", "chain, Q output")):
         lines.append(f"| {label} | {got[part + '_plus_db']:.2f} dB | {got[part + '_minus_db']:.2f} dB | {got[part + '_irr_db']:.2f} dB |")
-    lines.append("")
+    lines += ["", f"The load's I/Q balance for the LO+2 MHz tone: Q over I {balance[0]:+.3f} dB, Q's phase against I's "
+              f"{balance[1]:.2f} deg. The chain's supply current over the window's first and last 100 ns: {balance[2]:.1f} "
+              f"and {balance[3]:.1f} uA.", ""]
+    table = re.findall(r"^# (\d+)-(\d+) +(\S+) +(\S+) +(\S+) +(\S+)$", open(rx_long).read(), re.M) if os.path.isfile(rx_long) else []
+    if not table:
+        raise MeasureError(f"{rx_long}: no table rows (make rx-long's record)")
+    last = need(printed(rx_long), ["power_vdd_uw", "power_vdd_if_uw", "rx_power_uw", "chain_i_db", "chain_q_db"], rx_long)
+    lines += [f"**The receiver for 6 us at tt** (R7-7; `make rx-long`, `{rx_long}`: the stack with the IF chain at code 8 "
+              "from the deck's four-phase start, a tone at LO+2 MHz, extracted core): each supply pin's mean current and "
+              "the chain's output common modes a microsecond at a time.", "",
+              "| us | vdd, uA | vdd_if, uA | chain CM I, V | chain CM Q, V |", "|---|---|---|---|---|",
+              *[f"| {a} to {b} | {i_vdd} | {i_if} | {cm_i} | {cm_q} |" for a, b, i_vdd, i_if, cm_i, cm_q in table], "",
+              f"Over the last microsecond: {last[0]:.1f} uW on vdd, {last[1]:.1f} uW on vdd_if, {last[2]:.1f} uW in all; "
+              f"the chain's gain {last[3]:.2f} dB (I) and {last[4]:.2f} dB (Q) against EMF/2.", ""]
     tone = printed(two_tone)
     iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
     model_iip3 = at("iip3", "tt")
@@ -358,7 +372,7 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain):
               f"the boost taken out by holding M1's gate at its bias through C1; `{boost}`):", "",
               "| at tt | boost in | boost out |", "|---|---|---|", *rows, ""]
     lines += ["## Plots", "",
-              "Each made by a committed script from a run (`make plots`, `make model-plots`); the caption names the run.", "",
+              "Each made by a committed script from a run (`make plots`, `make model-plots`); the caption names the command and the commit.", "",
               "![gain against code](gain_code.png)", "", "![IF response](if_response.png)", "",
               "![S11 with bondwire](s11_bondwire.png)", "", "![NF shares](nf_shares.png)", "",
               "![start-up](startup.png)", "", "![IF response of load and chain](if_chain_response.png)", "",
@@ -387,8 +401,10 @@ def _main(argv=None):
     parser.add_argument("--boost", default="build/boost/spec/boost", help="make boost's run folders")
     parser.add_argument("--rx-noise", default="build/rx-noise/spec/rx_noise/tt/post.log", help="make rx-noise's post log")
     parser.add_argument("--rx-chain", default="build/rx-chain/record.txt", help="make rx-chain's record")
+    parser.add_argument("--rx-long", default="build/rx-long/record.txt", help="make rx-long's record")
     args = parser.parse_args(argv)
-    block, sheet = build(args.run, args.config, args.pending, args.label, (args.two_tone, args.boost, args.rx_noise, args.rx_chain))
+    block, sheet = build(args.run, args.config, args.pending, args.label,
+                         (args.two_tone, args.boost, args.rx_noise, args.rx_chain, args.rx_long))
     text = open(args.readme).read()
     open(args.readme, "w").write(replace_block(text, "<!-- results:begin -->", "<!-- results:end -->", block))
     open(args.datasheet, "w").write(sheet)
