@@ -36,7 +36,7 @@ stack-codes: $(GDS)
 # and start-up at each crossing, XJ runs at a time (start-up about 23 min of CPU a corner, so it
 # goes first); then build/crossings/summary.md. Narrow it with XB (benches), XC (corners) and
 # XS (start-up's corners): make crossings XS=ss_hot
-XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop if_ac if_noise if_loop if_settle trim
+XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop if_ac if_noise if_loop if_settle if_settle_cm trim
 XC ?= $(CROSSINGS)
 XS ?= $(CROSSINGS)
 XJ ?= 2

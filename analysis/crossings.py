@@ -17,7 +17,7 @@ from pathlib import Path
 
 from analysis.waves import MeasureError, run_cli
 
-ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "if_ac", "if_noise", "if_loop", "if_settle",
+ORDER = ["s11", "nf", "lna_pol", "lna_boost", "mixer_in", "cp_ac", "loop", "if_ac", "if_noise", "if_loop", "if_settle", "if_settle_cm",
          "trim", "startup", "stack"]
 _ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
 _EXIT = re.compile(r"^exit (\d+)$")

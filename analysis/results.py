@@ -45,6 +45,7 @@ TRIM_STATE = {
     "if_noise": "-",
     "if_loop": "-",
     "if_settle": "-",
+    "if_settle_cm": "-",
 }
 # rows whose figure is not a transistor bench's: their source as the datasheet names it
 ROW_SOURCE = {

@@ -134,14 +134,14 @@ XC2n2 bn an cap_cmim w=29.5u l=29.5u
 XC2n3 bn an cap_cmim w=29.5u l=29.5u
 XC2n4 bn an cap_cmim w=29.5u l=29.5u
 XC2n5 bn an cap_cmim w=29.5u l=29.5u
-* c1: 4.1 pF across the pair in 4 units and 2 small ones, plates alternated; the small pair, 17 %
-* more c1, is +1.5 dB at +7 MHz at ff_cold for 0.2 dB of gain at ss_hot (R7-3)
+* c1: 3.8 pF across the pair in 4 units and 2 small ones, plates alternated; the small pair, about
+* 10 % more c1, is +0.8 dB at +7 MHz at ff_cold for 0.22 nV/sqrt(Hz) at ss_hot (R7-3)
 XCD0 ap an cap_cmim w=24.2u l=24.2u
 XCD1 an ap cap_cmim w=24.2u l=24.2u
 XCD2 ap an cap_cmim w=24.2u l=24.2u
 XCD3 an ap cap_cmim w=24.2u l=24.2u
-XCD4 ap an cap_cmim w=14u l=14u
-XCD5 an ap cap_cmim w=14u l=14u
+XCD4 ap an cap_cmim w=10u l=10u
+XCD5 an ap cap_cmim w=10u l=10u
 
 * output: 18.8 kohm a side, 30 uA: 0.55 V under vdd at tt; the gain that refers the filter's
 * noise to the input (14.1 kohm: 11.96 nV/sqrt(Hz) at ff_hot)

@@ -406,6 +406,7 @@ wire loads.
 | `if_noise` | the chain alone, .noise at 2 MHz on its I output, referred to its input by its +IF gain; shares by block (`analysis/if_noise_post.py`) | none (chain alone) | if_noise |
 | `if_loop` | Tian's probe on the biquad's loops, its input AC-grounded through the coupling | none (biquad alone) | if_stability |
 | `if_settle` | the chain alone, 100 ns supply ramp, its inputs stepping as the load's outputs do at start-up, 8 us (`analysis/if_settle_post.py`) | none (chain alone) | if_settle |
+| `if_settle_cm` | the chain alone, supply and bias up, its inputs stepping by 0.45 V in common mode (down, then up: dv = 0.45 and -0.45) over 20 ns from the operating point, 8 us; the same post; the supply current at the end against the operating point's as a record | none (chain alone) | if_settle_cm |
 | `ppf_ac` | (block bench) the polyphase filter and buffers driven from 20 kohm in both sequences, RC at 0.75, 1 and 1.25 of nominal | none | none |
 | `core_rc` | (blixer_core.toml) omega R_sw C of each LNA drain net from the impedance into the outputs, LO 0 held | extracted | drain_loss, drain_balance |
 | `two_tone` | (record) the whole stack at code 8 with tones at LO+12 and LO+22 MHz, two levels, four start phases each; `analysis/two_tone_post.py` | extracted | none |
@@ -433,6 +434,7 @@ decks and core; the short benches as measured before.
 | model | extracted | block benches about 330 s at a nominal corner; 75 to 78 s a mismatch sample; Icarus about 15 s a run |
 | if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
 | if_noise, if_settle, if_loop | chain alone | 1.4 s, 2.8 s and 1.3 s |
+| if_settle_cm | chain alone | about 3 s a step direction (two runs) |
 | boost_nf | schematic | 2.0 s (two boost runs) |
 | ppf_ac | filter and buffers alone | 1.2 s |
 | cp_ac | load alone | 2.7 s; 56 s with its 30 samples |
