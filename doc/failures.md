@@ -388,3 +388,61 @@ alone on 8 cores), inside the plan's 200.
    stack bench's 45-minute limit with its 2 us runs under the load of the CI run. Fix: stack-codes
    and two-tone run the stack as the bench does (the chain costs little: 450 s against 470 s at
    tt); the crossings' configuration carries patience = 3 for the long records.
+
+## Fifth stage: the IF chain's bias, input capacitance and f_0
+
+1. **The chain's current followed its input's common mode (R7-7).** In the whole receiver at tt
+   (stack, code 8, 2 us, chain = 1) the chain drew 206.96 uA at the operating point, the same as
+   if_ac's, then 224.96, 233.40, 220.34 and 212.75 uA at 50 ns, 0.2, 1 and 1.95 us. The load's
+   common mode is 594.3 mV at the operating point (all four LO phases high) and 617.6 mV running,
+   a 23 mV step through the coupling onto the biquads' gates. A chain-only deck with a 5 mV common
+   step at its inputs gave +5.5 uA (-5.4 uA for -5 mV), relaxing with the coupling's tau of about
+   1 us: the tail in triode at 0.05 V (about 1.2 mS) lets the pair's sources follow the gates, and
+   the servo's dead band (about 10 mV) leaves a step of that size to the coupling's resistors.
+   Replaying the load's recorded outputs (all four, 5 ps steps) into the chain alone gave 225.04,
+   233.47 and 212.85 uA at 50 ns, 0.2 and 1.95 us, the receiver's figures within 0.1 uA, and the
+   same inputs with the LO ripple averaged out (5.7 mV rms a node, in phase on each pair, 1.2 mV
+   rms in the four-node mean) the same 1.1 uA a mV of the gates' offset: the ripple, rectified,
+   adds nothing measurable. At ff_hot the gates also rested 12.6 mV above their bias node
+   (the servo's pulls leaking), which the triode tail turned into current.
+   Fix: the tail twelve units in saturation (W 40u L 2u each, weak inversion) from a diode on ib,
+   the pair's gates referred to vg, a replica of an input device over 119 kohm, so the tail keeps
+   0.096 to 0.110 V of V_DS over the corners, and m2 at L 6u (node a 20 to 40 mV higher) so the
+   pair keeps 0.13 to 0.22 V: 0.13 uA a mV at tt, 0.15 at ss_cold, under 0.01 at ff_hot (about
+   eight times less). The replay then gives 193.06, 195.95, 195.60 and 194.68 uA at 0, 50 ns, 0.2
+   and 1.95 us (if_ac: 193.06 uA).
+2. **A cascode on the pmos bias copy latched the biquad off.** With the copy XMTC cascoded by a
+   device on vg (so that it sees the tail's V_DS), if_loop's servo run with 0.5 uA pulled from each
+   gate drove vg to -0.15 V: vg lower turned the cascode and pb off, pb off turned vg's replica
+   current off. Fix: no cascode; XMTC at 0.8 of a unit for its 0.3 V higher V_DS.
+3. **The servo's reference on the coupling's node recovered slowly.** With the coupling's
+   resistors on vg, a 0.45 V fall at the inputs pulled vg down with the gates (its replica sinks,
+   it cannot source), so the servo saw no error and the gates came back on vg's 1.25 uA. Fix: the
+   resistors on vr, a copy of vg's replica; vg, the servo's reference, stays put.
+4. **The pulls' leakage at ff_hot was noise.** At ff_hot the pull-ups (1:10 from a 1 um diode)
+   and pull-downs rested on, fighting: about a fifth of the chain's output noise (if_noise 11.96
+   nV/sqrt(Hz) at ff_hot with the new tail). XMKB's drain at about 1 V leaked by DIBL into pu;
+   an nmos of W 12u at V_GS 0.03 V carries 158 nA at ff_hot whatever its L (2u: 125 nA), so
+   longer devices do not help (XMKB at L 1.5u: 13.7 nV/sqrt(Hz)). Fix: XMKB cascoded (XMKC, gate
+   on vg) and a 0.1 uA bleed from pb into pu (a 200 kohm bleed instead starved the pull-ups at
+   ss_cold: if_settle 5.97 us); the pull-downs still leak at ff_hot (164 nA each) and the gates
+   rest 12 mV under vg there, inside the dead band.
+5. **Input capacitance with the coupling's plates (R8-5), trading against if_noise.** The
+   plates, 97 fF a gate (64 fF of area and 33 fF of fringe), put if_input_c at 0.599 pF at ff_hot
+   with the pair at 72u/0.75u. The pair's gate is most of the rest: 48u/0.5u (the same W/L)
+   gives 0.444 pF at ff_hot for +0.27 nV/sqrt(Hz) (12.23), 40u/0.5u 0.418 pF for +0.58, 36u/0.75u
+   0.459 pF for +1.41. Taken: 48u/0.5u, with the output resistors from 14.1 to 18.8 kohm (the
+   filter's noise referred through more gain: 11.48 nV/sqrt(Hz) at ff_hot) and the pulls held off
+   (item 4): 10.53 nV/sqrt(Hz) at ff_hot, 11.80 at ss_hot, 0.441 pF at ff_hot and 0.443 at
+   ff_lv_hot. 21 kohm (l 84u) puts m1 in triode at ss_hot and ff_hot_wcs (gain -4.4 dB).
+6. **f_0 over corners (R7-3): neither bias option moves the worst corner.** The biquad alone
+   (output over a +IF input, 2 against 7 MHz) reads 15.3 dB at ff_cold against 19.0 at tt and
+   20.7 at ss_hot. ff_cold is fast, cold and bcs (rppd and cap_cmim both 10 % low): a current
+   proportional to T/R is (273/300)/0.9 = 1.01 of typical there, and a g_m of 1/R makes f_0
+   follow 1/RC, 23 % high. Tried: ib_if from a copy of the multiplier's XMNa (XMN5 on nb): the
+   chain's current at ff_cold 1.15 and at ss_cold 0.67 of tt (DIBL on the copy adds to the
+   multiplier's T/R); with c2 at 7 units the biquad read 17.1 dB at ff_cold against 16.3 on the
+   constant bias, but at 165 uA (0.85 of the chain's current at tt) and with its 2 MHz gain at
+   ss_hot 11.5 against 13.5 dB: not taken (bias_gen unchanged). c2 back to 7 units: +1.0 dB at ff_cold for -1.3 dB of 2 MHz gain at ss_hot. Taken:
+   c1 about 10 % larger (two 10 x 10 um units), +0.8 dB at ff_cold for 0.22 nV/sqrt(Hz) at ss_hot
+   (17 %: +1.5 dB for 0.46 nV/sqrt(Hz), ss_hot at 12.04, over its row).
