@@ -408,8 +408,8 @@ alone on 8 cores), inside the plan's 200.
    Fix: the tail twelve units in saturation (W 40u L 2u each, weak inversion) from a diode on ib,
    the pair's gates referred to vg, a replica of an input device over 119 kohm, so the tail keeps
    0.096 to 0.110 V of V_DS over the corners, and m2 at L 6u (node a 20 to 40 mV higher) so the
-   pair keeps 0.13 to 0.22 V: 0.13 uA a mV at tt, 0.15 at ss_cold, under 0.01 at ff_hot (about
-   eight times less). The replay then gives 193.06, 195.95, 195.60 and 194.68 uA at 0, 50 ns, 0.2
+   pair keeps 0.10 to 0.22 V: 0.13 uA a mV of the inputs' common mode at tt, 0.12 at ss_cold and
+   -0.04 at ff_hot, against 1.09, 1.19 and 0.58 with the triode tail. The replay then gives 193.06, 195.95, 195.60 and 194.68 uA at 0, 50 ns, 0.2
    and 1.95 us (if_ac: 193.06 uA).
 2. **A cascode on the pmos bias copy latched the biquad off.** With the copy XMTC cascoded by a
    device on vg (so that it sees the tail's V_DS), if_loop's servo run with 0.5 uA pulled from each
@@ -433,8 +433,8 @@ alone on 8 cores), inside the plan's 200.
    gives 0.444 pF at ff_hot for +0.27 nV/sqrt(Hz) (12.23), 40u/0.5u 0.418 pF for +0.58, 36u/0.75u
    0.459 pF for +1.41. Taken: 48u/0.5u, with the output resistors from 14.1 to 18.8 kohm (the
    filter's noise referred through more gain: 11.48 nV/sqrt(Hz) at ff_hot) and the pulls held off
-   (item 4): 10.53 nV/sqrt(Hz) at ff_hot, 11.80 at ss_hot, 0.441 pF at ff_hot and 0.443 at
-   ff_lv_hot. 21 kohm (l 84u) puts m1 in triode at ss_hot and ff_hot_wcs (gain -4.4 dB).
+   (item 4): 10.53 nV/sqrt(Hz) at ff_hot, 11.80 at ss_hot, 0.439 pF at ff_hot and 0.440 at
+   ff_lv_hot (with item 6's c1). 21 kohm (l 84u) puts m1 in triode at ss_hot and ff_hot_wcs (gain -4.4 dB).
 6. **f_0 over corners (R7-3): neither bias option moves the worst corner.** The biquad alone
    (output over a +IF input, 2 against 7 MHz) reads 15.3 dB at ff_cold against 19.0 at tt and
    20.7 at ss_hot. ff_cold is fast, cold and bcs (rppd and cap_cmim both 10 % low): a current
