@@ -42,8 +42,8 @@ XMST st pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMSR da vg st st sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ reference side; weak inversion
 XMSGp db gp st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
 XMSGn db gn st st sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half the reference: senses the mean
-XMFA da ib vss vss sg13_lv_nmos w=11u l=2u ng=1 $ 1.4 uA, 0.55 of the servo's tail: dead band
-XMFB db ib vss vss sg13_lv_nmos w=11u l=2u ng=1 $ 1.4 uA, 0.55 of the servo's tail: dead band
+XMFA da ib vss vss sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u $ 1.4 uA, 0.55 of the servo's tail: dead band
+XMFB db ib vss vss sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u $ 1.4 uA, 0.55 of the servo's tail: dead band
 * 100 kohm under each diode: at 1 uA of excess the mirror's gain is ten times its rest value
 XMDA da da ra vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the vg side
 XRDA ra vss vss rppd w=0.5u l=192u $ 100 kohm: boost
@@ -51,10 +51,10 @@ XMDp pgp da vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=13.2u ps
 XMDn pgn da vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=13.2u ps=26.7u $ 1:12 pull-down; more: less phase margin, more input c
 XMDB db db rb vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ excess of the gate side
 XRDB rb vss vss rppd w=0.5u l=192u $ 100 kohm: boost
-XMKB kc db vss vss sg13_lv_nmos w=3u l=0.5u ng=1 $ 1:3 to the pmos mirror
-XMKC pu vg kc vss sg13_lv_nmos w=3u l=0.5u ng=1 $ cascode: XMKB's drain near vss, so dibl leaks nothing into pu at rest
+XMKB kc db vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1:3 to the pmos mirror
+XMKC pu vg kc vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ cascode: XMKB's drain near vss, so dibl leaks nothing into pu at rest
 XMPU pu pu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small: pu releases fast
-XMPB pu pb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ bleed, about 0.1 uA from pb: XMKB's rest leakage leaves pu at vdd, so the pull-ups rest off
+XMPB pu pb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bleed, about 0.1 uA from pb: XMKB's rest leakage leaves pu at vdd, so the pull-ups rest off
 XMUp pgp pu vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ 1:10 pull-up
 XMUn pgn pu vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ 1:10 pull-up
 
@@ -62,46 +62,46 @@ XMUn pgn pu vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=2
 * 0.25 V); the tail is twelve units in saturation (v_ds about 0.1 V), so the pair's current does
 * not follow its gates' common mode: 0.13 uA/mV of the gates' mean at tt, against 1.1 uA/mV with
 * the triode tail that it replaces (R7-7)
-XMTD ib ib vss vss sg13_lv_nmos w=40u l=2u ng=4
+XMTD ib ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XCB ib vss cap_cmim w=20u l=20u $ 0.6 pF: quiet bias node
 * pmos bias: a tail copy feeds a pmos diode of two units, 2.5 uA each; no cascode on the copy, whose
 * gate would have to come from vg: a step that drags vg would then turn pb and vg off together
-XMTC pb ib vss vss sg13_lv_nmos w=32u l=2u ng=4 $ 0.8 of a unit: its v_ds is 0.3 V above the diode's (dibl)
+XMTC pb ib vss vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 0.8 of a unit: its v_ds is 0.3 V above the diode's (dibl)
 XMPDa pb pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ v_dsat 0.28 V: headroom at ss_cold
 XMPDb pb pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * the servo's reference vg: an input device's replica at the pair's density (1/24, 1.25 uA from
 * pb) over 119 kohm, so that the pair's sources, the tail's v_ds, sit
 * 0.096, 0.105, 0.110 V above vss at ss_cold, tt, ff_hot, and the pair keeps 0.13 to
 * 0.22 V of v_ds under node a
-XMPV vg pb vdd vdd sg13_lv_pmos w=1.5u l=6u ng=1 $ the replica's current from pb
-XMRI vg vg sr vss sg13_lv_nmos w=4u l=1u ng=1 $ an input device at the replica's current
+XMPV vg pb vdd vdd sg13_lv_pmos w=1.5u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ the replica's current from pb
+XMRI vg vg sr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ an input device at the replica's current
 XRL sr vss vss rppd w=0.5u l=230u $ 119 kohm: the tail's v_ds
 XCG vg vss cap_cmim w=20u l=20u $ 0.6 pF: quiet reference
 * the coupling resistors' node vr: a copy of the same replica, so a step through the coupling drags
 * vr and leaves the servo's reference vg where it is (failures.md, fourth stage, 14)
-XMPR vr pb vdd vdd sg13_lv_pmos w=1.5u l=6u ng=1
-XMRR vr vr srr vss sg13_lv_nmos w=4u l=1u ng=1
+XMPR vr pb vdd vdd sg13_lv_pmos w=1.5u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMRR vr vr srr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRLr srr vss vss rppd w=0.5u l=230u
 XCR vr vss cap_cmim w=20u l=20u $ 0.6 pF
 
 * tail: 12 units, 57 to 62 uA over the corners, saturated
-XMT0 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT1 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT2 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT3 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT4 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT5 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT6 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT7 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT8 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT9 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT10 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMT11 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4
+XMT0 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT1 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT2 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT3 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT4 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT5 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT6 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT7 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT8 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT9 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT10 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMT11 s ib vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * input pair: 28 uA each at tt, gm/ID 24 (0.67 mS): noise; W/L 96 at L 0.5u (a third of the gate
 * area at L 0.75u) for the input capacitance with the coupling's bottom plates (R8-5)
-XMIp ap gp s vss sg13_lv_nmos w=48u l=0.5u ng=12 $ gm/ID 24: noise
-XMIn an gn s vss sg13_lv_nmos w=48u l=0.5u ng=12 $ gm/ID 24: noise
+XMIp ap gp s vss sg13_lv_nmos w=48u l=0.5u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ gm/ID 24: noise
+XMIn an gn s vss sg13_lv_nmos w=48u l=0.5u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ gm/ID 24: noise
 
 * biquad: m1's source sees 1/g_m1 + s c2/(g_m1 g_m2) against c1, as the current-mode biquad of
 * "A 2.4 GHz ZigBee Receiver Exploiting an RF-to-BB-Current-Reuse Blixer + Hybrid Filter Topology",
@@ -110,12 +110,12 @@ XMIn an gn s vss sg13_lv_nmos w=48u l=0.5u ng=12 $ gm/ID 24: noise
 XM1p outp bp ap vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
 XM1n outn bn an vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ gm/ID 9: noise; l 2u: flicker
 * m2 regulates node a, 5 uA at W/L 2 (twice the density it had: node a 20 to 40 mV higher)
-XM2p bp g2p vss vss sg13_lv_nmos w=12u l=6u ng=2 $ l 6u: v_gs 0.28 V at tt, headroom for the pair over a saturated tail
-XM2n bn g2n vss vss sg13_lv_nmos w=12u l=6u ng=2 $ l 6u: v_gs 0.28 V at tt, headroom for the pair over a saturated tail
+XM2p bp g2p vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ l 6u: v_gs 0.28 V at tt, headroom for the pair over a saturated tail
+XM2n bn g2n vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ l 6u: v_gs 0.28 V at tt, headroom for the pair over a saturated tail
 * m3 cancels m1's body effect, which would feed g_mb1 v_a to the output (a zero just above f_0):
 * m3 draws g_m3 v_a from the same output, 1.7 uA (m2's density at L 2u)
-XM3p outp g2p vss vss sg13_lv_nmos w=1.4u l=2u ng=1 $ g_m3 about g_mb1
-XM3n outn g2n vss vss sg13_lv_nmos w=1.4u l=2u ng=1 $ g_m3 about g_mb1
+XM3p outp g2p vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
+XM3n outn g2n vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ g_m3 about g_mb1
 * m2's load: two pmos units, 5 uA; l 6u: low g_m, its noise lands at b
 XMSpa bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ unit of the pmos diode
 XMSpb bp pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
