@@ -25,18 +25,20 @@ XMP1j ib_lna npb vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.
 XMN2 ib_gb iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN3 ib_cp iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN5 ib_if iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* ib_ct (cross-pair tails): 2.0 uA constant and 3.0 uA proportional to T at tt, so that g_c =
+* ib_ct (cross-pair tails): 1.8 uA constant and 3.2 uA proportional to T at tt, so that g_c =
 * I/(n U_T) of the weak-inversion pairs rises 4 % from tt to ff_hot instead of falling 9 %. the
 * share is set by the rppd's +-10 % corners: a whole ptat current gives g_c about +19 % at ff_hot (bcs),
-* past the cross loop's margin. ib_ct 4.35, 4.99, 5.99 uA at ss_cold, tt, ff_hot
-* constant part: L 18u for 2.0 uA
-XMN4 ib_ct iref vss vss sg13_lv_nmos w=3u l=18u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* ptat part: beta multiplier in weak inversion, I = n U_T ln(8) / R: 2.3 uA, 74 mV over the rppd
+* past the cross loop's margin. ib_ct 4.40, 5.00, 6.00 uA at ss_cold, tt, ff_hot
+* constant part: L 20u for 1.8 uA
+XMN4 ib_ct iref vss vss sg13_lv_nmos w=3u l=20u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* ptat part: beta multiplier in weak inversion, I = n U_T ln(8) / R: 3.2 uA, 76 mV over the rppd
 * pmos mirror: L 8u, strong inversion for matching
-XMPa nb pb vdd vdd sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPa ncg pb vdd vdd sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMPb pb pb vdd vdd sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* nmos units W 20u L 4u: weak inversion (V_GS 0.15 to 0.24 V); area for 1 % current match
+* nmos units W 20u L 4u: weak inversion (V_GS 0.17 to 0.26 V); area for 1 % current match
 XMNa nb nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* cascode bias: ncg one cascode V_GS above nb; W 10u L 1u, its mismatch moves only the copy's V_DS
+XMNd ncg ncg nb vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMNb1 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMNb2 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMNb3 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -45,10 +47,12 @@ XMNb5 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.
 XMNb6 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMNb7 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMNb8 pb nb nr vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* rppd 0.5 x 64 um: tc1 170 ppm/K, so the current stays ptat
-XRP nr vss vss rppd w=0.5u l=64u
-* output: a unit copy of XMNa; at V_DS 0.8 V against XMNa's 0.2 V it gives 1.3 times (DIBL)
-XMNo ib_ct nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* rppd 0.5 x 47 um: tc1 170 ppm/K, so the current stays ptat
+XRP nr vss vss rppd w=0.5u l=47u
+* output: a unit copy of XMNa, cascoded as XMNd so its V_DS is XMNa's within 4 to 17 mV: the
+* ratio is the geometry's 1:1, not dibl's
+XMNo nco nb vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMNc ib_ct ncg nco vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * start-up: the multiplier also rests at zero current. XMS1 (40 nA from the iref mirror) holds
 * nsu high until XMS3 sees the multiplier's current; XMS2 then pulls pb down from its zero state
 XMS1 nsu npb vdd vdd sg13_lv_pmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
