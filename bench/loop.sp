@@ -48,7 +48,9 @@ Ilp 0 out_qp dc 0 ac {il}
 Iln 0 out_qn dc 0 ac {il} {phn}
 
 * DUT
-Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ctb ib_if vdd 0 bias_gen
+* meter on the tails' bias line, load to bias_gen
+Vm_ct ib_ct ib_ctb 0
 * stand-ins for the LNA and gain-boost bias diodes on the other two bias outputs
 XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -126,7 +128,7 @@ Xb_Ri b_out_ip b_out_in 0 rppd w=0.5u l=295u
 Xb_Rq b_out_qp b_out_qn 0 rppd w=0.5u l=295u
 
 * Probes
-.save v(xq_p) v(xq_n) v(out_qp) v(out_qn) i(vlp) i(vln) i(vm_ip) i(vm_in) i(vm_qp) i(vm_qn) v(b_vg1) v(b_vg1a) i(vb_inj)
+.save v(xq_p) v(xq_n) v(out_qp) v(out_qn) i(vlp) i(vln) i(vm_ip) i(vm_in) i(vm_qp) i(vm_qn) v(b_vg1) v(b_vg1a) i(vb_inj) i(vm_ct)
 
 .control
 * Method (Tian's probe, Middlebrook's general formula): a = gate side (xq), b = load side (out_q).
@@ -135,6 +137,12 @@ Xb_Rq b_out_qp b_out_qn 0 rppd w=0.5u l=295u
 * Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), exact with both sides loaded as in the circuit.
 * Differential: p minus n of each quantity; common mode: p plus n. At DC the differential T is
 * (g_c/g_L)^2, as bench/cp_ac.sp finds it from its own measure of g_c and g_L.
+* -- the tails' bias at code 8 (R7-5): ib_ct's current and one cross pair's tail
+op
+let ib_ct_ua = i(vm_ct)*1e6
+let tail_ua = abs(@n.xload.xt_i.nsg13_lv_pmos[ids])*1e6
+echo "ib_ct_ua = $&ib_ct_ua"
+echo "tail_ua = $&tail_ua"
 set errmax = 0
 set cmmax = 0
 foreach c 0 8 15
