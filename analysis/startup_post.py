@@ -1,16 +1,21 @@
-"""Post script of the startup bench: settle time from a 100 ns supply ramp, and the
-common-mode split at the end.
+"""Post script of the startup bench: settle time from a 100 ns supply ramp, the
+common-mode split at the end, and the tails' bias against its operating point.
 
-    python3 -m analysis.startup_post [--data F] [--final-ns 200] [--periods 4] [--f-lo 2.44e9] [--tol 0.05]
+    python3 -m analysis.startup_post [--data F] [--bias-data F] [--final-ns 200] [--periods 4] [--f-lo 2.44e9] [--tol 0.05]
 
 The deck ramps the supply from t = 0 over 100 ns inside a 2 us run with the LO running,
 and writes $SIGNOFF_DIR/startup.dat (wrdata, wr_singlescale, wr_vecnames) with the
-vectors time i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn). Printed:
+vectors time i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn), and $SIGNOFF_DIR/bias_start.dat
+with time bias_run bias_op: the tails' bias v(vdd) - v(ib_ct) over the run, and the same in an
+operating point at full supply taken before the ramp (one value, repeated). Printed:
 
     settle_ns    from t = 0 until the supply current, CM_I and CM_Q all stay within 5 % of
                  their final values (mean over the last 200 ns), each averaged over 4 LO
                  periods first (analysis.settle); the latest of the three
     cm_split_mv  |CM_I - CM_Q| at the end, mV, as the stack bench takes it (the last 24 LO periods)
+    bias_start_mv  |bias at the end - bias at the operating point|, mV, the run's bias averaged over
+                 the final window (the last 200 ns); a beta multiplier left in its zero state
+                 settles as well as a live one, so only this shows that it started (R8-4)
 
 A signal that never settles gives the run's length and a comment line saying so.
 Any failure exits 1.
@@ -19,6 +24,8 @@ Any failure exits 1.
 import argparse
 import os
 import sys
+
+import numpy as np
 
 from analysis import settle, stack_post
 from analysis.waves import MeasureError, number, read_from_zero, run_cli, window_mean
@@ -38,24 +45,41 @@ def measure(path, final_window=200e-9, periods=4, f_lo=settle.F_LO, tol=settle.T
     return {"settle_ns": float(time * 1e9), "cm_split_mv": float(abs(split) * 1e3)}, {"latest": latest, "signals": found}
 
 
+def bias_start(path, final_window=200e-9):
+    """{bias_start_mv, bias_end_v, bias_op_v} from bias_start.dat (see the module's text)."""
+    waves, t = read_from_zero(path)
+    run, op = waves.column("bias_run"), waves.column("bias_op")
+    if final_window >= t[-1] - t[0]:
+        raise MeasureError(f"{path}: the run is shorter than the final window")
+    if np.ptp(op) > 1e-9:
+        raise MeasureError(f"{path}: bias_op is not one value over the run ({op.min():.6g} to {op.max():.6g} V)")
+    end = window_mean(t, run, t[-1] - final_window, t[-1])
+    return {"bias_start_mv": float(abs(end - op[0]) * 1e3), "bias_end_v": float(end), "bias_op_v": float(op[0])}
+
+
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.startup_post", description=__doc__.split("\n")[0])
     folder = os.environ.get("SIGNOFF_DIR")
     parser.add_argument("--data", default=os.path.join(folder, "startup.dat") if folder else None,
                         help="wrdata file (default $SIGNOFF_DIR/startup.dat)")
+    parser.add_argument("--bias-data", default=os.path.join(folder, "bias_start.dat") if folder else None,
+                        help="the tails' bias over the run and at the operating point (default $SIGNOFF_DIR/bias_start.dat)")
     parser.add_argument("--final-ns", default="200", help="final value: mean over this many last ns (default 200)")
     parser.add_argument("--periods", default="4", help="averaging window in whole LO periods (default 4)")
     parser.add_argument("--f-lo", default=str(settle.F_LO), help="LO frequency, Hz (default 2.44e9)")
     parser.add_argument("--tol", default=str(settle.TOL), help="settle band as a fraction of the final value (default 0.05)")
     args = parser.parse_args(argv)
-    if not args.data:
-        raise MeasureError("no data file: give --data or set SIGNOFF_DIR")
+    if not args.data or not args.bias_data:
+        raise MeasureError("no data file: give --data and --bias-data or set SIGNOFF_DIR")
     periods = number(args.periods, "--periods")
-    figures, details = measure(args.data, number(args.final_ns, "--final-ns") * 1e-9, periods,
-                               number(args.f_lo, "--f-lo"), number(args.tol, "--tol"))
+    final = number(args.final_ns, "--final-ns") * 1e-9
+    figures, details = measure(args.data, final, periods, number(args.f_lo, "--f-lo"), number(args.tol, "--tol"))
+    bias = bias_start(args.bias_data, final)
     print("\n".join(settle.detail_lines(details)))
+    print(f"# tails' bias v(vdd) - v(ib_ct): {bias['bias_end_v']:.5f} V at the end, {bias['bias_op_v']:.5f} V at the operating point")
     print(f"settle_ns = {figures['settle_ns']:.2f}")
     print(f"cm_split_mv = {figures['cm_split_mv']:.4f}")
+    print(f"bias_start_mv = {bias['bias_start_mv']:.4f}")
     return 0
 
 

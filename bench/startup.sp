@@ -1,9 +1,12 @@
 jamix startup: 100 ns supply ramp inside a 2 us run, LO running, settle time from t = 0
-* Row: startup (settle_ns at most 1000 at every corner); project row startup_cm_split.
-* The deck writes startup.dat; analysis/startup_post.py prints settle_ns, the time from t = 0
-* until the supply current and both IF common modes stay within 5 % of their final values
-* (each averaged over 4 LO periods; final = mean over the last 200 ns), and cm_split_mv at
-* the end of the run, which shows a latched load (DR1, DR12).
+* Row: startup (settle_ns at most 1000 at every corner); project rows startup_cm_split and
+* bias_start. The deck writes startup.dat; analysis/startup_post.py prints settle_ns, the time
+* from t = 0 until the supply current and both IF common modes stay within 5 % of their final
+* values (each averaged over 4 LO periods; final = mean over the last 200 ns), and cm_split_mv at
+* the end of the run, which shows a latched load (DR1, DR12). Before the ramp, an operating point
+* at full supply (the sources' DC values) gives the tails' bias v(vdd) - v(ib_ct); the deck writes
+* it with the same bias over the run to bias_start.dat, and the post prints bias_start_mv, the
+* difference at the end of the run: the multiplier's dead state settles like a live one (R8-4).
 
 * ---- includes: the levels; the leaf cells are supplied by signoff from their own files
 .include circuit/jamix_rx.sp
@@ -34,8 +37,9 @@ jamix startup: 100 ns supply ramp inside a 2 us run, LO running, settle time fro
 * ---- sources
 * supply ramps from 0 to vdd in 100 ns; the bench reference ramps with it
 .param tramp = 100n
-Vsup vdd 0 PWL(0 0 {tramp} {vdd})
-Iref vdd iref PWL(0 0 {tramp} 10u)
+* DC values: the operating point at full supply before the ramp (the transient starts from PWL's 0)
+Vsup vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+Iref vdd iref DC 10u PWL(0 0 {tramp} 10u)
 Vc0 code0 0 {vdd*c0}
 Vc1 code1 0 {vdd*c1}
 Vc2 code2 0 {vdd*c2}
@@ -69,10 +73,17 @@ XRq out_qp out_qn 0 rppd w=0.5u l=295u
 
 * ---- probes and control
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(vdd) v(xrx.ib_ct)
+* the tails' bias at full supply, the live state that the start-up must reach
+op
+let bias_op = v(vdd) - v(xrx.ib_ct)
+set pop = $curplot
 tran 10p 2u 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+let bias_run = v(vdd) - v(xrx.ib_ct)
+let bias_op = 0*time + {$pop}.bias_op
+wrdata bias_start.dat bias_run bias_op
 .endc
 .end

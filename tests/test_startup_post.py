@@ -1,5 +1,6 @@
 """analysis.startup_post: a synthetic start-up with known settle times, the latest of
-the three signals in both orders, and the command's failures."""
+the three signals in both orders, the tails' bias against its operating point, and the
+command's failures."""
 
 import atexit
 import functools
@@ -15,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from conftest import CASES, F_LO, ROOT, simulator_times, write_wrdata
-from analysis.startup_post import measure
+from analysis.startup_post import bias_start, measure
 
 NAMES = ["time", "i(vsup)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 SLACK = 1e-9  # see test_settle: chords through 40 ps samples of the LO ripple
@@ -44,6 +45,14 @@ def _startup_file(tau_current, tau_i, tau_q, cm_i=0.60, cm_q=0.61, wobble_q=0.0)
     return write_wrdata(FILES / f"startup{len(list(FILES.iterdir()))}.dat", NAMES, columns)
 
 
+def bias_data(path, end=0.400, op=0.410, op_drift=0.0):
+    """bias_start.dat: the tails' bias rising to end (V) with tau 150 ns and LO ripple of 2 mV,
+    and the operating point's value op, repeated (op_drift added over the run)."""
+    t = simulator_times(2e-6, 10e-12, 40e-12, seed=5)
+    run = end * (1 - np.exp(-t / 150e-9)) + 2e-3 * np.sin(2 * np.pi * F_LO * t)
+    return write_wrdata(path, ["time", "bias_run", "bias_op"], [t, run, op + op_drift * t / t[-1]])
+
+
 def entry(tau):
     """Where 1 - exp(-t/tau) enters the 5 % band of its final value (1 to within 1e-6 here)."""
     return tau * math.log(1 / 0.05)
@@ -70,21 +79,68 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_ns"], 2000.0, delta=1e-6)
 
 
+class BiasStart(unittest.TestCase):
+    def test_known_difference(self):
+        # 400 mV at the end against 410 mV at the operating point; the ripple averages out
+        with tempfile.TemporaryDirectory() as folder:
+            figures = bias_start(bias_data(Path(folder) / "bias_start.dat"))
+        self.assertAlmostEqual(figures["bias_start_mv"], 10.0, delta=0.05)
+        self.assertAlmostEqual(figures["bias_end_v"], 0.400, delta=5e-5)
+        self.assertAlmostEqual(figures["bias_op_v"], 0.410, delta=1e-12)
+
+    def test_either_sign(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures = bias_start(bias_data(Path(folder) / "bias_start.dat", end=0.458, op=0.410))
+        self.assertAlmostEqual(figures["bias_start_mv"], 48.0, delta=0.05)
+
+
 class Command(unittest.TestCase):
     def run_post(self, folder, *args):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")} | {"SIGNOFF_DIR": str(folder)}
         return subprocess.run([sys.executable, "-m", "analysis.startup_post", *args], cwd=ROOT, env=env,
                               capture_output=True, text=True, timeout=60)
 
-    def test_prints_settle_and_split(self):
+    def test_prints_settle_split_and_bias(self):
         with tempfile.TemporaryDirectory() as folder:
             startup_data(Path(folder) / "startup.dat", 90e-9, 150e-9, 120e-9)
+            bias_data(Path(folder) / "bias_start.dat")
             done = self.run_post(folder)
         self.assertEqual(done.returncode, 0, done.stderr)
         printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n") if not line.startswith("#"))
-        self.assertEqual(list(printed), ["settle_ns", "cm_split_mv"])
+        self.assertEqual(list(printed), ["settle_ns", "cm_split_mv", "bias_start_mv"])
         self.assertAlmostEqual(float(printed["settle_ns"]), entry(150e-9) * 1e9, delta=SLACK * 1e9)
+        self.assertAlmostEqual(float(printed["bias_start_mv"]), 10.0, delta=0.05)
         self.assertIn("# latest: cm_i", done.stdout)
+
+    def test_missing_bias_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            startup_data(Path(folder) / "startup.dat", 90e-9, 150e-9, 120e-9)
+            done = self.run_post(folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("bias_start.dat: no such file", done.stderr)
+
+    def test_garbled_bias_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            startup_data(Path(folder) / "startup.dat", 90e-9, 150e-9, 120e-9)
+            done = self.run_post(folder, "--bias-data", str(CASES / "not_a_number.dat"))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not a number", done.stderr)
+
+    def test_bias_without_its_vectors_fails(self):
+        # a startup.dat given as the bias file: no bias_run
+        with tempfile.TemporaryDirectory() as folder:
+            data = startup_data(Path(folder) / "startup.dat", 90e-9, 150e-9, 120e-9)
+            done = self.run_post(folder, "--bias-data", str(data))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no vector 'bias_run'", done.stderr)
+
+    def test_moving_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            startup_data(Path(folder) / "startup.dat", 90e-9, 150e-9, 120e-9)
+            bias_data(Path(folder) / "bias_start.dat", op_drift=1e-3)
+            done = self.run_post(folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("bias_op is not one value", done.stderr)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
