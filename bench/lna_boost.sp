@@ -93,6 +93,7 @@ XRq out_qp out_qn 0 rppd w=0.5u l=295u
 unset units
 op
 let vhi = v(vdd)
+set vhi = "$&vhi"
 let iinv = 1e6*(i(vgbs) - i(vgbi))
 let im1 = 1e6*i(vbp)
 let im2 = 1e6*i(vbn)
@@ -132,9 +133,9 @@ echo "rin_ohm = $&ra"
 echo "cin_lna_ff = $&cl"
 * the stack's t = 0 state (R7-1): all four LO phases high. t0_offset_mv is the larger offset of
 * the two pairs, with its sign, which the complex pole turns onto the IF tone
-alter vlo90 dc = $&vhi
-alter vlo180 dc = $&vhi
-alter vlo270 dc = $&vhi
+alter vlo90 dc = $vhi
+alter vlo180 dc = $vhi
+alter vlo270 dc = $vhi
 op
 let t0i = 1e3*(v(out_ip) - v(out_in))
 let t0q = 1e3*(v(out_qp) - v(out_qn))
