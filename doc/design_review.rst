@@ -4,8 +4,9 @@ Design review of the plan: findings and their coverage
 The plan was reviewed once before design work (findings DR1 to DR13), a second time by
 reading (cases R2-1 and R2-2); the first circuit was reviewed (R3-1 to R3-5) and the revised
 plan once more (R4-1 to R4-5); the released design was reviewed (R5-1 to R5-5) and the plan of
-its fourth stage, the repairs and the IF chain (R6-1 to R6-6); each finding was fixed in the plan
-or in the design. This table
+its fourth stage, the repairs and the IF chain (R6-1 to R6-6); the fourth stage as built was
+reviewed (R7-1 to R7-7) and the plan of the fifth and sixth stages (R8-1 to R8-6); each finding
+was fixed in the plan or in the design. This table
 keeps the failing case, its severity, the fix, the test or run that covers it, and its status.
 Statuses name the run that was made; "pending" points at a row of ``signoff/pending``.
 Figures marked *tt* and *3 corners* come from the ``signoff run signoff/jamix.toml`` recorded
@@ -345,3 +346,119 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        only with a bias that keeps branch_balance_mm and t0_offset.
      - ``boost_nf`` at three corners; ``branch_balance_mm`` and ``t0_offset`` at 30 samples.
      - open with R5-1: no narrower M1 was taken; branch_balance_mm and t0_offset keep their rows (2.91 % and 20.6 mV worst of 30, lna_boost).
+   * - R7-1
+     - major
+     - rx_function read the chain recovering from the stack deck's start: with lo_0 held high at
+       the operating point the load's pairs started at 0.42 and 1.20 V and stepped to 0.61 V;
+       22.8 dB at ss_cold against about 36 dB steady.
+     - The stack deck's first LO period with all four phases high (DR13's current path kept);
+       every bench and command that reads the deck, and the model's start state, take it;
+       t0_offset reads the offset of that start.
+     - ``rx_function`` at every corner; the function rows, the trim's confirmation,
+       ``model_agreement``, ``t0_offset`` (30 samples), stack-codes and two-tone on the new start.
+     - fixed: rx_function and t0_offset met (README run; t0_offset was 20.6 mV worst of 30 with LO
+       0 held); ``make two-tone`` and ``make rx-chain`` take the same start.
+   * - R7-2
+     - major
+     - The receiver's image rejection on transistors (25.6 and 26.5 dB) was the same start, read
+       in a window the filters' onset transients fill.
+     - Image rejection read from the four-phase start in a steady window of at least two IF
+       periods.
+     - ``make rx-chain``: both tones, 1 to 2 us, the load's I/Q balance and the chain's supply
+       current at the window's ends.
+     - see the README's whole-receiver record (``rx_irr_transistors``).
+   * - R7-3
+     - major
+     - if_adjacent read 17.78 dB at the ff_cold crossing: f_0 on constant currents rises with fast
+       devices and cold.
+     - The plan's bias options were tried: a current proportional to T/R is 1.01 of typical at
+       ff_cold (fast, cold and bcs), and a copy of the multiplier made the chain's current 1.15
+       and 0.67 of typical at ff_cold and ss_cold; neither was taken (``doc/failures.md``, fifth
+       stage, chain item 6). c1 about 10 % larger instead.
+     - ``if_ac`` at every corner and the five crossings.
+     - fixed: if_adjacent 21.34 dB at ff_cold and at least 24.4 dB elsewhere (if_ac, crossings,
+       branch ``chain``'s runs); the corners in the README run.
+   * - R7-4
+     - major
+     - Six rows within 7 % of their limits before drawing.
+     - Margins of 3 deg, 0.5 dB, 1 dB, 10 uW, 0.05 pF and 1 nV/sqrt(Hz), or a failures note.
+     - The rows at every corner; the crossings for the loop and the chain.
+     - fixed at the corners: loop 48.08 deg at ff_hot, irr_corners 6.73 dB, if_irr_mm 32.7 dB,
+       if_power 231.7 uW, if_input_c 0.439 pF, if_noise 10.53 nV/sqrt(Hz) (README run). At the
+       crossings if_noise reads 11.80 at ss_hot (trades against if_adjacent) and the loop 49.65
+       deg at ff_lv_hot; branch_balance_mm is left 2.99 % against 3 % by the load's change
+       (``doc/failures.md``, fifth stage).
+   * - R7-5
+     - minor
+     - bias_gen's temperature-proportional copy at 0.8 V against 0.2 V of V_DS: DIBL sets the
+       ratio.
+     - XMNo cascoded (XMNc on a diode stacked on XMNa); ib_ct re-centred.
+     - ``loop`` prints ib_ct's and a tail's current at every corner; the crossings.
+     - fixed: 4.40, 5.00, 6.00 uA at ss_cold, tt, ff_hot; 4.98 to 5.84 uA at the crossings
+       (loop, branch ``bias``'s runs); ss_cold 1.1 % above the plan's 4.35 uA.
+   * - R7-6
+     - minor
+     - The plots printed a path of the machine; if_biquad.sp.orig committed.
+     - Captions name the command and the commit; the stray file removed; matplotlib with the
+       datasheet in the sixth stage.
+     - ``make plots`` and ``make model-plots``.
+     - fixed in part: captions and file; the plots stay on the KLayout canvas until the sixth
+       stage's datasheet.
+   * - R7-7
+     - major
+     - The chain's supply current in the receiver moved for microseconds (219, 233, 213 uA) and
+       ended above its chain-only figure.
+     - Cause shown: the input pair's tail in triode gave the chain 1.1 uA a mV of its gates'
+       common mode, and the 23 mV step of the load's common mode from the operating point relaxed
+       with the coupling's tau (a chain-only replay of the load's recorded outputs reproduced it
+       within 0.1 uA). Fix: a saturated tail from its own diode, the gates' and the coupling
+       resistors' references on replicas of their own (0.13 uA a mV at tt).
+     - ``make rx-long`` (6 us, each pin's current a microsecond at a time); ``if_settle_cm`` (a
+       0.45 V common-mode step both ways, at most 5 us).
+     - fixed: see the README's long record; if_settle_cm at most 2.71 us (README run).
+   * - R8-1
+     - major
+     - The couplings' charge moves on every power-down edge (about 30 uA on vdd, tau 1 us).
+     - pd_current on jamix_top with its operating point taken in power-down; the entry charge as
+       a record.
+     - The power-down rows.
+     - open: the next stage's (pending ``power_down``).
+   * - R8-2
+     - major
+     - The start-up deck grown for a pd pulse would take about 34 minutes alone.
+     - The ramp deck and a wake deck side by side; faults aimed at short decks; the chain in the
+       model characterised once a corner.
+     - The whole ``.ci/run`` measured, rows and faults apart.
+     - in part: the multiplier's fault is aimed at the 3.6 s ``bias_wake`` deck; the wake deck
+       and the chain in the model are the next stage's (pending ``power_down``,
+       ``model_chain``).
+   * - R8-3
+     - major
+     - Drawing cp_load multiplies its devices and the long decks' CPU.
+     - Fewer, wider fingers; the long decks' CPU measured on the extracted load first.
+     - stack and startup at ss_cold on the extracted load and bias.
+     - open: the sixth stage (pending ``drawn_load_bias_ppf``).
+   * - R8-4
+     - major
+     - The multiplier's start-up is never shown: its dead state settles like a live one.
+     - The tails' bias against an operating point at full supply in the start-up deck; a planted
+       fault with the start-up device's gate on vss.
+     - ``bias_start`` (start-up deck) and ``bias_wake`` (the multiplier released from its held
+       dead state) at every corner; fault ``ptat_startup_off``.
+     - fixed, with a change: the supply ramp starts the multiplier without its start-up device
+       (its zero state is unstable), so the fault passes bias_start and is caught by bias_wake
+       (50.2 mV at tt against 15 mV); bias_start and bias_wake met at every corner (README run).
+       The chain's bias is not self-biased, so no vdd_if check is added.
+   * - R8-5
+     - minor
+     - if_input_c left out the couplings' bottom plates (about 0.1 pF a gate).
+     - The plates in if_biquad's wire loads, and the gate node's capacitance cut.
+     - ``if_ac`` at every corner and the crossings.
+     - fixed: the input pair at W/L 96 and L 0.5u; if_input_c 0.439 pF at ff_hot and 0.440 pF at
+       ff_lv_hot, traded against if_noise (``doc/failures.md``).
+   * - R8-6
+     - minor
+     - A resistor reference from vdd spreads the bias 0.66 to 1.37 times.
+     - The benches' reference as a mirror that pd turns off.
+     - The start-up deck's current against the stack's.
+     - open: the next stage's, with power-down (pending ``power_down``).

@@ -446,3 +446,48 @@ alone on 8 cores), inside the plan's 200.
    ss_hot 11.5 against 13.5 dB: not taken (bias_gen unchanged). c2 back to 7 units: +1.0 dB at ff_cold for -1.3 dB of 2 MHz gain at ss_hot. Taken:
    c1 about 10 % larger (two 10 x 10 um units), +0.8 dB at ff_cold for 0.22 nV/sqrt(Hz) at ss_hot
    (17 %: +1.5 dB for 0.46 nV/sqrt(Hz), ss_hot at 12.04, over its row).
+
+## Fifth stage: the start, bias_gen and the load's margins
+
+1. **The stack deck's start was not the receiver's (R7-1).** With lo_0 held high at the operating
+   point (DR13) the load's I pair started at 0.42 V and its Q pair at 1.20 V, and the AC-coupled
+   chain spent microseconds recovering from the step: rx_function read 22.8 dB at ss_cold.
+   Fix: all four LO phases high for the first LO period in the stack and two-tone decks (each load
+   output carries its running mean current; the model's t = 0 state follows): rx_function 34.6,
+   35.2 and 31.9 dB at tt, ss_cold and ff_hot on the chain of the fourth stage (stack, commit
+   ec0d611). t0_offset now reads the offset of that start: 5.28 mV worst of 30 at tt (lna_boost),
+   against 20.6 mV with LO 0 held. The first version of the deck's second operating point read
+   the supply from a vector that the ac run had left behind, and every run failed; the value is
+   kept in a shell variable.
+2. **The start-up deck cannot show the multiplier's start-up device (R8-4).** With XMS2's gate on
+   vss the supply ramp still starts the temperature-proportional multiplier: at low current its
+   eight XMNb units sink eight times XMNa's current (loop gain 8), so the zero state is unstable
+   and the ramp's displacement currents leave it, at 100 ns, 1 us and 10 us ramps alike (bias_gen
+   alone, scratch decks). The patched copy at tt read settle 724 ns, cm_split 0.66 mV and
+   bias_start 0.003 mV, all passing. Fix: bias_start stays in the start-up deck as the issue
+   plans, and bias_wake releases the dead state that power-down will hold (pb at vdd, nb and ncg
+   at vss in the transient's operating point): the slip reads 50.2 mV at tt and 38.3 mV at
+   ss_cold against 15 mV; at ff_hot leakage starts the slipped copy within 2 us (0.002 mV). The
+   planted fault ptat_startup_off is aimed at bias_wake (3.6 s a run).
+3. **DIBL set the temperature-proportional copy's ratio (R7-5).** XMNo copied XMNa at a V_DS of
+   about 0.8 V against 0.2 V: ratio 1.26, 1.32 and 1.35 at ss_cold, tt and ff_hot. Fix: XMNo
+   cascoded by XMNc on ncg, a diode XMNd stacked on XMNa, so the two drains sit within 4 to 17 mV;
+   the rppd from 64 to 47 um and XMN4 at L 20u re-centre ib_ct at 4.40, 5.00 and 6.00 uA (loop).
+   ss_cold stays 0.05 uA (1.1 %) above its 4.35 uA: two sizes cannot fit three corners.
+4. **irr_corners at ff_hot fell under 6 dB with the four-phase start, and the cross loop kept no
+   margin (R7-4).** At ec0d611 the model's gain at ff_hot rose about 0.17 dB, the engine landed a
+   code higher (2) and irr read 5.91 dB; the loop read 45.8 deg at ff_hot. Attempts on copies of
+   cp_load (loop and cp_ac at three corners, model at ff_hot, the stack at code 0 at ff_hot):
+   - first: diode base 14 units: loop 59.15, 54.13, 48.08 deg (ss_cold, tt, ff_hot), irr 6.11 dB
+     at ff_hot (code 1), code 0 20.53 dB on the model; not kept (irr short of 6.5 dB);
+   - second: base 15, tails 72 fingers, C_d 53.1 um units: 48.07 deg at ff_hot, irr 6.44 dB,
+     code 0 20.93 dB on the stack; not kept;
+   - third, kept: the second with C_d 55.3 um units: loop 59.39, 54.26, 48.08 deg and 49.65 deg
+     at the ff_lv_hot crossing, irr 6.73 dB at ff_hot (code 1), 8.03 and 9.28 dB at tt and
+     ss_cold; code 0 at ff_hot 20.85 dB on the stack (0.20 dB of trim reach spent);
+     load_headroom 0.5067 V at ss_cold. The pole now sits under the IF (1.86 MHz at tt with the
+     core's admittance): image rejection peaks where omega C = sqrt(g_c^2 + g_L^2), so the larger
+     C_d raises irr at every corner and costs gain that the trim takes back with a lower code.
+     It trades against branch_balance_mm: 2.992 % worst of 30 against 3 % (2.936 % before), since
+     the higher g_L at t = 0 weakens the balance's feedback; and op_power rises about 6 uW
+     (676.4 uW worst of 30).
