@@ -223,6 +223,14 @@ removed (signoff's own limit on the bench holds the whole command).
 
 ## Crossings
 
+This stage changed the IF chain, bias_gen and the load: on those circuits the chain's benches
+(if_ac, if_noise, if_loop, if_settle, if_settle_cm) and the loop were run at the five crossings
+(`signoff sim crossings/jamix.toml BENCH --corner C`): if_adjacent 21.34 dB at ff_cold and
+if_input_c 0.440 pF at ff_lv_hot, both met now; if_noise 11.80 nV/sqrt(Hz) at ss_hot; the cross
+loop 49.65 deg at ff_lv_hot and more elsewhere; ib_ct 4.98 to 5.84 uA. The front end's other
+benches, the trim and start-up were not run again at the crossings; the table below is the
+previous stage's whole run.
+
 Each block's shortest bench, the IF chain's benches, the trim and start-up at the five crossings
 of `crossings/jamix.toml` (ff_lv_hot, ss_cold_bcs, ff_hot_wcs, ss_hot, ff_cold; their conditions
 in `build/crossings/summary.md`), from `make crossings XJ=3` (the front end's benches, the trim
@@ -330,19 +338,29 @@ Each departure has its cause and the run that showed it in `doc/failures.md`.
   benches are as before; where a bench holds the front end alone the sink is left open.
 - The IF chain's biquad is a regulated common-gate stage on an AC-coupled NMOS pair (the
   current-mode biquad of the reference's section III-D, after Pirola et al.), with m3 cancelling
-  m1's body effect; its output resistance is 13.5 kohm a side, not the plan's 20 kohm, which the
-  filter's loss allows. Its coupling (13.5 pF and 74 kohm a side, tau 1.0 us) is set by the
+  m1's body effect; its output resistance is 18.8 kohm a side, near the plan's 20 kohm (21 kohm
+  puts m1 in triode at ss_hot). Its coupling (13.5 pF and 74 kohm a side, tau 1.0 us) is set by the
   coupling resistors' noise (if_noise). f_0 is about 3.1 MHz (plan 3.5 MHz), Q about 0.75: the
   adjacent channel at ff_hot asked for it (`doc/failures.md`).
-- A common-mode servo holds the biquad's coupled gates (not in the plan): the stack deck's
-  operating point (DR13) and every supply ramp step the load's pairs by 0.2 to 0.6 V, which the
-  coupling alone would carry for microseconds.
+- A common-mode servo holds the biquad's coupled gates (not in the plan): every supply ramp and
+  wake steps the load's pairs by up to 0.45 V, which the coupling alone would carry for
+  microseconds (if_settle_cm).
 - The output buffers are NMOS followers with their body on vss (-1.8 dB, the plan's -1 dB): a
   follower in its own well would need the kit's isolated p-well, outside the specification's
   devices.
 - if_noise refers the chain's output noise to its input through the chain's gain for the wanted
   +IF signal (on both input pairs); referred to the I pair alone (a record, if_noise_i_nv) it
   is twice that, since the filter takes half of each output from each channel.
+- The biquad's f_0 is held over corners by its capacitors, not by the plan's bias (R7-3): a
+  current proportional to T/R is typical at the ff_cold crossing (fast, cold, passives 10 %
+  low), where f_0 rises most, so c1 is about 10 % larger instead; the input pair's tail is a
+  saturated current source with the gates on a reference of their own (R7-7).
+- The multiplier's start-up is shown on a deck of its own, bias_wake (R8-4): a supply ramp
+  starts it with or without its start-up device, so bias_start (the start-up deck) holds the
+  tails' bias and bias_wake, released from the held dead state, catches the planted fault.
+- The load's diode base is 15 units and C_d 55.3 um units (R7-4): the pole sits under the IF
+  (about 1.86 MHz at tt with the core's admittance), which raises the image rejection at every
+  corner and gives the cross loop 48 deg at ff_hot.
 
 ## Use
 
@@ -388,17 +406,18 @@ wire loads.
 
 | bench | what it does | view | rows |
 |---|---|---|---|
-| `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8; `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
-| `startup` | 100 ns supply ramp in a 2 us run, LO running; `analysis/startup_post.py` | extracted | startup, startup_cm_split |
+| `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8, all four LO phases high for the first LO period (R7-1); `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
+| `startup` | 100 ns supply ramp in a 2 us run, LO running, after an operating point at full supply; `analysis/startup_post.py` | extracted | startup, startup_cm_split, bias_start |
+| `bias_wake` | bias_gen and the load released from the multiplier's held dead state (pb at vdd, nb and ncg at vss), the tails' bias after 2 us against the operating point | none (bias and load alone) | bias_wake |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
 | `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code; 30 samples | extracted (mixer_in: schematic) | iip3, irr |
 | `sar` | command (`tb/sar.sh`): the engine around the model, every DR7 and R2-2 case on two parameter sets, and the Icarus reset test | RTL | sar_bench, sar_reset |
 | `flow` | command (`flow/run.sh`): the kit's stock OpenROAD flow on trim_sar, then each of its slow and fast corners alone in OpenSTA with a 5 % derate | routed layout | flow_route, flow_setup, flow_hold |
 | `s11` | .ac, LO 0 held, whole macro, bondwire parameter | extracted | s11, s11_bondwire |
 | `nf` | .noise at the load pair, LO 0 held, shares by instance; `analysis/nf_post.py` | extracted | nf, nf_stretch |
-| `loop` | Tian's probe: cross loop (differential and common mode) at codes 0, 8, 15 with the load biased by I_B/2 sinks, and the gain-boost loop | schematic | stability, cm_loop, loop_bias |
+| `loop` | Tian's probe: cross loop (differential and common mode) at codes 0, 8, 15 with the load biased by I_B/2 sinks, and the gain-boost loop; ib_ct's and a tail's current at code 8 | schematic | stability, cm_loop, loop_bias |
 | `lna_pol` | branch current polarity at 2.44 GHz (DR2) | schematic | lna_polarity |
-| `lna_boost` | inverter current, boost gain, R_in, branch currents, the I pair's t = 0 offset and power; 30 samples | schematic | inverter_current, branch_balance, op_power, t0_offset |
+| `lna_boost` | inverter current, boost gain, R_in, branch currents, the offset of the four-phase start and the power with LO 0 held; 30 samples | schematic | inverter_current, branch_balance, op_power, t0_offset |
 | `mixer_in` | switch current over LNA branch current at 2.44 GHz, each LO phase held; 30 samples | schematic | mixer_in_loss, mixer_quad_balance |
 | `cp_ac` | the load's g_L at all 16 codes, pole centre and bandwidth, IRR and I/Q balance at codes 0, 8, 15; 30 samples | none (load alone) | load_headroom, trim_step, cm_conductance, load_irr, load_iq_gain, load_iq_phase, load_pole_centre |
 | `boost_nf` | command (`analysis/boost_nf.py`): the boost bench with the gain boost in and out, nf of each (R5-1) | schematic | boost_nf |
