@@ -72,7 +72,8 @@ def fits(folder, t0, t1):
         v = w.column(p) - w.column(n)
         out[pair] = (gainfit.gain_db(w.scale, v, emf, gainfit.F_IF, t0, t1),
                      gainfit.fit_tone(w.scale, v, gainfit.F_IF, t0, t1)["phase_deg"])
-    supply = [-1e6 * window_mean(chain.scale, chain.column("i(vsup_if)"), a, a + EDGE) for a in (t0, t1 - EDGE)]
+    end = min(t1, chain.scale[-1])
+    supply = [-1e6 * window_mean(chain.scale, chain.column("i(vsup_if)"), a, a + EDGE) for a in (t0, end - EDGE)]
     return out, supply
 
 
