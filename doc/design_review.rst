@@ -337,7 +337,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
        each new bench's CPU measured.
      - ``rx_function`` at three corners; the README's CPU table.
-     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function reads 30.2 dB at tt and 28.4 dB at ff_hot but 22.8 dB at ss_cold, where the chain has not recovered from the deck's operating-point step by 600 ns (pending ``jamix:spec:rx_function``, three attempts); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs (pending ``ci_time``).
+     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function, 22.8 dB at ss_cold in that stage, is met at every corner from the four-phase start (R7-1); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs (pending ``ci_time``).
    * - R6-6
      - major
      - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a
@@ -366,7 +366,8 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        periods.
      - ``make rx-chain``: both tones, 1 to 2 us, the load's I/Q balance and the chain's supply
        current at the window's ends.
-     - see the README's whole-receiver record (``rx_irr_transistors``).
+     - fixed: 47.4 dB (I) and 53.0 dB (Q) at tt, code 3, over 1 to 2 us; the load's I/Q balance
+       -0.003 dB and -89.93 deg (``make rx-chain`` on commit bfde9be, README).
    * - R7-3
      - major
      - if_adjacent read 17.78 dB at the ff_cold crossing: f_0 on constant currents rises with fast
@@ -415,7 +416,9 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        resistors' references on replicas of their own (0.13 uA a mV at tt).
      - ``make rx-long`` (6 us, each pin's current a microsecond at a time); ``if_settle_cm`` (a
        0.45 V common-mode step both ways, at most 5 us).
-     - fixed: see the README's long record; if_settle_cm at most 2.71 us (README run).
+     - fixed: over 6 us at tt the chain draws 195.3 to 193.7 uA a microsecond (its operating point
+       193.1 uA), 232.5 uW in the last microsecond against if_power's 231.7 uW (``make rx-long`` on
+       commit f578da3, README); if_settle_cm at most 2.71 us (README run).
    * - R8-1
      - major
      - The couplings' charge moves on every power-down edge (about 30 uA on vdd, tau 1 us).
