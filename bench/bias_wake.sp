@@ -33,7 +33,7 @@ XMs_qp out_qp nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=2
 XMs_qn out_qn nsk 0 0 sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=4.4p pd=24.6u ps=29.2u
 
 * DUT: bias_gen and the load as in jamix_rx, with the level's wire load on ib_ct
-Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 * stand-ins for the LNA and gain-boost bias diodes on the other two bias outputs
 XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

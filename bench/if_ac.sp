@@ -64,7 +64,7 @@ Cco_i out_ip out_in {cco/2}
 Cco_q out_qp out_qn {cco/2}
 
 * ---- DUT
-Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 * stand-ins for the lna and gain-boost bias diodes
 XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -78,7 +78,7 @@ XWip out_ip 0 cparasitic c=20f
 XWin out_in 0 cparasitic c=20f
 XWqp out_qp 0 cparasitic c=20f
 XWqn out_qn 0 cparasitic c=20f
-Xif c_ip c_in c_qp c_qn if_ip if_in if_qp if_qn ib_if vdd_if 0 if_chain
+Xif c_ip c_in c_qp c_qn if_ip if_in if_qp if_qn ib_if 0 vdd_if 0 if_chain
 * next stage on each of the chain's outputs: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCip if_ip 0 cap_cmim w=18.26u l=18.26u
 XCin if_in 0 cap_cmim w=18.26u l=18.26u

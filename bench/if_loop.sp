@@ -36,7 +36,7 @@ Igp gp 0 dc {ig}
 Ign gn 0 dc {ig}
 
 * DUT: the cell's core with m2's gates on pins (if_biquad ties them to ap/an)
-Xd inp inn outp outn ib ap an g2p g2n gp gn pgp pgn vdd 0 if_biquad_core
+Xd inp inn outp outn ib ap an g2p g2n gp gn pgp pgn 0 vdd vdd 0 if_biquad_core
 * stand-in of the polyphase filter: 1.3 pF cap_cmim to vss a node, 100 kohm rppd across the pair
 XCLp outp 0 cap_cmim w=29.4u l=29.4u
 XCLn outn 0 cap_cmim w=29.4u l=29.4u

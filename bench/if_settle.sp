@@ -33,12 +33,12 @@ XRqp in_q in_qp 0 rppd w=0.5u l=6u
 XRqn in_q in_qn 0 rppd w=0.5u l=6u
 
 * ---- DUT
-Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 XMlna ib_lna ib_lna 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgb ib_gb ib_gb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMct ib_ct ib_ct vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xif in_ip in_in in_qp in_qn if_ip if_in if_qp if_qn ib_if vdd_if 0 if_chain
+Xif in_ip in_in in_qp in_qn if_ip if_in if_qp if_qn ib_if 0 vdd_if 0 if_chain
 * next stage on each of the chain's outputs: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCip if_ip 0 cap_cmim w=18.26u l=18.26u
 XCin if_in 0 cap_cmim w=18.26u l=18.26u

@@ -67,7 +67,7 @@ XGB  vin vg1 ib_gb vdd_gb 0 gain_boost
 Vbp lna_p lna_pd 0
 Vbn lna_n lna_nd 0
 XMIX lna_p lna_n lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn 0 iq_mixer
-XBIAS iref ib_lna ib_gb_b ib_cp ib_ct ib_if vdd 0 bias_gen
+XBIAS iref ib_lna ib_gb_b ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 * the drawn core's wiring on the nets that this bench cuts open
 XWC lna_p lna_n vin vg1 0 core_wires
 * ---- the real load and the next stage, as in jamix_rx: cp_load at code 8 (code3 high), its

@@ -48,7 +48,7 @@ Ilp 0 out_qp dc 0 ac {il}
 Iln 0 out_qn dc 0 ac {il} {phn}
 
 * DUT
-Xbias iref ib_lna ib_gb ib_cp ib_ctb ib_if vdd 0 bias_gen
+Xbias iref ib_lna ib_gb ib_cp ib_ctb ib_if 0 vdd 0 bias_gen
 * meter on the tails' bias line, load to bias_gen
 Vm_ct ib_ct ib_ctb 0
 * stand-ins for the LNA and gain-boost bias diodes on the other two bias outputs
@@ -106,7 +106,7 @@ Ib_inj 0 b_vg1 0 AC 0
 Vb_bp b_lna_p b_lna_pd 0
 Vb_bn b_lna_n b_lna_nd 0
 Xb_MIX b_lna_p b_lna_n b_lo_0 b_lo_90 b_lo_180 b_lo_270 b_out_ip b_out_in b_out_qp b_out_qn 0 iq_mixer
-Xb_BIAS b_iref b_ib_lna b_ib_gb b_ib_cp b_ib_ct b_ib_if b_vdd 0 bias_gen
+Xb_BIAS b_iref b_ib_lna b_ib_gb b_ib_cp b_ib_ct b_ib_if 0 b_vdd 0 bias_gen
 * the drawn core's wiring on its inner nets; vg1's on the amplifier's side of the break
 Xb_WC b_lna_p b_lna_n b_vin b_vg1a 0 core_wires
 * ---- the real load and the next stage, as in jamix_rx: cp_load at code 8 (code3 high), its

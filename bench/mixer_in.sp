@@ -62,7 +62,7 @@ Vsn sw_in out_in 0
 Vsq1 sw_qp out_qp 0
 Vsq2 sw_qn out_qn 0
 XLOAD out_ip out_in out_qp out_qn out_qp out_qn code0 code1 code2 code3 ib_cp ib_ct vdd 0 cp_load
-XBIAS iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+XBIAS iref ib_lna ib_gb ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 * the drawn core's wiring on the nets that this bench cuts open
 XWC lna_p lna_n vin vg1 0 core_wires
 XWip out_ip 0 cparasitic c=15f

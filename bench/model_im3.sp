@@ -53,7 +53,7 @@ Vqn out_qn 0 {vcm}
 XMN rf_in vin 0 match_net
 XLM vin 0 coil_lm
 XCORE vin lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn ib_lna ib_gb vdd 0 blixer_core
-XBIAS iref ib_lna ib_gb ib_cp ib_ct ib_if vdd 0 bias_gen
+XBIAS iref ib_lna ib_gb ib_cp ib_ct ib_if 0 vdd 0 bias_gen
 * the load's tail bias input, as cp_ac stands it in
 XMcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XWbl ib_lna 0 cparasitic c=20f

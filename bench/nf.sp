@@ -50,7 +50,7 @@ Lbond rfb rf_in {lbond}
 
 * ---- DUT: the whole macro at code 8 (code3 high)
 * ib_if, the if chain's bias sink, open: the chain is on vdd_if, outside this bench
-Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref ib_if vdd 0 jamix_rx
+Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref ib_if 0 vdd 0 jamix_rx
 * next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd (0.5u x 295u) across each pair
 XCip out_ip 0 cap_cmim w=18.26u l=18.26u
 XCin out_in 0 cap_cmim w=18.26u l=18.26u

@@ -78,7 +78,7 @@ Lbond rfb rf_in {lbond}
 * ---- DUT
 .if (chain == 1)
 Vsup_if vdd_if 0 {vdd}
-Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn if_ip if_in if_qp if_qn code0 code1 code2 code3 iref vdd vdd_if 0 jamix_top
+Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn if_ip if_in if_qp if_qn code0 code1 code2 code3 iref 0 vdd vdd_if 0 jamix_top
 * next stage on each of the chain's outputs: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCip if_ip 0 cap_cmim w=18.26u l=18.26u
 XCin if_in 0 cap_cmim w=18.26u l=18.26u
@@ -88,7 +88,7 @@ XRi if_ip if_in 0 rppd w=0.5u l=295u
 XRq if_qp if_qn 0 rppd w=0.5u l=295u
 .else
 * ib_if, the if chain's bias sink, open: the chain is on vdd_if, outside this deck
-Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref ib_if vdd 0 jamix_rx
+Xrx rf_in lo_0 lo_90 lo_180 lo_270 out_ip out_in out_qp out_qn code0 code1 code2 code3 iref ib_if 0 vdd 0 jamix_rx
 * next stage on each output: 0.5 pF cap_cmim to vss, 150 kohm rppd across each pair
 XCip out_ip 0 cap_cmim w=18.26u l=18.26u
 XCin out_in 0 cap_cmim w=18.26u l=18.26u

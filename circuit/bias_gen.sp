@@ -1,6 +1,7 @@
 * bias_gen: mirrors from the bench reference iref (10 uA into the pin), and the cross-pair tails'
 * sink partly proportional to T. each block turns its current into a gate voltage on its own diode.
-.subckt bias_gen iref ib_lna ib_gb ib_cp ib_ct ib_if vdd vss
+* pd high powers the front end down: every mirror gate at its rail, the multiplier held dead.
+.subckt bias_gen iref ib_lna ib_gb ib_cp ib_ct ib_if pd vdd vss
 * nmos reference: W 3u L 6u a unit, 5 uA each; area for 1.4 % matching, long L for V_DS
 XMN0a iref iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN0b iref iref vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -63,4 +64,20 @@ XMS2 pb nsu vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * gate decoupling against lo and supply coupling, 0.6 pF each
 XCn iref vss cap_cmim w=20u l=20u
 XCp vdd npb cap_cmim w=20u l=20u
+* power-down: pdb from a minimum inverter; switches L 0.5u, under 0.1 nA of leakage into a bias
+* node at ff_hot while running
+XMIP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* nmos gates to vss: the reference (all nmos mirrors), the lna's diode, the multiplier and its start-up
+XSiref iref pd vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSlna ib_lna pd vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSnb nb pd vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSncg ncg pd vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSnsu nsu pd vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pmos gates to vdd: the pmos mirror, the multiplier's, the boost's, the load's tails and bleeders
+XSnpb npb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSpb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSgb ib_gb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSct ib_ct pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XScp ib_cp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends bias_gen

@@ -1,12 +1,12 @@
 * if_biquad: ac-coupled transconductor and current-mode second-order low-pass, one channel, fully differential.
 * input pair -> regulated common-gate stage (m1, m2, c1, c2) -> output resistors; f_0 = sqrt(gm1 gm2 / (c1 c2))
-.subckt if_biquad inp inn outp outn ib vdd vss
+.subckt if_biquad inp inn outp outn ib pd pdb vdd vss
 * the core's g2 pins (m2's gates) tied to its nodes a, its pg pins (the servo's pull devices) to
 * the pair's gates g; bench/if_loop.sp breaks the loops there
-Xc inp inn outp outn ib ap an ap an gp gn gp gn vdd vss if_biquad_core
+Xc inp inn outp outn ib ap an ap an gp gn gp gn pd pdb vdd vss if_biquad_core
 .ends if_biquad
 
-.subckt if_biquad_core inp inn outp outn ib ap an g2p g2n gp gn pgp pgn vdd vss
+.subckt if_biquad_core inp inn outp outn ib ap an g2p g2n gp gn pgp pgn pd pdb vdd vss
 
 * coupling: 10 units of 1.35 pF and 74 kohm a side, tau 1.0 us (corner 0.16 MHz)
 XCCp0 inp gp cap_cmim w=30u l=30u $ 1.35 pF units, drawable
@@ -147,6 +147,13 @@ XCD5 an ap cap_cmim w=10u l=10u
 * noise to the input (14.1 kohm: 11.96 nV/sqrt(Hz) at ff_hot)
 XROp vdd outp vss rppd w=1u l=72u $ 18.8 kohm: 0.66 V output at tt
 XROn vdd outn vss rppd w=1u l=72u $ 18.8 kohm: 0.66 V output at tt
+
+* power-down (pd high, pdb its inverse): the pmos mirrors' gates pb and pu to vdd, m1's gates b
+* to vss; left to leakage, b rises at ff_hot and m1 and m3 conduct from the output resistors
+XSpb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSpu pu pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSbp bp pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSbn bn pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * estimated wire loads: coupling and capacitor arrays, 100 to 200 um a net; gp and gn also carry
 * the coupling's bottom plates, ten 30 x 30 um cap_cmim a side at the kit's 7.1 aF/um2 and
