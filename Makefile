@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # every drawn block; benches that simulate one need its GDS
 GDS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all stack stack-codes crossings two-tone rx-chain rx-long boost plots test unit signoff bench layout extract layout-png lint sar flow flow-png model-plots rx-noise clean
+.PHONY: all stack stack-codes crossings two-tone rx-chain rx-long pd-entry boost plots test unit signoff bench layout extract layout-png lint sar flow flow-png model-plots rx-noise clean
 
 all: stack
 
@@ -83,6 +83,17 @@ rx-long: $(GDS)
 	-$(SIGNOFF) sim crossings/jamix.toml stack --corner tt --at tstop=6u --out build/rx-long/run
 	$(PYTHON) -m analysis.rx_chain_post --long "$$(dirname build/rx-long/run/spec/stack/*/stack.dat)" > build/rx-long/record.txt
 	@cat build/rx-long/record.txt
+
+# R8-1: the receiver entering power-down (outside CI, about an hour of CPU a corner): the
+# pd_current deck from the running state with pd rising at 50 ns, 5 us at tt and ff_hot; the
+# summed supply current against time, the entry charge and the time under 1 and 5 uA into
+# build/pd-entry/record.txt
+pd-entry: $(GDS)
+	@mkdir -p build/pd-entry
+	-$(SIGNOFF) sim crossings/jamix.toml pd_current --corner tt --at tpd=50n --at tstop=5u --out build/pd-entry/tt & \
+	$(SIGNOFF) sim crossings/jamix.toml pd_current --corner ff_hot --at tpd=50n --at tstop=5u --out build/pd-entry/ff_hot; wait
+	$(PYTHON) -m analysis.pd_entry_post $$(dirname build/pd-entry/tt/spec/pd_current/*/pd_current.dat build/pd-entry/ff_hot/spec/pd_current/*/pd_current.dat) > build/pd-entry/record.txt
+	@cat build/pd-entry/record.txt
 
 # what the gain boost buys at tt: R_in, the LNA's gain and nf with the boost in (1) and out (0)
 boost: $(GDS)

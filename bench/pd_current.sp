@@ -5,7 +5,8 @@ jamix pd_current: the receiver's supply current in power-down, LO running
 * the deck prints pd_current_ua, vdd's and vdd_if's currents summed, averaged over 40 LO periods
 * from 5 ns, and the same sum at the operating point. The bench reference is off with pd (R6-1).
 * The outputs' power-down levels are printed for the ports table. make pd-entry runs the same deck
-* with pd rising at tpd and a longer run (R8-1's entry charge).
+* from the running state with pd rising at tpd = 50 ns over 5 us (R8-1's entry charge), and
+* analysis/pd_entry_post.py reads pd_current.dat.
 
 * ---- includes: the levels; the leaf cells are supplied by signoff from their own files
 .include circuit/jamix_top.sp
@@ -62,11 +63,13 @@ Vc0 code0 0 {vdd*c0}
 Vc1 code1 0 {vdd*c1}
 Vc2 code2 0 {vdd*c2}
 Vc3 code3 0 {vdd*c3}
-* LO: the 25 % LO, running through power-down
-Vlo0   lo0s   0 PULSE({vdd} 0 {tlo/4-tedge/2}   {tedge} {tedge} {3*tlo/4-tedge} {tlo})
-Vlo90  lo90s  0 PULSE(0 {vdd} {tlo/4-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
-Vlo180 lo180s 0 PULSE(0 {vdd} {tlo/2-tedge/2}   {tedge} {tedge} {tlo/4-tedge} {tlo})
-Vlo270 lo270s 0 PULSE(0 {vdd} {3*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+* LO running through power-down, from the stack deck's start: all four phases high for the first
+* LO period (R7-1), so that a run with pd rising later leaves from the running state
+Vhold  lohold 0 PWL(0 {vdd} {tlo-tedge/2} {vdd} {tlo+tedge/2} 0)
+Vlo0   lo0s   lohold PULSE(0 {vdd} {tlo-tedge/2}     {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo90  lo90s  lohold PULSE(0 {vdd} {5*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo180 lo180s lohold PULSE(0 {vdd} {3*tlo/2-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vlo270 lo270s lohold PULSE(0 {vdd} {7*tlo/4-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
 Rlo0   lo0s   lo_0   50
 Rlo90  lo90s  lo_90  50
 Rlo180 lo180s lo_180 50
