@@ -5,7 +5,8 @@
 Reads the run's spec/values.csv (every judged figure, a row per corner and parameter) and
 report.json (each row's verdict), the configuration's rows (signoff/jamix.toml and the locked
 limits it includes), signoff/pending and the records made outside the run (make two-tone, make
-boost, make rx-noise, make rx-chain, make rx-long), and writes:
+boost, make rx-noise, make pd-entry; make rx-chain and make rx-long where their records exist, or
+a line that says they were not run for this commit), and writes:
   doc/datasheet.md                        every row with its limit, its figure at each corner,
                                           before or after trim, and its source
   README.md, between the results markers  one line a row: worst figure, where, status
@@ -46,6 +47,10 @@ TRIM_STATE = {
     "if_loop": "-",
     "if_settle": "-",
     "if_settle_cm": "-",
+    "pd_current": "code 8",
+    "wake": "code 8",
+    "wake_chain": "code 8",
+    "bias_wake": "code 8",
 }
 # rows whose figure is not a transistor bench's: their source as the datasheet names it
 ROW_SOURCE = {
@@ -272,7 +277,7 @@ def corner_figures(run, bench, log_name, names):
     return found
 
 
-def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long):
+def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long, pd_entry):
     """The datasheet's figures from outside the sign-off run, each with its source."""
     at = lambda row, corner: [v[2] for v in values if v[0] == row and v[1].split(" ")[0] == corner]
     lines = ["## Records outside the sign-off run", ""]
@@ -325,6 +330,42 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long):
         lines += [f"**Receiver noise figure at the IF chain's output, an estimate:** {receiver_nf_db(nf[0], gain[0], both):.1f} dB "
                   f"at tt: the estimate at the load above with the chain's own input-referred noise ({chain_noise[0]:.2f} "
                   "nV/sqrt(Hz) differential at 2 MHz, if_noise, the run above) added to the load's at the chain's input.", ""]
+    lines += pd_entry_lines(pd_entry)
+    if not os.path.isfile(rx_chain):
+        lines += [f"**The whole receiver at tt, in a steady window:** `make rx-chain` was not run for this commit "
+                  f"(no `{rx_chain}`); the README gives its last record with its commit.", ""]
+    else:
+        lines += rx_chain_lines(rx_chain)
+    if not os.path.isfile(rx_long):
+        lines += [f"**The receiver for 6 us at tt:** `make rx-long` was not run for this commit (no `{rx_long}`); the "
+                  "README gives its last record with its commit.", ""]
+    else:
+        lines += rx_long_lines(rx_long)
+    return lines + tail_lines(values, at, two_tone, boost)
+
+
+def pd_entry_lines(pd_entry):
+    """make pd-entry's record: each corner's floor, entry charge and times under the rows' limits."""
+    if not os.path.isfile(pd_entry):
+        raise MeasureError(f"{pd_entry}: no such file (run make pd-entry first)")
+    text = open(pd_entry).read()
+    found = re.findall(r"^(\S+): floor (\S+) uA \(last 200 ns\); entry charge (\S+) pC above the floor$", text, re.M)
+    if not found:
+        raise MeasureError(f"{pd_entry}: no corner's floor and entry charge")
+    rows = []
+    for name, floor, charge in found:
+        times = dict(re.findall(rf"^{re.escape(name)}: under (\S+) uA (.+)$", text, re.M))
+        if set(times) != {"1", "5"}:
+            raise MeasureError(f"{pd_entry}: {name} lacks its times under 1 and 5 uA")
+        rows.append(f"| {name.split('_tpd')[0]} | {floor} uA | {charge} pC | {times['1']} | {times['5']} |")
+    return [f"**Entering power-down (R8-1)** (`make pd-entry`, `{pd_entry}`: jamix_top from the running state, pd "
+            "rising at 50 ns, 5 us, LO running, vdd and vdd_if summed, averaged over 4 LO periods; extracted core):", "",
+            "| corner | floor (last 200 ns) | entry charge above the floor | under 1 uA | under 5 uA |", "|---|---|---|---|---|",
+            *rows, ""]
+
+
+def rx_chain_lines(rx_chain):
+    lines = []
     chain = printed(rx_chain)
     names = [f"{part}_{side}_db" for part in ("load_i", "load_q", "chain_i", "chain_q") for side in ("plus", "minus", "irr")]
     got = dict(zip(names, need(chain, names, rx_chain)))
@@ -342,6 +383,11 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long):
     lines += ["", f"The load's I/Q balance for the LO+2 MHz tone: Q over I {balance[0]:+.3f} dB, Q's phase against I's "
               f"{balance[1]:.2f} deg. The chain's supply current over the window's first and last 100 ns: {balance[2]:.1f} "
               f"and {balance[3]:.1f} uA.", ""]
+    return lines
+
+
+def rx_long_lines(rx_long):
+    lines = []
     table = re.findall(r"^# (\d+)-(\d+) +(\S+) +(\S+) +(\S+) +(\S+)$", open(rx_long).read(), re.M) if os.path.isfile(rx_long) else []
     if not table:
         raise MeasureError(f"{rx_long}: no table rows (make rx-long's record)")
@@ -353,6 +399,11 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long):
               *[f"| {a} to {b} | {i_vdd} | {i_if} | {cm_i} | {cm_q} |" for a, b, i_vdd, i_if, cm_i, cm_q in table], "",
               f"Over the last microsecond: {last[0]:.1f} uW on vdd, {last[1]:.1f} uW on vdd_if, {last[2]:.1f} uW in all; "
               f"the chain's gain {last[3]:.2f} dB (I) and {last[4]:.2f} dB (Q) against EMF/2.", ""]
+    return lines
+
+
+def tail_lines(values, at, two_tone, boost):
+    lines = []
     tone = printed(two_tone)
     iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
     model_iip3 = at("iip3", "tt")
@@ -403,9 +454,10 @@ def _main(argv=None):
     parser.add_argument("--rx-noise", default="build/rx-noise/spec/rx_noise/tt/post.log", help="make rx-noise's post log")
     parser.add_argument("--rx-chain", default="build/rx-chain/record.txt", help="make rx-chain's record")
     parser.add_argument("--rx-long", default="build/rx-long/record.txt", help="make rx-long's record")
+    parser.add_argument("--pd-entry", default="build/pd-entry/record.txt", help="make pd-entry's record")
     args = parser.parse_args(argv)
     block, sheet = build(args.run, args.config, args.pending, args.label,
-                         (args.two_tone, args.boost, args.rx_noise, args.rx_chain, args.rx_long))
+                         (args.two_tone, args.boost, args.rx_noise, args.rx_chain, args.rx_long, args.pd_entry))
     text = open(args.readme).read()
     open(args.readme, "w").write(replace_block(text, "<!-- results:begin -->", "<!-- results:end -->", block))
     open(args.datasheet, "w").write(sheet)

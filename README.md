@@ -63,10 +63,31 @@ The receiver, `jamix_top`:
 | if_ip, if_in, if_qp, if_qn | out | IF outputs, differential I and Q at 2 MHz, each loaded by the next stage (0.5 pF to vss a pin, 150 kohm across each pair) |
 | out_ip, out_in, out_qp, out_qn | out | the load's pairs, the chain's inputs, brought out for test |
 | code0..code3 | in | load trim code, CMOS levels; default 8 (1000b), set by trim_sar |
-| iref | in | bias reference, 10 uA into the pin |
+| iref | in | bias reference, 10 uA into the pin; the source must stop in power-down (the pin is then held at vss) |
+| pd | in | power-down, CMOS levels: high turns bias_gen, the gain boost and the IF chain off; low wakes them |
 | vdd | supply | the front end, 1.14 to 1.26 V |
 | vdd_if | supply | the IF chain, 1.14 to 1.26 V |
 | vss | supply | ground |
+
+In power-down (pd high; the LO may keep running and the trim code keeps its value) the outputs
+rest at these levels (operating point with pd high, pd_current deck, commit f9b8312):
+
+| port | tt | ss_cold | ff_hot | drive |
+|---|---|---|---|---|
+| out_ip, out_in, out_qp, out_qn | 1.191 V | 1.135 V | 1.243 V | the load's pmos diodes with no current, near vdd |
+| if_ip, if_in, if_qp, if_qn | 1.107 V | 1.036 V | 1.174 V | the buffers' followers with their sinks off: high impedance, about 0.1 V under vdd_if |
+| iref | 0.3 uV | 0.04 uV | 4.3 uV | held at vss by bias_gen |
+
+Power-down holds every mirror gate at its rail through switches of W 1 um, L 0.5 um driven by pd
+and a minimum inverter on each supply: bias_gen pulls iref, the LNA's bias diode, the
+temperature-proportional multiplier's nb and ncg and its start-up node to vss, and its pmos
+mirror's gate, the multiplier's pb and the bias lines of the boost, the tails and the bleeders to
+vdd; the chain pulls its mirror's gate to vdd_if and each block's bias diode to vss, and each
+biquad holds its pmos gates at vdd_if and m1's gates at vss (without these, node b floats up at
+ff_hot and m1 conducts from the output resistors: `doc/failures.md`). The benches' reference is a
+bench mirror on vdd that pd switches off (R6-1, R8-6). The supply current in power-down is the
+row pd_current (both pins summed, LO running: 0.26 uA at tt, 0.09 uA at ss_cold and 1.88 uA at
+ff_hot, pd_current, commit f9b8312).
 
 The front end, `jamix_rx`, has the same pins less the IF outputs and vdd_if, plus `ib_if`, a
 5 uA sink from bias_gen that biases the chain (open where a bench holds the front end alone).

@@ -491,3 +491,16 @@ alone on 8 cores), inside the plan's 200.
      It trades against branch_balance_mm: 2.992 % worst of 30 against 3 % (2.936 % before), since
      the higher g_L at t = 0 weakens the balance's feedback; and op_power rises about 6 uW
      (676.4 uW worst of 30).
+
+## Fifth stage: power-down
+
+1. **The chain leaked 5.5 uA at ff_hot in power-down.** With only the chain's bias mirror and each
+   block's bias diode switched (ib_if to vdd_if, ib_bi, ib_bq and ib_bf to vss), pd_current read
+   6.35 uA at ff_hot at the operating point (0.83 uA on vdd, 5.53 uA on vdd_if; 0.37 uA in all at
+   tt): each biquad drew 2.72 uA, 1.22 uA through its output resistors and 1.50 uA through its
+   pmos devices. Left to leakage, the pmos diode pb settles a little under vdd and every pmos copy
+   conducts its share of the tail copy's leakage, and node b floats up until m1 and m3 conduct
+   from the output resistors (a scratch deck with each biquad's supply split). Fix: if_biquad
+   takes pd and pdb; pb and pu go to vdd and both b nodes to vss in power-down, so m1 is off and
+   no pmos copy conducts. pd_current 1.91 uA at ff_hot and 0.33 uA at tt (pd_current, commit
+   325ac5a).
