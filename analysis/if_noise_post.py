@@ -32,6 +32,7 @@ GROUPS = (
     ("ppf", ("xif.xppf.",)),
     ("buffer", ("xif.xbuf.",)),
     ("mirror", ("xif.xp", "xif.xcp")),
+    ("power_down", ("xif.xmi", "xif.xs")),
     ("bias", ("xbias.", "xmlna", "xmgb", "xmcp", "xmct")),
     ("next", ("xri.", "xrq.", "xcip.", "xcin.", "xcqp.", "xcqn.")),
 )
