@@ -7,7 +7,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST (the listed cells, the core extracted), SIGNOFF_
 SIGNOFF_SEED (empty for a corner's plain run).
 
 1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf,
-   model_im3, the stack deck's operating point at every code) give the model's parameters
+   model_im3, the stack deck's operating point at every code, model_chain) give the model's parameters
    (analysis.model_char), written to model.params; no parameter is typed in. model_rf holds the
    core's outputs at the load's common mode, and cp_ac and cp_dc bias the load with the core's
    own node current, passed back and forth until the two agree within 5 mV, from a first guess
@@ -19,10 +19,16 @@ SIGNOFF_SEED (empty for a corner's plain run).
 4. at that code: irr_db, the lesser over I and Q of the output for a tone at LO+2 MHz over that
    for LO-2 MHz, in steady state (1 to 3 us); iip3_dbm, tones at LO+12 and LO+22 MHz at -30 dBm
    each, IM3 at +2 MHz referred to the input through the +2 MHz gain, the lesser of I and Q
-   (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope.
+   (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope;
+5. the IF chain (its sections from bench/model_chain.sp in step 1): chain_irr_db, irr_db at the
+   chain's outputs at that code in a steady window after the chain's coupling settles (5 to
+   8 us); model_chain_db, the gain at the chain's outputs at code 8 from step 2's run (lesser of
+   I and Q); rx_chain_db, the same on transistors from one stack run with the chain (chain = 1,
+   code 8, analysis.stack_post as rx_function reads it); model_chain_err_db = |model - stack|.
 
-A mismatch sample (SIGNOFF_SEED set) serves the irr row alone: it characterises at its seed
-without model_im3 (the core's cubic g3 set to 0, the load's kept) and prints no iip3_dbm.
+A mismatch sample (SIGNOFF_SEED set) serves the irr rows alone: it characterises at its seed
+without model_im3 (the core's cubic g3 set to 0, the load's kept) and prints no iip3_dbm; the
+chain's deck (a few seconds) runs at its seed, and the stack run is left out.
 Any failed simulation or unread figure exits 1.
 """
 
@@ -35,7 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import decks, gainfit, model_char
+from analysis import decks, gainfit, model_char, stack_post
 from analysis.waves import MeasureError, run_cli
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,6 +56,8 @@ VT = 5e-3
 VCM_TOL = 5e-3
 IIP3_DBM = (-30.0, -25.0)
 F_IM = (12e6, 22e6)
+# the chain's steady window for its image rejection (s)
+CHAIN_STEADY = (5e-6, 8e-6)
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
       "trim": ["rtl/trim_sar.sv", "model/jamix_rx.sv", "tb/rf_tone.sv", "tb/gain_meter.sv", "tb/model_trim.sv"]}
 
@@ -212,6 +220,8 @@ def characterise(runner, large=True):
     _, op_log = runner.deck("stack", control=OP_CONTROL, params={"chain": "0"})
     state = model_char.t0_state(op_log)
     table = model_char.assemble(load, cubic, g1, rf, state)
+    chain, chain_notes = chain_sections(runner, load["vcm"])
+    table += chain
     y = rf["y"]
     notes = [f"core: G = {abs(rf['G']) * 1e3:.4f} mS at {math.degrees(np.angle(rf['G'])):.2f} deg, "
              f"IF output admittance (mS) II {y[0, 0].real * 1e3:.4f} IQ {y[0, 1].real * 1e3:.4f} "
@@ -222,21 +232,22 @@ def characterise(runner, large=True):
              f"t = 0 state at code 8: I {state['v0i'][8] * 1e3:.4f} mV, Q {state['v0q'][8] * 1e3:.4f} mV (half each pair)"]
     if not large:
         notes.append("the core's cubic is not characterised in this run (g3 = 0): no iip3 from it")
-    return table, state["emf"], notes
+    return table, state["emf"], notes + chain_notes
 
 
-def _waves(path):
-    """model_run's file: {code: (t, out_i, out_q)}."""
+def _waves(path, chain=False):
+    """model_run's file: {code: (t, out_i, out_q)}, or with chain {code: (t, if_i, if_q)}."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"can't read the model's run {path}: {error}") from None
-    if data.shape[1] != 4 or data.shape[0] == 0:
-        raise MeasureError(f"{path} is not 'code t out_i out_q' lines")
+    if data.shape[1] != 6 or data.shape[0] == 0:
+        raise MeasureError(f"{path} is not 'code t out_i out_q if_i if_q' lines")
+    first = 4 if chain else 2
     runs = {}
     for code in np.unique(data[:, 0]).astype(int):
         rows = data[data[:, 0] == code]
-        runs[int(code)] = (rows[:, 1] * 1e-9, rows[:, 2], rows[:, 3])
+        runs[int(code)] = (rows[:, 1] * 1e-9, rows[:, first], rows[:, first + 1])
     return runs
 
 
@@ -317,6 +328,68 @@ def iip3(runner, params, code, dbm, gain_lin):
     return min(figures)
 
 
+def chain_sections(runner, vcm):
+    """The IF chain's sections at the runner's corner and seed: bench/model_chain.sp (the chain
+    alone, its inputs at the load's common mode vcm) fitted by analysis.model_char.chain_sections.
+    Returns (table, notes)."""
+    folder, _ = runner.deck("model_chain", params={"vcm": f"{vcm:.6f}"})
+    table, got = model_char.chain_sections(folder / "model_chain_p.dat", folder / "model_chain_m.dat")
+    rails = ", ".join(f"{name} f_c {rail['wc'] / (2 * math.pi) * 1e-3:.1f} kHz, f_0 {rail['w0'] / (2 * math.pi) * 1e-6:.4f} MHz, "
+                      f"q {rail['q']:.4f}" for name, rail in zip("IQ", got["rails"]))
+    poles = " ".join(f"{p.real / (2 * math.pi) * 1e-6:.3f}{p.imag / (2 * math.pi) * 1e-6:+.3f}j" for p in got["poles"])
+    zeros = " ".join(f"{z.real / (2 * math.pi) * 1e-6:.3f}{z.imag / (2 * math.pi) * 1e-6:+.3f}j" for z in got["zeros"])
+    return table, [f"chain: coupling and biquad {rails}; buffers {got['gains'][0]:.4f} and {got['gains'][1]:.4f} "
+                   f"({got['buf_deg']:.2f} deg at 2 MHz, left out)",
+                   f"chain: the filter's poles (MHz) {poles}, zeros {zeros}",
+                   f"chain: the sections' product at +-{got['f_hz'] * 1e-6:.4f} MHz {got['model_db'][0]:.3f} / {got['model_db'][1]:.3f} dB, "
+                   f"the bench's {got['bench_db'][0]:.3f} / {got['bench_db'][1]:.3f} dB"]
+
+
+def chain_runs(runner, name):
+    """The chain's outputs of the model's run name (run_model's file): {code: (t, if_i, if_q)}."""
+    return _waves(runner.work / "sv" / f"{name}.dat", chain=True)
+
+
+def chain_gain(runner, emf, code=8):
+    """The model's gain at the chain's output at code from the gains run (the stack's t = 0 state,
+    tone, EMF and fit): (I, Q) in dB."""
+    runs = chain_runs(runner, "gains")
+    if code not in runs:
+        raise MeasureError(f"the model's gains run has no code {code}")
+    t, if_i, if_q = runs[code]
+    return gainfit.gain_db(t, if_i, emf), gainfit.gain_db(t, if_q, emf)
+
+
+def chain_irr(runner, params, code, emf):
+    """The model's image rejection at the chain's output at code, as irr's: the lesser over if_i
+    and if_q of the +2 MHz line for the tone at LO+2 MHz over that for LO-2 MHz, in a steady
+    window after the chain's coupling has settled (CHAIN_STEADY: five of its 1 us time constants,
+    then six IF periods)."""
+    f = gainfit.F_IF
+    end = CHAIN_STEADY[1] * 1e9 + 1
+    run_model(runner, params, code, code, end, [(f, emf / 2)], "chain_irr_plus")
+    run_model(runner, params, code, code, end, [(-f, emf / 2)], "chain_irr_minus")
+    plus, minus = chain_runs(runner, "chain_irr_plus"), chain_runs(runner, "chain_irr_minus")
+    pi, pq = steady(plus, code, (f,), *CHAIN_STEADY)
+    mi, mq = steady(minus, code, (f,), *CHAIN_STEADY)
+    if min(abs(mi[f]), abs(mq[f])) == 0:
+        raise MeasureError("the chain passes no image at all")
+    return 20 * math.log10(min(abs(pi[f]) / abs(mi[f]), abs(pq[f]) / abs(mq[f])))
+
+
+def chain_transistors(runner, code=8):
+    """The stack deck with the IF chain (chain = 1) at code, as rx_function runs it, read by
+    analysis.stack_post: (rx_gain_i_db, rx_gain_q_db, the deck's EMF)."""
+    vdd = float(decks.environment("SIGNOFF_VDD"))
+    folder, _ = runner.deck("stack", code=code, params={"chain": "1"})
+    for name in ("stack.dat", "chain.dat"):
+        if not (folder / name).is_file():
+            raise MeasureError(f"the stack run in {folder} wrote no {name}")
+    front = stack_post.measure(folder / "stack.dat", vdd)
+    chain = stack_post.measure_chain(folder / "chain.dat", front["emf_v"], front["power_uw"], vdd)
+    return chain["rx_gain_i_db"], chain["rx_gain_q_db"], front["emf_v"]
+
+
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.model", description=__doc__.split("\n")[0])
     parser.parse_args(argv)
@@ -347,10 +420,22 @@ def _main(argv=None):
     print(f"# at code {code}: +2 MHz steady gain I {20 * math.log10(gain_lin[0]):.3f} dB, Q {20 * math.log10(gain_lin[1]):.3f} dB")
     print(f"model_code = {code}")
     print(f"irr_db = {irr_db:.4f}")
+    print(f"chain_irr_db = {chain_irr(runner, params, code, emf):.4f}")
     if not sample:
         levels = [iip3(runner, params, code, dbm, gain_lin) for dbm in IIP3_DBM]
         print(f"# iip3 from {IIP3_DBM[1]:g} dBm a tone: {levels[1]:.3f} dBm (slope check against {IIP3_DBM[0]:g} dBm)")
         print(f"iip3_dbm = {levels[0]:.4f}")
+        model_i, model_q = chain_gain(runner, emf)
+        start = runner.cpu
+        rx_i, rx_q, rx_emf = chain_transistors(runner)
+        if rx_emf != emf:
+            raise MeasureError(f"the stack run's EMF {rx_emf:g} V is not its operating point's {emf:g} V")
+        print(f"# the chain's output at code 8: model I {model_i:.3f} dB, Q {model_q:.3f} dB; transistors (stack, chain = 1, "
+              f"ngspice CPU {runner.cpu - start:.1f} s) I {rx_i:.3f} dB, Q {rx_q:.3f} dB")
+        print(f"model_chain_db = {min(model_i, model_q):.4f}")
+        print(f"rx_chain_db = {min(rx_i, rx_q):.4f}")
+        print(f"model_chain_err_db = {abs(min(model_i, model_q) - min(rx_i, rx_q)):.4f}")
+    print(f"# ngspice CPU of this run: {runner.cpu:.1f} s")
     return 0
 
 

@@ -16,6 +16,9 @@ Phasors refer to cos; the decks' RF sources are SIN, whose envelope is amp e^(-j
                 the IM3 line of the iip3 row's own tones
     t0_state    the stack deck's operating point at every code: v0 of each pair, and the EMF
     assemble    all of it as the model's parameter table
+    chain_sections  bench/model_chain.sp's two sequences: each rail's coupling and biquad
+                (rail_section) from the biquads' open copies, the buffers' gains, and the polyphase
+                filter as a complex filter (complex_filter), least squares over the relative error
 
 A missing, repeated or garbled figure raises MeasureError.
 """
@@ -250,3 +253,152 @@ def write_params(path, table, comment):
     lines = [f"# {line}" for line in comment.split("\n")] + [f"{name} {value:.9e}" for name, value in table]
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
+
+
+# ---- the IF chain (bench/model_chain.sp): sections fitted by least squares
+CHAIN_COLUMNS = ("ii", "iq", "ri", "rq", "bi", "bq", "fi", "fq", "oi", "oq")
+# the fits' band (the coupling's corner to past the filter's poles), the filter's sections, the
+# buffers' band and the fits' frequency unit
+CHAIN_BAND = (10e3, 30e6)
+PPF_SECTIONS = 4
+BUF_BAND = (0.5e6, 5e6)
+W_UNIT = 2 * math.pi * 1e6
+
+
+def chain_ac(path):
+    """One sequence's file of bench/model_chain.sp: (f, {name: complex array}) for CHAIN_COLUMNS."""
+    names = ["frequency"] + [f"{name}_{part}" for name in CHAIN_COLUMNS for part in ("re", "im")]
+    rows = _dc_sweep(path, names)
+    f = rows[:, 0]
+    if f.size < 20 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: not an increasing frequency sweep of finite values")
+    return f, {name: rows[:, 1 + 2 * k] + 1j * rows[:, 2 + 2 * k] for k, name in enumerate(CHAIN_COLUMNS)}
+
+
+def rational_fit(s, h, numerator, order, real, iterations=30):
+    """Least squares of h(s) by N(s)/D(s), D monic of degree order, N = sum c_k numerator[k](s),
+    relative error, by Sanathanan-Koerner iterations (each a linear least squares weighted by the
+    last D). real: real coefficients (h given for s = j w, w > 0). Returns (c, D's coefficients
+    from the highest power), both in s/W_UNIT."""
+    x, h = np.asarray(s) / W_UNIT, np.asarray(h, dtype=complex)
+    if x.shape != h.shape or x.size < 2 * (len(numerator) + order) or np.any(h == 0):
+        raise MeasureError("a rational fit needs more points than unknowns, and a response without zeros on them")
+    last = np.ones_like(x)
+    for _ in range(iterations):
+        basis = np.column_stack([term(x) for term in numerator] + [-h * x**k for k in range(order - 1, -1, -1)])
+        weight = 1 / (np.abs(h) * np.abs(last))
+        a, b = basis * weight[:, None], h * x**order * weight
+        if real:
+            a, b = np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag])
+        solution, _, rank, _ = np.linalg.lstsq(a, b, rcond=None)
+        if rank < a.shape[1]:
+            raise MeasureError("a rational fit is singular")
+        d = np.concatenate([[1.0], solution[len(numerator):]])
+        last = np.polyval(d, x)
+    return solution[:len(numerator)], d
+
+
+def rail_section(f, h):
+    """The coupling and the biquad of one rail from its transfer h at f (Hz): h ~ s/(s + w_c) *
+    (n2 s^2 + n1 s + n0)/(s^2 + (w_0/q) s + w_0^2), least squares over CHAIN_BAND. Returns
+    {wc, w0, q, n0, n1, n2} (SI)."""
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
+    band = (f >= CHAIN_BAND[0]) & (f <= CHAIN_BAND[1])
+    c, d = rational_fit(2j * math.pi * f[band], h[band], [lambda x: x**3, lambda x: x**2, lambda x: x], 3, True)
+    roots = np.roots(d)
+    first = int(np.argmin(np.abs(roots.imag)))
+    real = roots[first]
+    pair = [root for n, root in enumerate(roots) if n != first and abs(root.imag) > 0]
+    if not (abs(real.imag) < 1e-9 * abs(real) and real.real < 0) or len(pair) != 2 or max(p.real for p in pair) >= 0:
+        raise MeasureError(f"the biquad's fit has poles {roots * W_UNIT / (2 * math.pi)} Hz, not the coupling's real "
+                           "pole and a stable complex pair")
+    w0 = abs(pair[0]) * W_UNIT
+    a1 = -2 * pair[0].real * W_UNIT
+    return {"wc": -real.real * W_UNIT, "w0": w0, "q": w0 / a1,
+            "n0": c[2] * W_UNIT**2, "n1": c[1] * W_UNIT, "n2": c[0]}
+
+
+def rail_response(section, s):
+    """A rail section's transfer at s (rad/s, complex)."""
+    s = np.asarray(s, dtype=complex)
+    return (s / (s + section["wc"]) * (section["n2"] * s**2 + section["n1"] * s + section["n0"])
+            / (s**2 + section["w0"] / section["q"] * s + section["w0"]**2))
+
+
+def complex_filter(s, a, sections=PPF_SECTIONS):
+    """A complex-coefficient filter k prod_n (s - z_n)/(s - p_n) fitted to a at s (both signs of
+    w) by least squares over the relative error. Returns (k, zeros, poles), rad/s; the poles are
+    sorted by magnitude and each zero paired with the nearest unpaired pole in that order."""
+    c, d = rational_fit(s, a, [(lambda k: lambda x: x**k)(k) for k in range(sections, -1, -1)], sections, False)
+    poles = np.roots(d) * W_UNIT
+    zeros = list(np.roots(c) * W_UNIT)
+    if np.any(poles.real >= 0):
+        raise MeasureError(f"the filter's fit has a pole off the left half-plane: {poles / (2 * math.pi)} Hz")
+    poles = poles[np.argsort(np.abs(poles))]
+    paired = []
+    for pole in poles:
+        zero = min(zeros, key=lambda z: abs(z - pole))
+        zeros.remove(zero)
+        paired.append(zero)
+    return complex(c[0]), np.array(paired), poles
+
+
+def complex_response(k, zeros, poles, s):
+    """k prod_n (s - z_n)/(s - p_n) at s (rad/s)."""
+    s = np.asarray(s, dtype=complex)
+    out = k * np.ones_like(s)
+    for zero, pole in zip(zeros, poles):
+        out = out * (s - zero) / (s - pole)
+    return out
+
+
+def sequences(x_i, x_q):
+    """The +w and -w parts of the complex signal x_i + j x_q from the pairs' phasors at w."""
+    return (np.asarray(x_i) + 1j * np.asarray(x_q)) / 2, np.conj(np.asarray(x_i) - 1j * np.asarray(x_q)) / 2
+
+
+def chain_sections(plus, minus):
+    """The model's chain from bench/model_chain.sp's two files (+IF and -IF sequences). Returns
+    (table, figures): the rail sections from the biquads' open copies (I and Q), the buffers'
+    gains (|output over gate| averaged over BUF_BAND), and the filter as a complex filter from
+    the chain's own filter outputs referred to the rails' mean section, so that the product of the
+    sections is the bench's chain: A(+w) from the +IF run, A(-w) from the -IF run."""
+    f, p = chain_ac(plus)
+    f_m, m = chain_ac(minus)
+    if f.shape != f_m.shape or np.any(f != f_m):
+        raise MeasureError("bench/model_chain.sp's two sequences are on different frequencies")
+    s = 2j * math.pi * f
+    rails = [rail_section(f, p["ri"] / p["ii"]), rail_section(f, p["rq"] / p["iq"])]
+    mean = (rail_response(rails[0], s) + rail_response(rails[1], s)) / 2
+    in_p, _ = sequences(p["ii"], p["iq"])
+    _, in_m = sequences(m["ii"], m["iq"])
+    out_p, _ = sequences(p["fi"], p["fq"])
+    _, out_m = sequences(m["fi"], m["fq"])
+    band = (f >= CHAIN_BAND[0]) & (f <= CHAIN_BAND[1])
+    a_plus = out_p / (mean * in_p)
+    a_minus = out_m / (np.conj(mean) * in_m)
+    k, zeros, poles = complex_filter(np.concatenate([-s[band][::-1], s[band]]),
+                                     np.concatenate([a_minus[band][::-1], a_plus[band]]))
+    buf = (f >= BUF_BAND[0]) & (f <= BUF_BAND[1])
+    if not np.any(buf):
+        raise MeasureError("bench/model_chain.sp has no point in the buffers' band")
+    gains = [float(np.mean(np.abs(p["oi"][buf] / p["fi"][buf]))), float(np.mean(np.abs(p["oq"][buf] / p["fq"][buf])))]
+    table = []
+    for rail, name in zip(rails, "iq"):
+        table += [(f"cc_wc_{name}", rail["wc"]), (f"bq_w0_{name}", rail["w0"]), (f"bq_q_{name}", rail["q"]),
+                  (f"bq_n0_{name}", rail["n0"]), (f"bq_n1_{name}", rail["n1"]), (f"bq_n2_{name}", rail["n2"])]
+    table += [("buf_g_i", gains[0]), ("buf_g_q", gains[1]), ("ppf_k_re", k.real), ("ppf_k_im", k.imag)]
+    for n, (zero, pole) in enumerate(zip(zeros, poles), 1):
+        table += [(f"ppf_p{n}_re", pole.real), (f"ppf_p{n}_im", pole.imag), (f"ppf_z{n}_re", zero.real),
+                  (f"ppf_z{n}_im", zero.imag)]
+    # the sections' product against the bench's chain output at +-2 MHz (I output, and Q), a check
+    two = np.argmin(np.abs(f - gainfit.F_IF))
+    s2 = s[two]
+    gain = (gains[0] + gains[1]) / 2
+    model = [mean[two] * complex_response(k, zeros, poles, s2) * gain,
+             np.conj(mean[two]) * complex_response(k, zeros, poles, -s2) * gain]
+    bench = [sequences(p["oi"], p["oq"])[0][two] / in_p[two], sequences(m["oi"], m["oq"])[1][two] / in_m[two]]
+    figures = {"f_hz": float(f[two]), "rails": rails, "gains": gains, "k": k, "zeros": zeros, "poles": poles,
+               "model_db": [20 * math.log10(abs(x)) for x in model], "bench_db": [20 * math.log10(abs(x)) for x in bench],
+               "buf_deg": float(np.degrees(np.angle(p["oi"][two] / p["fi"][two])))}
+    return table, figures

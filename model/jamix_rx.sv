@@ -4,6 +4,14 @@
 //   mixer          x = c_m d;  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
 //   load           C dv/dt = -(g_L(code) - j g_c) v - (k_L - j k_c)(Re(v)^3 + j Im(v)^3) + i
 //   outputs        out_i + j out_q = 2 v
+// if_chain, on the load's outputs u (out_i on the I rail, out_q on the Q rail):
+//   coupling       each rail  H_c = s/(s + w_c)
+//   if_biquad      each rail  H_b = (n2 s^2 + n1 s + n0)/(s^2 + (w_0/q) s + w_0^2), into its own output
+//                  resistors (open-circuit voltage)
+//   ppf            on b = b_i + j b_q  A(s) = k prod_n (s - z_n)/(s - p_n), n = 1..4: the biquads'
+//                  output impedance into the filter's three stages, a complex-coefficient filter
+//                  (its -IF side as the bench gives it)
+//   if_buf         if_i = g_i Re(A b),  if_q = g_q Im(A b)
 // a is the incident wave at rf_in (EMF/2, V peak); v the pairs' differential-mode node voltage
 // (half the pair's difference) and i the differential-mode current into them, as cp_ac reads
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
@@ -16,7 +24,9 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     input  real        a_re,
     input  real        a_im,
     output real        out_i,
-    output real        out_q
+    output real        out_q,
+    output real        if_i,
+    output real        if_q
 );
     real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im;
     real gl [0:15];
@@ -32,12 +42,54 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     real h, s_re, s_im, m, w_re, w_im, u_re, u_im, q_re, q_im;
     integer k;
 
+    // if_chain: per rail (0 I, 1 Q) the coupling's state xc, the biquad's complex state xb; the
+    // filter's section states xf; each section's e^(p h) and (e^(p h) - 1)/p over a step
+    real cc_wc [0:1];
+    real bq_w0 [0:1];
+    real bq_q [0:1];
+    real bq_n0 [0:1];
+    real bq_n1 [0:1];
+    real bq_n2 [0:1];
+    real buf_g [0:1];
+    real pf_k_re, pf_k_im;
+    real pf_p_re [1:4];
+    real pf_p_im [1:4];
+    real pf_z_re [1:4];
+    real pf_z_im [1:4];
+    real xc [0:1];
+    real xb_re [0:1];
+    real xb_im [0:1];
+    real xf_re [1:4];
+    real xf_im [1:4];
+    real ec [0:1];
+    real bp_re [0:1];
+    real bp_im [0:1];
+    real br_re [0:1];
+    real br_im [0:1];
+    real be_re [0:1];
+    real be_im [0:1];
+    real bf_re [0:1];
+    real bf_im [0:1];
+    real fe_re [1:4];
+    real fe_im [1:4];
+    real ff_re [1:4];
+    real ff_im [1:4];
+    real cu [0:1];
+    real cy [0:1];
+    real cb [0:1];
+    real cw_re [0:4];
+    real cw_im [0:4];
+    real cd_re, cd_im, ca_re, ca_im;
+    integer r, n;
+
     initial begin
         read_params();
         v_re = v0i[code];
         v_im = v0q[code];
         out_i = 2.0 * v_re;
         out_q = 2.0 * v_im;
+        chain_setup();
+        chain_rest();
     end
 
     always #(STEP_NS) begin
@@ -77,7 +129,121 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         end
         out_i = 2.0 * v_re;
         out_q = 2.0 * v_im;
+        if (!run)
+            chain_rest();
+        else
+            chain_step();
     end
+
+    // if_chain: the outputs at this step from the states and the load's outputs u, then the states
+    // over the step, each section driven by its input held (exact, as the load's pole)
+    task automatic chain_step;
+        begin
+            cu[0] = out_i;
+            cu[1] = out_q;
+            for (r = 0; r < 2; r = r + 1) begin
+                // coupling: x' = w_c (u - x), y = u - x
+                cy[r] = cu[r] - xc[r];
+                // biquad: n2 y + 2 Re(x_b), x_b' = p x_b + r_b y (its pole pair p, p*)
+                cb[r] = bq_n2[r] * cy[r] + 2.0 * xb_re[r];
+            end
+            // ppf: w_n = w_(n-1) + x_n, x_n' = p_n x_n + (p_n - z_n) w_(n-1); out k w_4
+            cw_re[0] = cb[0];
+            cw_im[0] = cb[1];
+            for (n = 1; n <= 4; n = n + 1) begin
+                cw_re[n] = cw_re[n - 1] + xf_re[n];
+                cw_im[n] = cw_im[n - 1] + xf_im[n];
+            end
+            ca_re = pf_k_re * cw_re[4] - pf_k_im * cw_im[4];
+            ca_im = pf_k_re * cw_im[4] + pf_k_im * cw_re[4];
+            // buffers
+            if_i = buf_g[0] * ca_re;
+            if_q = buf_g[1] * ca_im;
+            // the states over the step
+            for (r = 0; r < 2; r = r + 1) begin
+                xc[r] = ec[r] * xc[r] + (1.0 - ec[r]) * cu[r];
+                cd_re = be_re[r] * xb_re[r] - be_im[r] * xb_im[r] + bf_re[r] * cy[r];
+                cd_im = be_re[r] * xb_im[r] + be_im[r] * xb_re[r] + bf_im[r] * cy[r];
+                xb_re[r] = cd_re;
+                xb_im[r] = cd_im;
+            end
+            for (n = 1; n <= 4; n = n + 1) begin
+                cd_re = fe_re[n] * xf_re[n] - fe_im[n] * xf_im[n] + ff_re[n] * cw_re[n - 1] - ff_im[n] * cw_im[n - 1];
+                cd_im = fe_re[n] * xf_im[n] + fe_im[n] * xf_re[n] + ff_re[n] * cw_im[n - 1] + ff_im[n] * cw_re[n - 1];
+                xf_re[n] = cd_re;
+                xf_im[n] = cd_im;
+            end
+        end
+    endtask
+
+    // if_chain at rest on the load's outputs: the coupling holds them, nothing passes
+    task automatic chain_rest;
+        begin
+            xc[0] = out_i;
+            xc[1] = out_q;
+            for (r = 0; r < 2; r = r + 1) begin
+                xb_re[r] = 0.0;
+                xb_im[r] = 0.0;
+            end
+            for (n = 1; n <= 4; n = n + 1) begin
+                xf_re[n] = 0.0;
+                xf_im[n] = 0.0;
+            end
+            if_i = 0.0;
+            if_q = 0.0;
+        end
+    endtask
+
+    // if_chain's step constants: e^(p h) and (e^(p h) - 1)/p of each section, with its drive's
+    // weight folded in (the biquad's residue r_b, the filter's p_n - z_n)
+    task automatic chain_setup;
+        real h, a1, a0, im, m, w_re, w_im, u_re, u_im, d, g_re, g_im;
+        begin
+            h = STEP_NS * 1e-9;
+            for (r = 0; r < 2; r = r + 1) begin
+                if (!(cc_wc[r] > 0.0 && bq_w0[r] > 0.0 && bq_q[r] > 0.5)) begin
+                    $display("model: error: the chain's rail %0d needs w_c > 0, w_0 > 0 and q > 0.5", r);
+                    $fatal(1);
+                end
+                ec[r] = $exp(-cc_wc[r] * h);
+                // the pole pair of s^2 + (w_0/q) s + w_0^2, and the residue at p of
+                // ((n1 - n2 a1) s + (n0 - n2 a0))/(s^2 + a1 s + a0)
+                a1 = bq_w0[r] / bq_q[r];
+                a0 = bq_w0[r] * bq_w0[r];
+                im = $sqrt(a0 - 0.25 * a1 * a1);
+                bp_re[r] = -0.5 * a1;
+                bp_im[r] = im;
+                br_re[r] = (bq_n1[r] - bq_n2[r] * a1) / 2.0;
+                br_im[r] = -((bq_n1[r] - bq_n2[r] * a1) * bp_re[r] + (bq_n0[r] - bq_n2[r] * a0)) / (2.0 * im);
+                m = $exp(bp_re[r] * h);
+                be_re[r] = m * $cos(bp_im[r] * h);
+                be_im[r] = m * $sin(bp_im[r] * h);
+                d = bp_re[r] * bp_re[r] + bp_im[r] * bp_im[r];
+                u_re = ((be_re[r] - 1.0) * bp_re[r] + be_im[r] * bp_im[r]) / d;
+                u_im = (be_im[r] * bp_re[r] - (be_re[r] - 1.0) * bp_im[r]) / d;
+                bf_re[r] = u_re * br_re[r] - u_im * br_im[r];
+                bf_im[r] = u_re * br_im[r] + u_im * br_re[r];
+            end
+            for (n = 1; n <= 4; n = n + 1) begin
+                if (!(pf_p_re[n] < 0.0)) begin
+                    $display("model: error: the filter's pole %0d is not in the left half-plane", n);
+                    $fatal(1);
+                end
+                m = $exp(pf_p_re[n] * h);
+                w_re = m * $cos(pf_p_im[n] * h);
+                w_im = m * $sin(pf_p_im[n] * h);
+                fe_re[n] = w_re;
+                fe_im[n] = w_im;
+                d = pf_p_re[n] * pf_p_re[n] + pf_p_im[n] * pf_p_im[n];
+                u_re = ((w_re - 1.0) * pf_p_re[n] + w_im * pf_p_im[n]) / d;
+                u_im = (w_im * pf_p_re[n] - (w_re - 1.0) * pf_p_im[n]) / d;
+                g_re = pf_p_re[n] - pf_z_re[n];
+                g_im = pf_p_im[n] - pf_z_im[n];
+                ff_re[n] = u_re * g_re - u_im * g_im;
+                ff_im[n] = u_re * g_im + u_im * g_re;
+            end
+        end
+    endtask
 
     // the parameter file: every name exactly once; lines that start with # are comments
     task automatic read_params;
@@ -86,7 +252,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         reg [8*256-1:0] line;
         reg [8*24-1:0] name, key;
         real value;
-        reg [0:10 + 7 * 16 - 1] seen;
+        reg [0:10 + 7 * 16 + 32 - 1] seen;
         begin
             seen = '0;
             if (!$value$plusargs("jamix_params=%s", path)) begin
@@ -114,8 +280,30 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                         "t":     begin t = value;     slot = 7; end
                         "i0_re": begin i0_re = value; slot = 8; end
                         "i0_im": begin i0_im = value; slot = 9; end
+                        "cc_wc_i":   begin cc_wc[0] = value; slot = 122; end
+                        "cc_wc_q":   begin cc_wc[1] = value; slot = 123; end
+                        "bq_w0_i":   begin bq_w0[0] = value; slot = 124; end
+                        "bq_w0_q":   begin bq_w0[1] = value; slot = 125; end
+                        "bq_q_i":    begin bq_q[0] = value;  slot = 126; end
+                        "bq_q_q":    begin bq_q[1] = value;  slot = 127; end
+                        "bq_n0_i":   begin bq_n0[0] = value; slot = 128; end
+                        "bq_n0_q":   begin bq_n0[1] = value; slot = 129; end
+                        "bq_n1_i":   begin bq_n1[0] = value; slot = 130; end
+                        "bq_n1_q":   begin bq_n1[1] = value; slot = 131; end
+                        "bq_n2_i":   begin bq_n2[0] = value; slot = 132; end
+                        "bq_n2_q":   begin bq_n2[1] = value; slot = 133; end
+                        "buf_g_i":   begin buf_g[0] = value; slot = 134; end
+                        "buf_g_q":   begin buf_g[1] = value; slot = 135; end
+                        "ppf_k_re":  begin pf_k_re = value;  slot = 136; end
+                        "ppf_k_im":  begin pf_k_im = value;  slot = 137; end
                         default: ;
                     endcase
+                    for (c = 1; c <= 4; c = c + 1) begin
+                        $sformat(key, "ppf_p%0d_re", c); if (name == key) begin pf_p_re[c] = value; slot = 134 + 4 * c; end
+                        $sformat(key, "ppf_p%0d_im", c); if (name == key) begin pf_p_im[c] = value; slot = 135 + 4 * c; end
+                        $sformat(key, "ppf_z%0d_re", c); if (name == key) begin pf_z_re[c] = value; slot = 136 + 4 * c; end
+                        $sformat(key, "ppf_z%0d_im", c); if (name == key) begin pf_z_im[c] = value; slot = 137 + 4 * c; end
+                    end
                     for (c = 0; c < 16; c = c + 1) begin
                         $sformat(key, "gl_%0d", c);  if (name == key) begin gl[c] = value;  slot = 10 + c; end
                         $sformat(key, "gc_%0d", c);  if (name == key) begin gc[c] = value;  slot = 26 + c; end

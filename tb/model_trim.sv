@@ -10,12 +10,13 @@ module model_trim;
     reg clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp_valid = 1'b0, cmp = 1'b0, run = 1'b0;
     wire [3:0] code;
     wire req, busy, done, valid;
-    real amp, f_if, a_re, a_im, out_i, out_q, gain, gain_i, gain_q;
+    real amp, f_if, a_re, a_im, out_i, out_q, if_i, if_q, gain, gain_i, gain_q;
     integer clocks;
 
     trim_sar engine (.clk(clk), .rst_n(rst_n), .start(start), .cmp_valid(cmp_valid), .cmp(cmp),
                      .code(code), .req(req), .busy(busy), .done(done));
-    jamix_rx_model #(.STEP_NS(STEP_NS)) dut (.code(code), .run(run), .a_re(a_re), .a_im(a_im), .out_i(out_i), .out_q(out_q));
+    jamix_rx_model #(.STEP_NS(STEP_NS)) dut (.code(code), .run(run), .a_re(a_re), .a_im(a_im), .out_i(out_i), .out_q(out_q),
+                                             .if_i(if_i), .if_q(if_q));
     rf_tone #(.STEP_NS(STEP_NS)) tone (.run(run), .amp(amp), .f_hz(f_if), .a_re(a_re), .a_im(a_im));
     gain_meter #(.STEP_NS(STEP_NS)) meter (.run(run), .amp(amp), .out_i(out_i), .out_q(out_q),
                                            .gain_db(gain), .gain_i_db(gain_i), .gain_q_db(gain_q), .valid(valid));

@@ -27,11 +27,11 @@ module sar_tb;
   wire [3:0]  model_code = cal ? cal_code : code;
   real        amp = 1e-3;            // incident wave, -50 dBm available
   real        f_if = 2e6;
-  real        a_re, a_im, out_i, out_q, gain_db, gain_i_db, gain_q_db;
+  real        a_re, a_im, out_i, out_q, if_i, if_q, gain_db, gain_i_db, gain_q_db;
   wire        g_valid;
 
   jamix_rx_model model (.code(model_code), .run(run), .a_re(a_re), .a_im(a_im),
-                        .out_i(out_i), .out_q(out_q));
+                        .out_i(out_i), .out_q(out_q), .if_i(if_i), .if_q(if_q));
   rf_tone tone (.run(run), .amp(amp), .f_hz(f_if), .a_re(a_re), .a_im(a_im));
   gain_meter meter (.run(run), .amp(amp), .out_i(out_i), .out_q(out_q), .gain_db(gain_db),
                     .gain_i_db(gain_i_db), .gain_q_db(gain_q_db), .valid(g_valid));

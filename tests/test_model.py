@@ -1,10 +1,14 @@
 """model/jamix_rx.sv in Icarus, known answers (DR9): with a known pole and a known LNA cubic, the
 +2 MHz line of tones at LO+12 and LO+22 MHz equals (3/4) g3 a1^2 a2 times the +2 MHz transfer
 within 0.1 dB, tones in both orders and of unequal amplitude; iip3 fails with g3 set to zero; the
-linear gain and the image follow the complex pole; a bad parameter file stops the model."""
+linear gain and the image follow the complex pole; a bad parameter file stops the model. The IF
+chain: a known coupling and biquad give their gain and phase at 2 MHz, a known complex filter its
++IF against -IF response; the chain's fits recover known sections."""
 
 import cmath
 import math
+
+import numpy as np
 import tempfile
 import unittest
 from pathlib import Path
@@ -15,15 +19,36 @@ from analysis.waves import MeasureError
 G1, G3, CM = 10e-3, -0.3, 0.2
 GL, GC, C = 0.4e-3, 0.36e-3, 28.8e-12
 F3 = 2e6
+TWO_PI = 2 * math.pi
+# a known chain: coupling at 1 kHz, a low-pass biquad at 2.4 MHz (q 0.87, gain 10), buffers 0.8,
+# and a filter that passes all (each section's zero on its pole)
+RAIL = {"wc": TWO_PI * 1e3, "w0": TWO_PI * 2.4e6, "q": 0.87, "n0": 10 * (TWO_PI * 2.4e6) ** 2, "n1": 0.0, "n2": 0.0}
+FLAT = (1 + 0j, [complex(-TWO_PI * 1e6 * n, 0) for n in range(1, 5)], [complex(-TWO_PI * 1e6 * n, 0) for n in range(1, 5)])
 
 
-def params(folder, g3=G3, gl=GL, kl=0.0, v0=0.0, e=0.0, t=0.0):
+def chain_table(rails=(RAIL, RAIL), ppf=FLAT, gains=(0.8, 0.8)):
+    """The chain's part of a parameter table: rail sections, buffers' gains, the filter as
+    (k, zeros, poles)."""
+    table = []
+    for rail, name in zip(rails, "iq"):
+        table += [(f"cc_wc_{name}", rail["wc"]), (f"bq_w0_{name}", rail["w0"]), (f"bq_q_{name}", rail["q"]),
+                  (f"bq_n0_{name}", rail["n0"]), (f"bq_n1_{name}", rail["n1"]), (f"bq_n2_{name}", rail["n2"])]
+    k, zeros, poles = ppf
+    table += [("buf_g_i", gains[0]), ("buf_g_q", gains[1]), ("ppf_k_re", k.real), ("ppf_k_im", k.imag)]
+    for n, (zero, pole) in enumerate(zip(zeros, poles), 1):
+        table += [(f"ppf_p{n}_re", pole.real), (f"ppf_p{n}_im", pole.imag), (f"ppf_z{n}_re", zero.real),
+                  (f"ppf_z{n}_im", zero.imag)]
+    return table
+
+
+def params(folder, g3=G3, gl=GL, kl=0.0, v0=0.0, e=0.0, t=0.0, chain=None):
     """A parameter file of a known model: every code alike."""
     table = [("g1_re", G1), ("g1_im", 0.0), ("g3_re", g3), ("g3_im", 0.0), ("cm_re", CM), ("cm_im", 0.0),
              ("e", e), ("t", t), ("i0_re", 0.0), ("i0_im", 0.0)]
     for code in range(16):
         table += [(f"gl_{code}", gl), (f"gc_{code}", GC), (f"c_{code}", C), (f"kl_{code}", kl), (f"kc_{code}", 0.0),
                   (f"v0i_{code}", v0), (f"v0q_{code}", 0.0)]
+    table += chain if chain is not None else chain_table()
     path = Path(folder) / "known.params"
     model_char.write_params(path, table, "known-answer model for tests/test_model.py")
     return path
@@ -96,6 +121,63 @@ class Known(unittest.TestCase):
         moved = model.gains(self.runner, params(self.work, v0=5e-3), 2e-3)[8][0]
         self.assertGreater(abs(moved - base), 0.1)
 
+    def chain_lines(self, path, f, name):
+        """The +-f steady lines of the load's outputs and the chain's, for a tone at LO + f (f
+        signed): (load I, load Q, chain I, chain Q) phasors at |f|."""
+        end = model.CHAIN_STEADY[1] * 1e9 + 1
+        model.run_model(self.runner, path, 8, 8, end, [(f, 1e-3)], name)
+        load = model._waves(self.work / "sv" / f"{name}.dat")
+        chain = model.chain_runs(self.runner, name)
+        li, lq = model.steady(load, 8, (abs(f),), *model.CHAIN_STEADY)
+        ci, cq = model.steady(chain, 8, (abs(f),), *model.CHAIN_STEADY)
+        return li[abs(f)], lq[abs(f)], ci[abs(f)], cq[abs(f)]
+
+    def test_chain_section_gain_and_phase(self):
+        # a known coupling and biquad on each rail, the filter flat: the chain's I output over the
+        # load's I output at 2 MHz is the section's transfer times the buffer's gain
+        path = params(self.work)
+        li, lq, ci, cq = self.chain_lines(path, F3, "section")
+        expected = model_char.rail_response(RAIL, 2j * math.pi * F3) * 0.8
+        for load, chain in ((li, ci), (lq, cq)):
+            self.assertAlmostEqual(20 * math.log10(abs(chain / load) / abs(expected)), 0.0, delta=0.01)
+            self.assertAlmostEqual(math.degrees(cmath.phase(chain / load / expected)), 0.0, delta=0.1)
+        # 2 MHz near the biquad's 2.4 MHz: a phase far from 0 and 180 deg, so the check has teeth
+        self.assertGreater(abs(math.degrees(cmath.phase(expected))), 30)
+
+    def test_chain_complex_filter_both_sides(self):
+        # one ideal RC-CR stage, tau at 1 MHz: -j (s - z)/(s - p), z = -j/tau, p = -1/tau, three
+        # flat sections; its +IF over -IF at 2 MHz is (1 + w tau)/|1 - w tau| = 3
+        w = TWO_PI * 1e6
+        ppf = (-1j, [complex(0, -w)] + FLAT[1][1:], [complex(-w, 0)] + FLAT[2][1:])
+        path = params(self.work, chain=chain_table(ppf=ppf))
+        rail = model_char.rail_response(RAIL, 2j * math.pi * F3)
+        got = {}
+        for sign in (1, -1):
+            li, lq, ci, cq = self.chain_lines(path, sign * F3, f"stage{sign}")
+            plus_in, minus_in = model_char.sequences(li, lq)
+            plus_out, minus_out = model_char.sequences(ci, cq)
+            got[sign] = plus_out / plus_in if sign > 0 else minus_out / minus_in
+        for sign in (1, -1):
+            s = 2j * math.pi * F3 * sign
+            expected = model_char.complex_response(*ppf, s) * (rail if sign > 0 else rail.conjugate()) * 0.8
+            self.assertAlmostEqual(20 * math.log10(abs(got[sign] / expected)), 0.0, delta=0.02, msg=f"side {sign}")
+        self.assertAlmostEqual(20 * math.log10(abs(got[1] / got[-1])), 20 * math.log10(3), delta=0.02)
+
+    def test_chain_irr_of_the_ideal_stage(self):
+        # the chain's image rejection: the load's own times the stage's 9.54 dB
+        w = TWO_PI * 1e6
+        ppf = (-1j, [complex(0, -w)] + FLAT[1][1:], [complex(-w, 0)] + FLAT[2][1:])
+        flat = params(self.work, chain=chain_table())
+        load_irr = model.chain_irr(self.runner, flat, 8, 2e-3)
+        staged = model.chain_irr(self.runner, params(self.work, chain=chain_table(ppf=ppf)), 8, 2e-3)
+        self.assertAlmostEqual(staged - load_irr, 20 * math.log10(3), delta=0.05)
+
+    def test_bad_chain_parameters_fail(self):
+        for name, rail in (("real poles", dict(RAIL, q=0.4)), ("no coupling", dict(RAIL, wc=0.0))):
+            path = params(self.work, chain=chain_table(rails=(RAIL, rail)))
+            with self.assertRaisesRegex(MeasureError, "failed", msg=name):
+                model.run_model(self.runner, path, 8, 8, 10, [(2e6, 1e-3)], f"bad_chain_{name.replace(' ', '_')}")
+
     def test_bad_parameter_files_fail(self):
         good = params(self.work).read_text()
         for name, text in (("missing", good.replace("gl_3 ", "# gl_3 ")), ("repeated", good + "gl_3 1e-4\n"),
@@ -145,6 +227,53 @@ class Characterise(unittest.TestCase):
         self.assertAlmostEqual(complex(table["cm_re"], table["cm_im"]) * -10e-3, 2e-3)
         self.assertAlmostEqual(table["t"], 0.02)
         self.assertEqual(len(table), 10 + 7 * 16)
+
+
+class ChainFit(unittest.TestCase):
+    def test_rail_section_recovered(self):
+        f = np.logspace(4, 8, 81)
+        rail = {"wc": TWO_PI * 160e3, "w0": TWO_PI * 2.39e6, "q": 0.866, "n0": -2.7e15, "n1": -2.3e7, "n2": 8e-3}
+        got = model_char.rail_section(f, model_char.rail_response(rail, 2j * math.pi * f))
+        for key, value in rail.items():
+            self.assertAlmostEqual(got[key] / value, 1.0, delta=1e-6, msg=key)
+
+    def test_rail_section_without_a_pole_pair_fails(self):
+        f = np.logspace(4, 8, 81)
+        s = 2j * math.pi * f
+        # two real poles (q 0.4): no biquad section
+        h = s / (s + TWO_PI * 160e3) * 1e14 / ((s + TWO_PI * 1e6) * (s + TWO_PI * 5e6))
+        with self.assertRaisesRegex(MeasureError, "complex pair"):
+            model_char.rail_section(f, h)
+
+    def test_complex_filter_recovered(self):
+        w = TWO_PI * 1e6
+        zeros = [complex(0, -0.8 * w), complex(0, -1.79 * w), complex(-4.0 * w, 0), complex(0, -4.0 * w)]
+        poles = [complex(-0.235 * w, 0), complex(-1.22 * w, 0), complex(-4.65 * w, -1.9 * w), complex(-4.65 * w, 1.9 * w)]
+        k = 0.3157j
+        f = np.logspace(4, np.log10(30e6), 60)
+        s = np.concatenate([-2j * math.pi * f[::-1], 2j * math.pi * f])
+        got_k, got_zeros, got_poles = model_char.complex_filter(s, model_char.complex_response(k, zeros, poles, s))
+        self.assertAlmostEqual(abs(got_k - k) / abs(k), 0, delta=1e-6)
+        self.assertEqual(len(got_poles), 4)
+        for want in poles:
+            self.assertAlmostEqual(min(abs(p - want) for p in got_poles) / w, 0, delta=1e-6)
+        for want in zeros:
+            self.assertAlmostEqual(min(abs(z - want) for z in got_zeros) / w, 0, delta=1e-6)
+        # the response itself, +IF against -IF at 2 MHz
+        two = 2j * math.pi * 2e6
+        ratio = abs(model_char.complex_response(got_k, got_zeros, got_poles, two)
+                    / model_char.complex_response(got_k, got_zeros, got_poles, -two))
+        want = abs(model_char.complex_response(k, zeros, poles, two) / model_char.complex_response(k, zeros, poles, -two))
+        self.assertAlmostEqual(20 * math.log10(ratio / want), 0, delta=1e-6)
+
+    def test_sequences(self):
+        # I = cos, Q = sin: all +w; I = cos, Q = -sin: all -w
+        plus, minus = model_char.sequences(1.0, -1j)
+        self.assertAlmostEqual(abs(plus - 1), 0)
+        self.assertAlmostEqual(abs(minus), 0)
+        plus, minus = model_char.sequences(1.0, 1j)
+        self.assertAlmostEqual(abs(plus), 0)
+        self.assertAlmostEqual(abs(minus - 1), 0)
 
 
 if __name__ == "__main__":
