@@ -17,7 +17,8 @@
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
 // Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
 // (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
-// state (v0i + j v0q at the code); run's rising edge is the stack's t = 0.
+// state (v0i + j v0q at the code) and the chain at rest on it (each coupling charged to its
+// rail, nothing passed); run's rising edge is the stack's t = 0.
 module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     input  wire  [3:0] code,
     input  wire        run,
