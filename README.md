@@ -226,6 +226,35 @@ extracted core with its outputs held (model_rf: the RF-to-IF transfer g1 c_m and
 output admittance, folded into the pole; model_im3: the IM3 line of the row's two tones). No
 parameter is typed in.
 
+The model also carries the IF chain after the load (`if_i`, `if_q`, the chain's differential
+outputs): on each rail the coupling s/(s + w_c) and the biquad (n2 s^2 + n1 s + n0)/(s^2 +
+(w_0/q) s + w_0^2) as it drives its own output resistors, the polyphase filter as a
+complex-coefficient filter k prod (s - z_n)/(s - p_n) on b_i + j b_q (four first-order sections:
+the biquads' output impedance into the filter's three stages; its -IF side from the bench), and
+each buffer's gain. Every section is updated exactly over a step for a held drive, as the load's
+pole, and the chain starts at rest on the load's t = 0 state. The parameters come from
+`bench/model_chain.sp` at the run's corner and seed (about 1.5 s of ngspice; 2.4 s with the
+mismatch models): the chain alone with bias_gen, its inputs from ideal sources in either sequence,
+the stack's next stage on its outputs, and an open copy of each biquad for its own section;
+`analysis/model_char.py` fits them by least squares over the relative error (10 kHz to 30 MHz),
+so that the sections' product is the bench's chain within 0.05 dB at +-2 MHz at the three
+corners. The model bench prints chain_irr_db (the image rejection at the chain's outputs at the
+landing code, 5 to 8 us, after the coupling's 1 us has settled) at every corner and sample, and
+at each corner its gain at the chain's outputs at code 8 beside one stack run with the chain
+(rx_function's deck and post): the row model_chain holds the difference to 1 dB.
+
+| corner | model at the chain's output, code 8 (I / Q) | stack with the chain (I / Q) | model_chain_err_db | chain_irr_db (landing code) |
+|---|---|---|---|---|
+| tt | 33.78 / 32.70 dB | 34.11 / 32.99 dB | 0.29 dB | 44.67 dB (code 3) |
+| ss_cold | 34.22 / 32.56 dB | 34.44 / 32.79 dB | 0.23 dB | 43.24 dB (code 5) |
+| ff_hot | 31.60 / 32.05 dB | 31.66 / 32.06 dB | 0.06 dB | 41.74 dB (code 1) |
+
+(`signoff sim signoff/jamix.toml model --corner C --samples 0 -j 1` on commit 12a2917.) A
+mismatch sample at tt (seed 7, the command run by hand) gives chain_irr_db 36.19 dB at its code
+4: the rails' biquads and buffers differ and the load's I/Q error passes the filter. The filter's
+own mismatch enters only through its complex transfer (what the bench's two sequences give); its
+I/Q-asymmetric part is left out. The chain's noise is not in the model.
+
 The trim bench runs those benches, runs `rtl/trim_sar.sv` on the model with a prompt tester, and
 confirms the chosen code with one stack run on transistors (the front end alone). In the README
 run:
@@ -447,7 +476,7 @@ wire loads.
 | `startup` | 100 ns supply ramp in a 2 us run, LO running, after an operating point at full supply; `analysis/startup_post.py` | extracted | startup, startup_cm_split, bias_start |
 | `bias_wake` | bias_gen and the load released from the multiplier's held dead state (pb at vdd, nb and ncg at vss), the tails' bias after 2 us against the operating point | none (bias and load alone) | bias_wake |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
-| `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code; 30 samples | extracted (mixer_in: schematic) | iip3, irr |
+| `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code, the image at the chain's output (model_chain's sections), and one stack run with the chain at code 8; 30 samples | extracted (mixer_in: schematic) | iip3, irr, irr_corners, model_chain |
 | `sar` | command (`tb/sar.sh`): the engine around the model, every DR7 and R2-2 case on two parameter sets, and the Icarus reset test | RTL | sar_bench, sar_reset |
 | `flow` | command (`flow/run.sh`): the kit's stock OpenROAD flow on trim_sar, then each of its slow and fast corners alone in OpenSTA with a 5 % derate | routed layout | flow_route, flow_setup, flow_hold |
 | `s11` | .ac, LO 0 held, whole macro, bondwire parameter | extracted | s11, s11_bondwire |
@@ -463,6 +492,8 @@ wire loads.
 | `if_loop` | Tian's probe on the biquad's loops, its input AC-grounded through the coupling | none (biquad alone) | if_stability |
 | `if_settle` | the chain alone, 100 ns supply ramp, its inputs stepping as the load's outputs do at start-up, 8 us (`analysis/if_settle_post.py`) | none (chain alone) | if_settle |
 | `if_settle_cm` | the chain alone, supply and bias up, its inputs stepping by 0.45 V in common mode (down, then up: dv = 0.45 and -0.45) over 20 ns from the operating point, 8 us; the same post; the supply current at the end against the operating point's as a record | none (chain alone) | if_settle_cm |
+| `model_chain` | deck run inside the model command: the IF chain alone with bias_gen, inputs from ideal sources in the +IF and -IF sequences, the stack's next stage on its outputs, and an open copy of each biquad; .ac 10 kHz to 100 MHz, the pairs' transfers for `analysis/model_char.py` | none (chain alone) | model_chain (with one stack deck run) |
+| `pd_current` | jamix_top with pd high and the LO running: operating point in power-down, 25 ns transient, vdd and vdd_if summed over 40 LO periods; the outputs' power-down levels; `make pd-entry` runs it with pd rising at 50 ns over 5 us (`analysis/pd_entry_post.py`) | extracted | pd_current, pd_current_hot |
 | `ppf_ac` | (block bench) the polyphase filter and buffers driven from 20 kohm in both sequences, RC at 0.75, 1 and 1.25 of nominal | none | none |
 | `core_rc` | (blixer_core.toml) omega R_sw C of each LNA drain net from the impedance into the outputs, LO 0 held | extracted | drain_loss, drain_balance |
 | `two_tone` | (record) the whole stack at code 8 with tones at LO+12 and LO+22 MHz, two levels, four start phases each; `analysis/two_tone_post.py` | extracted | none |
