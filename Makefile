@@ -47,18 +47,23 @@ crossings: $(GDS)
 	  SIGNOFF=$(SIGNOFF) xargs -P $(XJ) -L 1 sh crossings/run.sh
 	$(PYTHON) -m analysis.crossings build/crossings --config crossings/jamix.toml
 
-# DR10: the transistor two-tone at tt (outside CI): two tones at LO+12 and LO+22 MHz at two levels
-# a tone (TT_PIN, dBm), each with the first tone at four phases (TT_PHI, deg) so that the start
-# transients cancel, then the stack at the same code and corner for the +2 MHz gain; IIP3 at each
-# level and the IM3 slope into build/two-tone/record.txt (9 runs of about 8 min of CPU)
+# DR10: the transistor two-tone (outside CI) at corner TT_CORNER and code TT_CODE (defaults tt
+# and 8; the model's landing code there is model_code of 'signoff sim ... model'): two tones at
+# LO+12 and LO+22 MHz at two levels a tone (TT_PIN, dBm), each with the first tone at four
+# phases (TT_PHI, deg) so that the start transients cancel, then the stack at the same code and
+# corner for the +2 MHz gain; IIP3 at each level and the IM3 slope into
+# build/two-tone/CORNER_cCODE/record.txt (9 runs of about 8 min of CPU)
+TT_CORNER ?= tt
+TT_CODE ?= 8
 TT_PIN ?= -30,-25
 TT_PHI ?= 0,90,180,270
 TJ ?= 2
+TT_DIR := build/two-tone/$(TT_CORNER)_c$(TT_CODE)
 two-tone: $(GDS)
-	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner tt --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j $(TJ) --out build/two-tone/tones
-	$(SIGNOFF) sim signoff/jamix.toml stack --corner tt --out build/two-tone/stack
-	$(PYTHON) -m analysis.two_tone_post --tones build/two-tone/tones --stack build/two-tone/stack > build/two-tone/record.txt
-	@cat build/two-tone/record.txt
+	$(SIGNOFF) sim signoff/jamix.toml two_tone --corner $(TT_CORNER) --at code=$(TT_CODE) --at pin=$(TT_PIN) --at phi=$(TT_PHI) -j $(TJ) --out $(TT_DIR)/tones
+	$(SIGNOFF) sim signoff/jamix.toml stack --corner $(TT_CORNER) --at code=$(TT_CODE) --out $(TT_DIR)/stack
+	$(PYTHON) -m analysis.two_tone_post --tones $(TT_DIR)/tones --stack $(TT_DIR)/stack > $(TT_DIR)/record.txt
+	@cat $(TT_DIR)/record.txt
 
 # the whole receiver at tt (outside CI): the trim at tt for its code, then the stack with the IF
 # chain at that code for 2 us from the deck's four-phase start, tones at LO+2 and LO-2 MHz; gain
