@@ -7,11 +7,13 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST (the listed cells, the core extracted), SIGNOFF_
 SIGNOFF_SEED (empty for a corner's plain run).
 
 1. characterise: the block benches at the corner and seed (cp_ac, cp_dc, mixer_in, model_rf,
-   model_im3, the stack deck's operating point at every code) give the model's parameters
+   model_im3, model_if, the stack deck's operating point at every code) give the model's parameters
    (analysis.model_char), written to model.params; no parameter is typed in. model_rf holds the
    core's outputs at the load's common mode, and cp_ac and cp_dc bias the load with the core's
    own node current, passed back and forth until the two agree within 5 mV, from a first guess
-   of that current by a 20 ns model_rf with its tones off;
+   of that current by a 20 ns model_rf with its tones off; the IF nodes' terms (if_nodes): cp_dc
+   at every code, model_if for the core's own cubic, cp_ac's common-mode control and model_rf
+   with the outputs CM_STEP either side of their common mode for the common-mode path;
 2. the model's gain at every code from the stack's t = 0 state (tb/model_run.sv, 600 ns, the
    stack's tone and EMF, the stack's fit: analysis.gainfit);
 3. the trim engine (rtl/trim_sar.sv) run on the model by a prompt tester (tb/model_trim.sv): its
@@ -22,7 +24,9 @@ SIGNOFF_SEED (empty for a corner's plain run).
    (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope.
 
 A mismatch sample (SIGNOFF_SEED set) serves the irr row alone: it characterises at its seed
-without model_im3 (the core's cubic g3 set to 0, the load's kept) and prints no iip3_dbm.
+without model_im3, model_if and the common-mode steps (the core's cubic g3, its own k_o, k_oc,
+the rectified current k_2 and the common-mode slopes set to 0; the load's cubic kept at codes 0,
+8 and 15) and prints no iip3_dbm.
 Any failed simulation or unread figure exits 1.
 """
 
@@ -48,6 +52,9 @@ RF_SMALL_DBM = -40.0
 RF_IM3_DBM = -25.0
 VT = 5e-3
 VCM_TOL = 5e-3
+# model_rf's outputs either side of their common mode for the common-mode slopes: about the
+# swing at the tones' beat at -25 dBm a tone
+CM_STEP = 20e-3
 IIP3_DBM = (-30.0, -25.0)
 F_IM = (12e6, 22e6)
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
@@ -155,9 +162,9 @@ class Runner(Model):
         self.spiceinit = decks.spiceinit_text(decks.environment("PDK_ROOT"))
         self.cpu = 0.0
 
-    def deck(self, name, code=8, control=None, params=None):
+    def deck(self, name, code=8, control=None, params=None, tag=""):
         """Run bench/NAME.sp (its .control swapped for control, .param lines replaced by params)
-        in work/NAME..., returning (folder, log text)."""
+        in work/NAME[tag]..., returning (folder, log text)."""
         text = (self.root / "bench" / f"{name}.sp").read_text()
         if control is not None:
             text = decks.with_control(text, control)
@@ -169,11 +176,135 @@ class Runner(Model):
                              for line in text.split("\n"))
         built = decks.build_deck(text, code, self.header, self.netlist, self.cells, self.root, self.held,
                                  what=f"bench/{name}.sp")
-        folder = self.work / (name + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
+        folder = self.work / (name + tag + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
         start = decks.child_cpu()
         log = decks.run_deck(folder, built, self.spiceinit)
         self.cpu += decks.child_cpu() - start
         return folder, log
+
+
+# cp_dc at every code: the load's cubic at the landing code
+CP_DC_CONTROL = """.control
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vb0 = $vh*($c - 2*floor($c/2))
+  let vb1 = $vh*(floor($c/2) - 2*floor($c/4))
+  let vb2 = $vh*(floor($c/4) - 2*floor($c/8))
+  let vb3 = $vh*floor($c/8)
+  alter vc0 dc = $&vb0
+  alter vc1 dc = $&vb1
+  alter vc2 dc = $&vb2
+  alter vc3 dc = $&vb3
+  dc vdi -0.12 0.12 0.01
+  set wr_singlescale
+  set wr_vecnames
+  wrdata cp_dc_c{$c}.dat i(vdi) i(vsq)
+end
+.endc"""
+
+# cp_ac at code 8: a node's common-mode admittance at the tones' beat (all four nodes driven
+# alike), then the outputs' common mode, g_L and g_c at 2 MHz with the sinks 5 % under and over
+CM_CONTROL = """.control
+op
+alter @ii_p[acmag] = 1
+alter @ii_n[acmag] = 1
+alter @ii_n[acphase] = 0
+alter @iq_p[acmag] = 1
+alter @iq_n[acmag] = 1
+alter @iq_n[acphase] = 0
+ac lin 3 10meg 20meg
+let ycm = 4/(v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))
+let yre = 1e3*real(ycm[0])
+let yim = 1e3*imag(ycm[0])
+echo "ycm_re_ms = $&yre"
+echo "ycm_im_ms = $&yim"
+let isk0 = @isk[dc]
+set isk0 = "$&isk0"
+let isks = 0.95*$isk0
+alter isk dc = $&isks
+op
+let vcm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))/4
+echo "vcm_lo = $&vcm"
+alter @ii_p[acmag] = 1
+alter @ii_n[acmag] = 1
+alter @ii_n[acphase] = 180
+alter @iq_p[acmag] = 0
+alter @iq_n[acmag] = 0
+ac lin 3 2meg 4meg
+set pI = $curplot
+alter @ii_p[acmag] = 0
+alter @ii_n[acmag] = 0
+alter @iq_p[acmag] = 1
+alter @iq_n[acmag] = 1
+alter @iq_n[acphase] = 180
+ac lin 3 2meg 4meg
+set pQ = $curplot
+let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
+let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
+let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
+let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
+let det = zii*zqq - ziq*zqi
+let gl = 1e3*real(zqq[0]/det[0])
+let gc = 1e3*real(-ziq[0]/det[0])
+echo "gl_ms_lo = $&gl"
+echo "gc_ms_lo = $&gc"
+let isks = 1.05*$isk0
+alter isk dc = $&isks
+op
+let vcm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))/4
+echo "vcm_hi = $&vcm"
+alter @ii_p[acmag] = 1
+alter @ii_n[acmag] = 1
+alter @ii_n[acphase] = 180
+alter @iq_p[acmag] = 0
+alter @iq_n[acmag] = 0
+ac lin 3 2meg 4meg
+set pI = $curplot
+alter @ii_p[acmag] = 0
+alter @ii_n[acmag] = 0
+alter @iq_p[acmag] = 1
+alter @iq_n[acmag] = 1
+alter @iq_n[acphase] = 180
+ac lin 3 2meg 4meg
+set pQ = $curplot
+let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
+let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
+let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
+let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
+let det = zii*zqq - ziq*zqi
+let gl = 1e3*real(zqq[0]/det[0])
+let gc = 1e3*real(-ziq[0]/det[0])
+echo "gl_ms_hi = $&gl"
+echo "gc_ms_hi = $&gc"
+.endc"""
+
+
+def if_nodes(runner, rf, isink, vcm, im3):
+    """The IF nodes' terms of the model (see analysis.model_char): the core's own cubic in the
+    pairs' voltage (model_if), its rectified common-mode current (model_im3's run, im3; None for
+    a sample, which sets the terms that need the large runs to 0), the nodes' common-mode
+    admittance and the pole's slopes in it (cp_ac's common-mode control, model_rf at vcm
+    +- CM_STEP). Returns ([(name, value)], a note)."""
+    load = model_char.load_cm(runner.deck("cp_ac", params=isink, control=CM_CONTROL, tag="_cm")[1])
+    if im3 is None:
+        still = dict(model_char.common_mode(load, rf, rf, rf, CM_STEP, 0.0, 0.0))
+        return [("ko", 0.0), ("koc", 0.0), ("k2", 0.0), ("tau2", 0.0), ("gcm", still["gcm"]), ("ccm", still["ccm"]),
+                ("mu_re", 0.0), ("mu_im", 0.0), ("lgl", 0.0), ("lgc", 0.0)], "the IF nodes' terms are not characterised in this run (0)"
+    cubic = model_char.core_cubic(runner.deck("model_if", params={"vcm": f"{vcm:.6f}"})[1])
+    k2, tau2 = model_char.rectified(im3, emf_of(RF_IM3_DBM))
+    sides = []
+    for step in (-CM_STEP, CM_STEP):
+        folder, _ = runner.deck("model_rf", params={"vcm": f"{vcm + step:.6f}", "vt": f"{VT:g}", "rf_dbm": f"{RF_SMALL_DBM:g}"})
+        sides.append((model_char.core(folder / "model_rf.dat", VT, emf_of(RF_SMALL_DBM)), model_char.node_current(folder / "model_rf.dat")))
+    terms = model_char.common_mode(load, rf, sides[0][0], sides[1][0], CM_STEP, sides[0][1], sides[1][1])
+    values = dict(terms)
+    note = (f"IF nodes: core's cubic k_o {cubic['ko']:.4g}, k_oc {cubic['koc']:.4g} A/V^3 (g_o {cubic['go'] * 1e3:.4f} mS DC); "
+            f"rectified k_2 {k2:.4g} A/V^2, tau_2 {tau2 * 1e9:.2f} ns; common mode g_cm {values['gcm'] * 1e3:.4f} mS, "
+            f"C_cm {values['ccm'] * 1e12:.3f} pF; mu {complex(values['mu_re'], values['mu_im']):.4g} /V, "
+            f"l_L {values['lgl'] * 1e3:.4g} mS/V, l_c {values['lgc'] * 1e3:.4g} mS/V")
+    return [("ko", cubic["ko"]), ("koc", cubic["koc"]), ("k2", k2), ("tau2", tau2)] + terms, note
 
 
 def core_at_load(runner):
@@ -203,8 +334,9 @@ def characterise(runner, large=True):
     """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
     (table, emf of the stack's source, notes)."""
     small, isink, load, vcm = core_at_load(runner)
-    folder, _ = runner.deck("cp_dc", params=isink)
-    cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in model_char.ENDS})
+    folder, _ = runner.deck("cp_dc", params=isink, control=CP_DC_CONTROL if large else None)
+    swept = range(model_char.CODES) if large else model_char.ENDS
+    cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in swept})
     _, mixer_log = runner.deck("mixer_in")
     g1 = model_char.lna_g1(mixer_log)
     im3 = runner.deck("model_im3", params={"vcm": f"{vcm:.6f}", "rf_dbm": f"{RF_IM3_DBM:g}"})[0] / "model_im3.dat" if large else None
@@ -212,6 +344,8 @@ def characterise(runner, large=True):
     _, op_log = runner.deck("stack", control=OP_CONTROL, params={"chain": "0"})
     state = model_char.t0_state(op_log)
     table = model_char.assemble(load, cubic, g1, rf, state)
+    terms, if_note = if_nodes(runner, rf, isink, vcm, im3)
+    table += terms
     y = rf["y"]
     notes = [f"core: G = {abs(rf['G']) * 1e3:.4f} mS at {math.degrees(np.angle(rf['G'])):.2f} deg, "
              f"IF output admittance (mS) II {y[0, 0].real * 1e3:.4f} IQ {y[0, 1].real * 1e3:.4f} "
@@ -220,6 +354,7 @@ def characterise(runner, large=True):
              f"load at code 8: g_L {load['gl'][8] * 1e3:.4f} mS, g_c {load['gc'][8] * 1e3:.4f} mS, C {load['c'][8] * 1e12:.3f} pF; "
              f"cubic k_L {cubic['kl'][8]:.4g}, k_c {cubic['kc'][8]:.4g} A/V^3; g1 {abs(g1) * 1e3:.3f} mS",
              f"t = 0 state at code 8: I {state['v0i'][8] * 1e3:.4f} mV, Q {state['v0q'][8] * 1e3:.4f} mV (half each pair)"]
+    notes.append(if_note)
     if not large:
         notes.append("the core's cubic is not characterised in this run (g3 = 0): no iip3 from it")
     return table, state["emf"], notes

@@ -15,6 +15,12 @@ Phasors refer to cos; the decks' RF sources are SIN, whose envelope is amp e^(-j
                 output admittance (2 x 2) and the offset current; model_im3's: the cubic, from
                 the IM3 line of the iip3 row's own tones
     t0_state    the stack deck's operating point at every code: v0 of each pair, and the EMF
+    core_cubic  model_if's log: the core's own cubic in the pairs' voltage, k_o and k_oc
+    rectified   model_im3's run: the core's common-mode current at the tones' beat, k_2 and tau_2
+    load_cm     cp_ac with the common-mode control: the nodes' common-mode admittance at the beat,
+                and g_L, g_c at two sink currents (their slope in the common mode)
+    common_mode the common-mode terms of the model (mu, l_L, l_c with the core's share from
+                model_rf at vcm +- a step)
     assemble    all of it as the model's parameter table
 
 A missing, repeated or garbled figure raises MeasureError.
@@ -103,11 +109,13 @@ def odd_fit(v, i):
 
 
 def load_cubic(sweeps):
-    """sweeps: {code: wrdata path} for codes 0, 8, 15 of cp_dc (v-sweep, i(vdi), i(vsq)). The I
-    pair's injected current -i(vdi) = g_L v + k_L v^3, the Q short's -i(vsq) = -g_c v - k_c v^3,
-    v = V/2. Returns {kl, kc: lists by code (A/V^3), gl, gc: {code: S} for a cross-check}."""
-    if sorted(sweeps) != list(ENDS):
-        raise MeasureError(f"cp_dc's sweeps are for codes {sorted(sweeps)}, not {list(ENDS)}")
+    """sweeps: {code: wrdata path} of cp_dc (v-sweep, i(vdi), i(vsq)) at codes 0, 8, 15 or at more,
+    0 and 15 among them. The I pair's injected current -i(vdi) = g_L v + k_L v^3, the Q short's
+    -i(vsq) = -g_c v - k_c v^3, v = V/2; linear between the codes swept (every code: none).
+    Returns {kl, kc: lists by code (A/V^3), gl, gc: {code: S} for a cross-check}."""
+    codes = sorted(sweeps)
+    if not (set(ENDS) <= set(codes) and set(codes) <= set(range(CODES))):
+        raise MeasureError(f"cp_dc's sweeps are for codes {codes}, not 0, 8, 15 or more of 0 to {CODES - 1}")
     kl, kc, gl, gc = {}, {}, {}, {}
     for code, path in sweeps.items():
         sweep = _dc_sweep(path)
@@ -117,8 +125,8 @@ def load_cubic(sweeps):
         gc[code], kc[code] = -a1, -a3
         if not (gl[code] > 0 and gc[code] > 0):
             raise MeasureError(f"cp_dc at code {code}: g_L {gl[code]:.4g} S, g_c {gc[code]:.4g} S, not both positive")
-    return {"kl": [interpolate(kl, code) for code in range(CODES)],
-            "kc": [interpolate(kc, code) for code in range(CODES)], "gl": gl, "gc": gc}
+    return {"kl": [float(np.interp(code, codes, [kl[c] for c in codes])) for code in range(CODES)],
+            "kc": [float(np.interp(code, codes, [kc[c] for c in codes])) for code in range(CODES)], "gl": gl, "gc": gc}
 
 
 def _dc_sweep(path, names=("v-sweep", "i(vdi)", "i(vsq)")):
@@ -218,6 +226,83 @@ def core_admittance(rf):
     y, (w_i, w_q) = rf["y"], rf["w"]
     return (0.5 * (y[0, 0].real + y[1, 1].real), 0.5 * (y[0, 1].real - y[1, 0].real),
             0.5 * (y[0, 0].imag / w_i + y[1, 1].imag / w_q))
+
+
+def core_cubic(text, points=9):
+    """model_if's lines if_vd_N, if_ip_N, if_in_N, if_qp_N, if_qn_N (the I pair's difference and
+    the mean current into each output): the core's own IF current in the I pair's differential-mode
+    voltage v = vd/2. The core sinks -i_I = g_o v + k_o v^3 from its pair and -i_Q = -g_oc v - k_oc v^3
+    from the other, the load's convention (k_c). Returns {ko, koc, go, goc} (A/V^3, S)."""
+    names = [f"if_{key}_{n}" for n in range(points) for key in ("vd", "ip", "in", "qp", "qn")]
+    got = printed(text, names)
+    v = np.array([got[f"if_vd_{n}"] for n in range(points)]) / 2
+    i_i = np.array([got[f"if_ip_{n}"] - got[f"if_in_{n}"] for n in range(points)]) / 2
+    i_q = np.array([got[f"if_qp_{n}"] - got[f"if_qn_{n}"] for n in range(points)]) / 2
+    go, ko = odd_fit(v, -i_i)
+    a1, a3 = odd_fit(v, -i_q)
+    if not go > 0:
+        raise MeasureError(f"model_if gives the core an IF conductance of {go:.4g} S, not positive")
+    return {"ko": ko, "koc": -a3, "go": go, "goc": -a1}
+
+
+def rectified(path, emf):
+    """model_im3's run (wrdata path; two tones of EMF emf each at F_IM, outputs held): the core's
+    common-mode current into a node, i_cm = k_2 |a|^2 through a lag tau_2. Its line at the beat
+    F_IM[1] - F_IM[0] is 2 k_2 A^2 / (1 + j w tau_2) for tones of incident amplitude A, so
+    tau_2 = -Im(h)/(w Re(h)) and k_2 = Re(h)(1 + (w tau_2)^2), h the line over 2 A^2. Returns
+    (k_2 in A/V^2, tau_2 in s); a line that leads the beat raises MeasureError."""
+    waves = read_wrdata(path)
+    total = sum(waves.column(name) for name in ("i(vip)", "i(vin)", "i(vqp)", "i(vqn)")) / 4
+    beat = F_IM[1] - F_IM[0]
+    lines, _ = fit_phasors(waves.scale, total, (beat, *F_IM), *WINDOW_IM3)
+    if not emf > 0:
+        raise MeasureError("model_im3's level must be positive")
+    h = lines[beat] / (2 * (emf / 2) ** 2)
+    w = 2 * math.pi * beat
+    if h.real == 0:
+        raise MeasureError("model_im3 shows no common-mode current at the beat")
+    tau = -h.imag / (w * h.real)
+    # a lead of up to 1 deg is the fit's noise about no lag
+    if not -0.02 < w * tau < 1:
+        raise MeasureError(f"the core's common-mode current at the beat is {math.degrees(math.atan(w * tau)):.1f} deg "
+                           "from a lag of 0 to 45 deg: not a rectified current through one pole")
+    tau = max(tau, 0.0)
+    return h.real * (1 + (w * tau) ** 2), tau
+
+
+def load_cm(text):
+    """cp_ac's lines under the common-mode control: ycm_re_ms, ycm_im_ms (a node's common-mode
+    admittance at the beat), and vcm_V, gl_ms_V, gc_ms_V for V in lo, hi (two sink currents).
+    Returns {gcm, ccm (S, F, a node; ccm is Im/omega and may be negative: the diodes' lag), dgl, dgc
+    (S/V: g_L and g_c against the outputs' common mode)}."""
+    names = ["ycm_re_ms", "ycm_im_ms"] + [f"{key}_{side}" for side in ("lo", "hi") for key in ("vcm", "gl_ms", "gc_ms")]
+    got = printed(text, names)
+    step = got["vcm_hi"] - got["vcm_lo"]
+    if not abs(step) > 1e-4:
+        raise MeasureError(f"cp_ac's two sink currents move the common mode by {step * 1e3:.3g} mV only")
+    gcm, ccm = got["ycm_re_ms"] * 1e-3, got["ycm_im_ms"] * 1e-3 / (2 * math.pi * (F_IM[1] - F_IM[0]))
+    if not gcm > 0:
+        raise MeasureError(f"cp_ac gives a common-mode conductance of {gcm:.4g} S, not positive")
+    return {"gcm": gcm, "ccm": ccm, "dgl": (got["gl_ms_hi"] - got["gl_ms_lo"]) * 1e-3 / step,
+            "dgc": (got["gc_ms_hi"] - got["gc_ms_lo"]) * 1e-3 / step}
+
+
+def common_mode(load, rf, rf_lo, rf_hi, step, i_lo, i_hi):
+    """The model's common-mode terms from load_cm's result, core()'s results at the outputs'
+    common mode and at -step and +step (V) from it, and the core's node current (A, sunk) at those
+    two: mu = dG/du / G; l_L and l_c the slopes of the pole's g_L and g_c (load and core) in u;
+    g_cm and C_cm the load's common-mode admittance with the core's (its sunk current's slope,
+    and its IF output capacitance). Returns [(name, value)] for gcm, ccm, mu_re, mu_im, lgl, lgc."""
+    if not step > 0:
+        raise MeasureError("the common-mode step must be positive")
+    mu = (rf_hi["G"] - rf_lo["G"]) / (2 * step * rf["G"])
+    lo, hi, mid = core_admittance(rf_lo), core_admittance(rf_hi), core_admittance(rf)
+    gcm = load["gcm"] + (i_hi - i_lo) / (2 * step)
+    ccm = load["ccm"] + mid[2]
+    if not (gcm > 0 and ccm > 0):
+        raise MeasureError(f"the nodes' common-mode conductance {gcm:.4g} S or capacitance {ccm:.4g} F is not positive")
+    return [("gcm", gcm), ("ccm", ccm), ("mu_re", mu.real), ("mu_im", mu.imag),
+            ("lgl", load["dgl"] + (hi[0] - lo[0]) / (2 * step)), ("lgc", load["dgc"] + (hi[1] - lo[1]) / (2 * step))]
 
 
 def assemble(load, cubic, g1, rf, state):

@@ -1,12 +1,17 @@
 `timescale 1ns/1ps
 // jamix_rx real-number model: the complex envelope about the LO (I + jQ), one step every STEP_NS.
 //   balun-LNA      d = g1 a + (3/4) g3 |a|^2 a                       (branch current difference)
-//   mixer          x = c_m d;  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
-//   load           C dv/dt = -(g_L(code) - j g_c) v - (k_L - j k_c)(Re(v)^3 + j Im(v)^3) + i
+//   mixer          x = c_m d (1 + mu u);  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
+//   common mode    tau_2 dr/dt = -r + k_2 |a|^2;  C_cm du/dt = -g_cm u + r     (the core's rectified current)
+//   load           C dv/dt = -(g_L(code) + l_L u - j (g_c + l_c u)) v
+//                           - (k_L + k_o - j (k_c + k_oc))(Re(v)^3 + j Im(v)^3) + i
 //   outputs        out_i + j out_q = 2 v
 // a is the incident wave at rf_in (EMF/2, V peak); v the pairs' differential-mode node voltage
 // (half the pair's difference) and i the differential-mode current into them, as cp_ac reads
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
+// u is the outputs' common mode less its rest, driven by the core's current r that the RF
+// rectifies; it moves the core's transfer (mu) and the pole's conductances (l_L, l_c); k_o, k_oc
+// are the core's own cubic in the pairs' voltage, k_L, k_c the load's.
 // Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
 // (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
 // state (v0i + j v0q at the code); run's rising edge is the stack's t = 0.
@@ -19,6 +24,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     output real        out_q
 );
     real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im;
+    real ko, koc, k2, tau2, gcm, ccm, mu_re, mu_im, lgl, lgc;
     real gl [0:15];
     real gc [0:15];
     real cl [0:15];
@@ -30,10 +36,13 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     real v_re, v_im;
     real p, d_re, d_im, x_re, x_im, i_re, i_im, c3_re, c3_im, f_re, f_im;
     real h, s_re, s_im, m, w_re, w_im, u_re, u_im, q_re, q_im;
+    real r, u, b, y_re, y_im;
     integer k;
 
     initial begin
         read_params();
+        r = 0.0;
+        u = 0.0;
         v_re = v0i[code];
         v_im = v0q[code];
         out_i = 2.0 * v_re;
@@ -44,27 +53,36 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         if (!run) begin
             v_re = v0i[code];
             v_im = v0q[code];
+            r = 0.0;
+            u = 0.0;
         end else begin
             k = code;
+            h = STEP_NS * 1e-9;
             // balun-LNA: band-pass cubic
             p = a_re * a_re + a_im * a_im;
+            // common mode: the rectified current's lag, then the nodes' pole
+            b = (tau2 > 0.0) ? $exp(-h / tau2) : 0.0;
+            r = b * r + (1.0 - b) * k2 * p;
+            b = $exp(-h * gcm / ccm);
+            u = b * u + (1.0 - b) * r / gcm;
             d_re = g1_re * a_re - g1_im * a_im + 0.75 * p * (g3_re * a_re - g3_im * a_im);
             d_im = g1_re * a_im + g1_im * a_re + 0.75 * p * (g3_re * a_im + g3_im * a_re);
-            // mixer and its I/Q errors
-            x_re = cm_re * d_re - cm_im * d_im;
-            x_im = cm_re * d_im + cm_im * d_re;
+            // mixer and its I/Q errors, its transfer moved by the common mode
+            y_re = cm_re * (1.0 + mu_re * u) - cm_im * mu_im * u;
+            y_im = cm_im * (1.0 + mu_re * u) + cm_re * mu_im * u;
+            x_re = y_re * d_re - y_im * d_im;
+            x_im = y_re * d_im + y_im * d_re;
             i_re = x_re + i0_re;
             i_im = (1.0 + e) * (x_im * $cos(t) - x_re * $sin(t)) + i0_im;
-            // load: the cubic of each pair and of the cross pairs, on the real node voltages
+            // load and core: the cubic of each pair and of the cross pairs, on the real node voltages
             c3_re = v_re * v_re * v_re;
             c3_im = v_im * v_im * v_im;
-            f_re = i_re - (kl[k] * c3_re + kc[k] * c3_im);
-            f_im = i_im - (kl[k] * c3_im - kc[k] * c3_re);
-            // the complex pole s = -(g_L - j g_c)/C, exact over a step for a held drive:
-            // v' = v e^(s h) + (e^(s h) - 1)/s * f/C
-            h = STEP_NS * 1e-9;
-            s_re = -gl[k] / cl[k];
-            s_im = gc[k] / cl[k];
+            f_re = i_re - ((kl[k] + ko) * c3_re + (kc[k] + koc) * c3_im);
+            f_im = i_im - ((kl[k] + ko) * c3_im - (kc[k] + koc) * c3_re);
+            // the complex pole s = -(g_L + l_L u - j (g_c + l_c u))/C, exact over a step for a
+            // held drive: v' = v e^(s h) + (e^(s h) - 1)/s * f/C
+            s_re = -(gl[k] + lgl * u) / cl[k];
+            s_im = (gc[k] + lgc * u) / cl[k];
             m = $exp(s_re * h);
             w_re = m * $cos(s_im * h);
             w_im = m * $sin(s_im * h);
@@ -86,7 +104,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         reg [8*256-1:0] line;
         reg [8*24-1:0] name, key;
         real value;
-        reg [0:10 + 7 * 16 - 1] seen;
+        reg [0:10 + 7 * 16 + 10 - 1] seen;
         begin
             seen = '0;
             if (!$value$plusargs("jamix_params=%s", path)) begin
@@ -114,6 +132,16 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                         "t":     begin t = value;     slot = 7; end
                         "i0_re": begin i0_re = value; slot = 8; end
                         "i0_im": begin i0_im = value; slot = 9; end
+                        "ko":    begin ko = value;    slot = 122; end
+                        "koc":   begin koc = value;   slot = 123; end
+                        "k2":    begin k2 = value;    slot = 124; end
+                        "tau2":  begin tau2 = value;  slot = 125; end
+                        "gcm":   begin gcm = value;   slot = 126; end
+                        "ccm":   begin ccm = value;   slot = 127; end
+                        "mu_re": begin mu_re = value; slot = 128; end
+                        "mu_im": begin mu_im = value; slot = 129; end
+                        "lgl":   begin lgl = value;   slot = 130; end
+                        "lgc":   begin lgc = value;   slot = 131; end
                         default: ;
                     endcase
                     for (c = 0; c < 16; c = c + 1) begin
@@ -142,6 +170,10 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
             $fclose(fd);
             if (~&seen) begin
                 $display("model: error: %0s lacks %0d of its %0d parameters", path, $countones(~seen), $bits(seen));
+                $fatal(1);
+            end
+            if (!(tau2 >= 0.0 && gcm > 0.0 && ccm > 0.0)) begin
+                $display("model: error: tau2 must not be negative, gcm and ccm must be positive");
                 $fatal(1);
             end
             for (c = 0; c < 16; c = c + 1)

@@ -15,15 +15,19 @@ from analysis.waves import MeasureError
 G1, G3, CM = 10e-3, -0.3, 0.2
 GL, GC, C = 0.4e-3, 0.36e-3, 28.8e-12
 F3 = 2e6
+NODES = {"ko": 0.0, "koc": 0.0, "k2": 0.0, "tau2": 0.0, "gcm": 1e-3, "ccm": 1e-12, "mu_re": 0.0, "mu_im": 0.0,
+         "lgl": 0.0, "lgc": 0.0}
 
 
-def params(folder, g3=G3, gl=GL, kl=0.0, v0=0.0, e=0.0, t=0.0):
-    """A parameter file of a known model: every code alike."""
+def params(folder, g3=G3, gl=GL, kl=0.0, v0=0.0, e=0.0, t=0.0, nodes=None):
+    """A parameter file of a known model: every code alike; nodes: the IF nodes' terms by name
+    (default none: no core cubic, no common-mode path)."""
     table = [("g1_re", G1), ("g1_im", 0.0), ("g3_re", g3), ("g3_im", 0.0), ("cm_re", CM), ("cm_im", 0.0),
              ("e", e), ("t", t), ("i0_re", 0.0), ("i0_im", 0.0)]
     for code in range(16):
         table += [(f"gl_{code}", gl), (f"gc_{code}", GC), (f"c_{code}", C), (f"kl_{code}", kl), (f"kc_{code}", 0.0),
                   (f"v0i_{code}", v0), (f"v0q_{code}", 0.0)]
+    table += list((NODES | (nodes or {})).items())
     path = Path(folder) / "known.params"
     model_char.write_params(path, table, "known-answer model for tests/test_model.py")
     return path
@@ -216,3 +220,143 @@ class Core(unittest.TestCase):
         path = core_data(self.work / "z.dat", 2e-3, [[1e-4, 0], [0, 1e-4]], -1e-6, model.emf_of(-40))
         with self.assertRaisesRegex(MeasureError, "not a positive current"):
             model_char.node_current(path)
+
+
+class IfNodes(unittest.TestCase):
+    """The IF nodes' terms: known answers for the common-mode path in the model and for the fits
+    that give its parameters."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.work = Path(self.folder.name)
+        self.runner = model.Model(self.work)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def line(self, nodes, a12=40e-3, a22=25e-3):
+        path = params(self.work, g3=0.0, nodes=nodes)
+        runs = model.run_model(self.runner, path, 8, 8, 3501, [(12e6, a12), (22e6, a22)], "nodes")
+        pi, _ = model.steady(runs, 8, (F3, 12e6, 22e6), 1.5e-6, 3.5e-6)
+        return abs(pi[F3])
+
+    def test_common_mode_moves_the_transfer(self):
+        # u at the 10 MHz beat, k2 a12 a22 Zc, times mu c_m g1 a12: (mu k2 Zc) c_m g1 a12^2 a22 at
+        # +2 MHz (the common mode's DC shift scales the tones, not this line)
+        k2, gcm, ccm, mu, a12, a22 = -2e-3, 0.5e-3, 2e-12, -3.0, 40e-3, 25e-3
+        zc = 1 / complex(gcm, 2 * math.pi * 10e6 * ccm)
+        expected = abs(mu * k2 * zc) * G1 * CM * a12**2 * a22 * abs(transfer(F3))
+        got = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "mu_re": mu})
+        self.assertAlmostEqual(20 * math.log10(got / expected), 0.0, delta=0.1)
+        # a lag of the rectified current at the beat: 1/|1 + j w tau|
+        tau = 1 / (2 * math.pi * 10e6)
+        lagged = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "mu_re": mu, "tau2": tau})
+        self.assertAlmostEqual(20 * math.log10(lagged / expected), -10 * math.log10(2), delta=0.1)
+
+    def test_common_mode_moves_the_pole(self):
+        # -l_L u v with v the 12 MHz tone's node voltage (half the output): the beat times it, on
+        # the pole whose g_L the common mode's DC shift has moved
+        k2, gcm, ccm, lgl, a12, a22 = -2e-3, 0.5e-3, 2e-12, 4e-3, 40e-3, 25e-3
+        zc = 1 / complex(gcm, 2 * math.pi * 10e6 * ccm)
+        gl = GL + lgl * k2 * (a12**2 + a22**2) / gcm
+        v12 = G1 * CM * a12 * abs(transfer(12e6, gl)) / 2
+        expected = abs(lgl * k2 * zc) * a12 * a22 * v12 * abs(transfer(F3, gl))
+        got = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "lgl": lgl})
+        self.assertAlmostEqual(20 * math.log10(got / expected), 0.0, delta=0.2)
+
+    def test_core_cubic_adds_to_the_load(self):
+        # the core's k_o is the load's k_L: the same IM3 from either
+        one = self.line({"ko": 0.5})
+        path = params(self.work, g3=0.0, kl=0.5)
+        runs = model.run_model(self.runner, path, 8, 8, 3501, [(12e6, 40e-3), (22e6, 25e-3)], "kl")
+        other = abs(model.steady(runs, 8, (F3, 12e6, 22e6), 1.5e-6, 3.5e-6)[0][F3])
+        self.assertGreater(one, 0)
+        self.assertAlmostEqual(one / other, 1.0, delta=1e-6)
+
+    def test_bad_common_mode_stops_the_model(self):
+        path = params(self.work, nodes={"gcm": 0.0})
+        with self.assertRaisesRegex(MeasureError, "failed"):
+            model.run_model(self.runner, path, 8, 8, 10, [(2e6, 1e-3)], "bad_gcm")
+
+    def test_core_cubic_fit(self):
+        go, ko, goc, koc = 1.2e-4, 2.4e-3, -0.75e-4, -1.5e-3
+        lines = []
+        for n in range(9):
+            vd = -0.12 + 0.03 * n
+            v = vd / 2
+            sink_i, sink_q = go * v + ko * v**3 + 1e-3 * v**5, -goc * v - koc * v**3
+            lines += [f"if_vd_{n} = {vd}", f"if_ip_{n} = {-1e-4 - sink_i}", f"if_in_{n} = {-1e-4 + sink_i}",
+                      f"if_qp_{n} = {-1e-4 - sink_q + 1e-7 * v * v}", f"if_qn_{n} = {-1e-4 + sink_q + 1e-7 * v * v}"]
+        got = model_char.core_cubic("\n".join(lines))
+        self.assertAlmostEqual(got["go"], go, delta=1e-9)
+        self.assertAlmostEqual(got["ko"], ko, delta=1e-6)
+        self.assertAlmostEqual(got["goc"], goc, delta=1e-9)
+        self.assertAlmostEqual(got["koc"], koc, delta=1e-6)
+        with self.assertRaisesRegex(MeasureError, "no line"):
+            model_char.core_cubic("\n".join(lines[:-5]))
+
+    def test_rectified_current(self):
+        from conftest import simulator_times, write_wrdata
+        import numpy as np
+        emf = model.emf_of(-25)
+        big = emf / 2
+        t = simulator_times(540e-9, 2e-12, 20e-12, seed=7)
+        f1, f2 = model_char.F_IM
+        w = 2 * math.pi * (f2 - f1)
+        for k2, tau in ((-0.015, 6e-9), (0.01, 0.0)):
+            line = 2 * k2 * big**2 / complex(1, w * tau)
+            cm = -1e-4 + (line * np.exp(1j * w * t)).real + 30e-6 * np.sin(2 * math.pi * f1 * t)
+            path = write_wrdata(self.work / "r.dat", ["time", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)", "i(vsup)"],
+                                [t, cm + 1e-6 * np.cos(2 * math.pi * f2 * t), cm, cm, cm, 0 * t])
+            got_k2, got_tau = model_char.rectified(path, emf)
+            self.assertAlmostEqual(got_k2 / k2, 1.0, delta=0.01)
+            self.assertAlmostEqual(got_tau, tau, delta=0.05e-9)
+        lead = 2 * -0.015 * big**2 / complex(1, -1)
+        path = write_wrdata(self.work / "l.dat", ["time", "i(vip)", "i(vin)", "i(vqp)", "i(vqn)", "i(vsup)"],
+                            [t, *[-1e-4 + (lead * np.exp(1j * w * t)).real] * 4, 0 * t])
+        with self.assertRaisesRegex(MeasureError, "not a rectified current"):
+            model_char.rectified(path, emf)
+
+    def test_load_cm_and_common_mode(self):
+        w = 2 * math.pi * 10e6
+        text = "\n".join(["ycm_re_ms = 0.41", f"ycm_im_ms = {w * 1.5e-12 * 1e3}", "vcm_lo = 0.640", "vcm_hi = 0.620",
+                          "gl_ms_lo = 0.390", "gl_ms_hi = 0.410", "gc_ms_lo = 0.450", "gc_ms_hi = 0.449"])
+        load = model_char.load_cm(text)
+        self.assertAlmostEqual(load["gcm"], 0.41e-3)
+        self.assertAlmostEqual(load["ccm"], 1.5e-12, delta=1e-18)
+        self.assertAlmostEqual(load["dgl"], -1e-3)
+        self.assertAlmostEqual(load["dgc"], 0.05e-3)
+        with self.assertRaisesRegex(MeasureError, "move the common mode"):
+            model_char.load_cm(text.replace("0.620", "0.640"))
+        import numpy as np
+        wi = (2 * math.pi * 40e6, 2 * math.pi * 60e6)
+
+        def rf(g, go, gc):
+            y = np.array([[complex(go, wi[0] * 1e-13), -gc], [gc, complex(go, wi[1] * 1e-13)]])
+            return {"G": g, "y": y, "w": wi}
+        mid, lo, hi = rf(2e-3 + 0j, 1.2e-4, -0.7e-4), rf(1.96e-3 + 0.02e-3j, 1.1e-4, -0.69e-4), rf(2.04e-3 - 0.02e-3j, 1.3e-4, -0.71e-4)
+        terms = dict(model_char.common_mode(load, mid, lo, hi, 0.02, 99e-6, 101e-6))
+        self.assertAlmostEqual(terms["mu_re"], 1.0)
+        self.assertAlmostEqual(terms["mu_im"], -0.5)
+        self.assertAlmostEqual(terms["gcm"], 0.41e-3 + 0.05e-3)
+        self.assertAlmostEqual(terms["ccm"], 1.6e-12, delta=1e-18)
+        self.assertAlmostEqual(terms["lgl"], -1e-3 + 0.5e-3)
+        self.assertAlmostEqual(terms["lgc"], 0.05e-3 + 0.05e-3)  # y_IQ - y_QI over 2: -gc
+
+    def test_load_cubic_at_every_code(self):
+        from conftest import write_wrdata
+        import numpy as np
+        v = np.arange(-0.12, 0.1201, 0.01)
+        sweeps = {}
+        for code in range(16):
+            kl, kc = -1e-3 * (1 + 0.1 * code**2), -0.07 + 1e-4 * code
+            x = v / 2
+            sweeps[code] = write_wrdata(self.work / f"c{code}.dat", ["v-sweep", "i(vdi)", "i(vsq)"],
+                                        [v, -(3e-4 * x + kl * x**3), (3e-4 * x + kc * x**3)])
+        cubic = model_char.load_cubic(sweeps)
+        self.assertAlmostEqual(cubic["kl"][3], -1e-3 * 1.9, delta=1e-7)
+        self.assertAlmostEqual(cubic["kc"][3], -0.07 + 3e-4, delta=1e-7)
+        ends = model_char.load_cubic({code: sweeps[code] for code in model_char.ENDS})
+        self.assertAlmostEqual(ends["kl"][4], (-1e-3 + -1e-3 * 7.4) / 2, delta=1e-7)
+        with self.assertRaisesRegex(MeasureError, "not 0, 8, 15"):
+            model_char.load_cubic({code: sweeps[code] for code in (0, 8)})
