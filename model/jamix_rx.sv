@@ -1,20 +1,25 @@
 `timescale 1ns/1ps
 // jamix_rx real-number model: the complex envelope about the LO (I + jQ), one step every STEP_NS.
 //   balun-LNA      d = g1 a + (3/4) g3 |a|^2 a                       (branch current difference)
-//   mixer          x = c_m d;  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
-//   load           C dv/dt = -(g_L(code) - j g_c) v - (k_L - j k_c)(Re(v)^3 + j Im(v)^3) + i
+//   mixer          x = c_m d (1 + mu u);  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
+//   common mode    tau_2 dr/dt = -r + k_2 |a|^2;  C_cm du/dt = -g_cm u + r     (the core's rectified current)
+//   load           C dv/dt = -(g_L(code) + l_L u - j (g_c + l_c u)) v
+//                           - (k_L + k_o - j (k_c + k_oc))(Re(v)^3 + j Im(v)^3) + i
 //   outputs        out_i + j out_q = 2 v
-// if_chain, on the load's outputs u (out_i on the I rail, out_q on the Q rail):
+// if_chain, on the load's outputs (out_i on the I rail, out_q on the Q rail):
 //   coupling       each rail  H_c = s/(s + w_c)
 //   if_biquad      each rail  H_b = (n2 s^2 + n1 s + n0)/(s^2 + (w_0/q) s + w_0^2), into its own output
 //                  resistors (open-circuit voltage)
-//   ppf            on b = b_i + j b_q  A(s) = k prod_n (s - z_n)/(s - p_n), n = 1..4: the biquads'
+//   ppf            on the biquads' outputs b_i + j b_q  A(s) = k prod_n (s - z_n)/(s - p_n), n = 1..4: the biquads'
 //                  output impedance into the filter's three stages, a complex-coefficient filter
 //                  (its -IF side as the bench gives it)
-//   if_buf         if_i = g_i Re(A b),  if_q = g_q Im(A b)
+//   if_buf         if_i = g_i Re(A (b_i + j b_q)),  if_q = g_q Im(A (b_i + j b_q))
 // a is the incident wave at rf_in (EMF/2, V peak); v the pairs' differential-mode node voltage
 // (half the pair's difference) and i the differential-mode current into them, as cp_ac reads
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
+// u is the outputs' common mode less its rest, driven by the core's current r that the RF
+// rectifies; it moves the core's transfer (mu) and the pole's conductances (l_L, l_c); k_o, k_oc
+// are the core's own cubic in the pairs' voltage, k_L, k_c the load's.
 // Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
 // (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
 // state (v0i + j v0q at the code) and the chain at rest on it (each coupling charged to its
@@ -30,6 +35,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     output real        if_q
 );
     real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im;
+    real ko, koc, k2, tau2, gcm, ccm, mu_re, mu_im, lgl, lgc;
     real gl [0:15];
     real gc [0:15];
     real cl [0:15];
@@ -41,6 +47,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     real v_re, v_im;
     real p, d_re, d_im, x_re, x_im, i_re, i_im, c3_re, c3_im, f_re, f_im;
     real h, s_re, s_im, m, w_re, w_im, u_re, u_im, q_re, q_im;
+    real r, u, b, y_re, y_im;
     integer k;
 
     // if_chain: per rail (0 I, 1 Q) the coupling's state xc, the biquad's complex state xb; the
@@ -81,10 +88,12 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     real cw_re [0:4];
     real cw_im [0:4];
     real cd_re, cd_im, ca_re, ca_im;
-    integer r, n;
+    integer rl, n;
 
     initial begin
         read_params();
+        r = 0.0;
+        u = 0.0;
         v_re = v0i[code];
         v_im = v0q[code];
         out_i = 2.0 * v_re;
@@ -97,27 +106,36 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         if (!run) begin
             v_re = v0i[code];
             v_im = v0q[code];
+            r = 0.0;
+            u = 0.0;
         end else begin
             k = code;
+            h = STEP_NS * 1e-9;
             // balun-LNA: band-pass cubic
             p = a_re * a_re + a_im * a_im;
+            // common mode: the rectified current's lag, then the nodes' pole
+            b = (tau2 > 0.0) ? $exp(-h / tau2) : 0.0;
+            r = b * r + (1.0 - b) * k2 * p;
+            b = $exp(-h * gcm / ccm);
+            u = b * u + (1.0 - b) * r / gcm;
             d_re = g1_re * a_re - g1_im * a_im + 0.75 * p * (g3_re * a_re - g3_im * a_im);
             d_im = g1_re * a_im + g1_im * a_re + 0.75 * p * (g3_re * a_im + g3_im * a_re);
-            // mixer and its I/Q errors
-            x_re = cm_re * d_re - cm_im * d_im;
-            x_im = cm_re * d_im + cm_im * d_re;
+            // mixer and its I/Q errors, its transfer moved by the common mode
+            y_re = cm_re * (1.0 + mu_re * u) - cm_im * mu_im * u;
+            y_im = cm_im * (1.0 + mu_re * u) + cm_re * mu_im * u;
+            x_re = y_re * d_re - y_im * d_im;
+            x_im = y_re * d_im + y_im * d_re;
             i_re = x_re + i0_re;
             i_im = (1.0 + e) * (x_im * $cos(t) - x_re * $sin(t)) + i0_im;
-            // load: the cubic of each pair and of the cross pairs, on the real node voltages
+            // load and core: the cubic of each pair and of the cross pairs, on the real node voltages
             c3_re = v_re * v_re * v_re;
             c3_im = v_im * v_im * v_im;
-            f_re = i_re - (kl[k] * c3_re + kc[k] * c3_im);
-            f_im = i_im - (kl[k] * c3_im - kc[k] * c3_re);
-            // the complex pole s = -(g_L - j g_c)/C, exact over a step for a held drive:
-            // v' = v e^(s h) + (e^(s h) - 1)/s * f/C
-            h = STEP_NS * 1e-9;
-            s_re = -gl[k] / cl[k];
-            s_im = gc[k] / cl[k];
+            f_re = i_re - ((kl[k] + ko) * c3_re + (kc[k] + koc) * c3_im);
+            f_im = i_im - ((kl[k] + ko) * c3_im - (kc[k] + koc) * c3_re);
+            // the complex pole s = -(g_L + l_L u - j (g_c + l_c u))/C, exact over a step for a
+            // held drive: v' = v e^(s h) + (e^(s h) - 1)/s * f/C
+            s_re = -(gl[k] + lgl * u) / cl[k];
+            s_im = (gc[k] + lgc * u) / cl[k];
             m = $exp(s_re * h);
             w_re = m * $cos(s_im * h);
             w_im = m * $sin(s_im * h);
@@ -142,11 +160,11 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         begin
             cu[0] = out_i;
             cu[1] = out_q;
-            for (r = 0; r < 2; r = r + 1) begin
+            for (rl = 0; rl < 2; rl = rl + 1) begin
                 // coupling: x' = w_c (u - x), y = u - x
-                cy[r] = cu[r] - xc[r];
+                cy[rl] = cu[rl] - xc[rl];
                 // biquad: n2 y + 2 Re(x_b), x_b' = p x_b + r_b y (its pole pair p, p*)
-                cb[r] = bq_n2[r] * cy[r] + 2.0 * xb_re[r];
+                cb[rl] = bq_n2[rl] * cy[rl] + 2.0 * xb_re[rl];
             end
             // ppf: w_n = w_(n-1) + x_n, x_n' = p_n x_n + (p_n - z_n) w_(n-1); out k w_4
             cw_re[0] = cb[0];
@@ -161,12 +179,12 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
             if_i = buf_g[0] * ca_re;
             if_q = buf_g[1] * ca_im;
             // the states over the step
-            for (r = 0; r < 2; r = r + 1) begin
-                xc[r] = ec[r] * xc[r] + (1.0 - ec[r]) * cu[r];
-                cd_re = be_re[r] * xb_re[r] - be_im[r] * xb_im[r] + bf_re[r] * cy[r];
-                cd_im = be_re[r] * xb_im[r] + be_im[r] * xb_re[r] + bf_im[r] * cy[r];
-                xb_re[r] = cd_re;
-                xb_im[r] = cd_im;
+            for (rl = 0; rl < 2; rl = rl + 1) begin
+                xc[rl] = ec[rl] * xc[rl] + (1.0 - ec[rl]) * cu[rl];
+                cd_re = be_re[rl] * xb_re[rl] - be_im[rl] * xb_im[rl] + bf_re[rl] * cy[rl];
+                cd_im = be_re[rl] * xb_im[rl] + be_im[rl] * xb_re[rl] + bf_im[rl] * cy[rl];
+                xb_re[rl] = cd_re;
+                xb_im[rl] = cd_im;
             end
             for (n = 1; n <= 4; n = n + 1) begin
                 cd_re = fe_re[n] * xf_re[n] - fe_im[n] * xf_im[n] + ff_re[n] * cw_re[n - 1] - ff_im[n] * cw_im[n - 1];
@@ -182,9 +200,9 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         begin
             xc[0] = out_i;
             xc[1] = out_q;
-            for (r = 0; r < 2; r = r + 1) begin
-                xb_re[r] = 0.0;
-                xb_im[r] = 0.0;
+            for (rl = 0; rl < 2; rl = rl + 1) begin
+                xb_re[rl] = 0.0;
+                xb_im[rl] = 0.0;
             end
             for (n = 1; n <= 4; n = n + 1) begin
                 xf_re[n] = 0.0;
@@ -201,29 +219,29 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         real h, a1, a0, im, m, w_re, w_im, u_re, u_im, d, g_re, g_im;
         begin
             h = STEP_NS * 1e-9;
-            for (r = 0; r < 2; r = r + 1) begin
-                if (!(cc_wc[r] > 0.0 && bq_w0[r] > 0.0 && bq_q[r] > 0.5)) begin
-                    $display("model: error: the chain's rail %0d needs w_c > 0, w_0 > 0 and q > 0.5", r);
+            for (rl = 0; rl < 2; rl = rl + 1) begin
+                if (!(cc_wc[rl] > 0.0 && bq_w0[rl] > 0.0 && bq_q[rl] > 0.5)) begin
+                    $display("model: error: the chain's rail %0d needs w_c > 0, w_0 > 0 and q > 0.5", rl);
                     $fatal(1);
                 end
-                ec[r] = $exp(-cc_wc[r] * h);
+                ec[rl] = $exp(-cc_wc[rl] * h);
                 // the pole pair of s^2 + (w_0/q) s + w_0^2, and the residue at p of
                 // ((n1 - n2 a1) s + (n0 - n2 a0))/(s^2 + a1 s + a0)
-                a1 = bq_w0[r] / bq_q[r];
-                a0 = bq_w0[r] * bq_w0[r];
+                a1 = bq_w0[rl] / bq_q[rl];
+                a0 = bq_w0[rl] * bq_w0[rl];
                 im = $sqrt(a0 - 0.25 * a1 * a1);
-                bp_re[r] = -0.5 * a1;
-                bp_im[r] = im;
-                br_re[r] = (bq_n1[r] - bq_n2[r] * a1) / 2.0;
-                br_im[r] = -((bq_n1[r] - bq_n2[r] * a1) * bp_re[r] + (bq_n0[r] - bq_n2[r] * a0)) / (2.0 * im);
-                m = $exp(bp_re[r] * h);
-                be_re[r] = m * $cos(bp_im[r] * h);
-                be_im[r] = m * $sin(bp_im[r] * h);
-                d = bp_re[r] * bp_re[r] + bp_im[r] * bp_im[r];
-                u_re = ((be_re[r] - 1.0) * bp_re[r] + be_im[r] * bp_im[r]) / d;
-                u_im = (be_im[r] * bp_re[r] - (be_re[r] - 1.0) * bp_im[r]) / d;
-                bf_re[r] = u_re * br_re[r] - u_im * br_im[r];
-                bf_im[r] = u_re * br_im[r] + u_im * br_re[r];
+                bp_re[rl] = -0.5 * a1;
+                bp_im[rl] = im;
+                br_re[rl] = (bq_n1[rl] - bq_n2[rl] * a1) / 2.0;
+                br_im[rl] = -((bq_n1[rl] - bq_n2[rl] * a1) * bp_re[rl] + (bq_n0[rl] - bq_n2[rl] * a0)) / (2.0 * im);
+                m = $exp(bp_re[rl] * h);
+                be_re[rl] = m * $cos(bp_im[rl] * h);
+                be_im[rl] = m * $sin(bp_im[rl] * h);
+                d = bp_re[rl] * bp_re[rl] + bp_im[rl] * bp_im[rl];
+                u_re = ((be_re[rl] - 1.0) * bp_re[rl] + be_im[rl] * bp_im[rl]) / d;
+                u_im = (be_im[rl] * bp_re[rl] - (be_re[rl] - 1.0) * bp_im[rl]) / d;
+                bf_re[rl] = u_re * br_re[rl] - u_im * br_im[rl];
+                bf_im[rl] = u_re * br_im[rl] + u_im * br_re[rl];
             end
             for (n = 1; n <= 4; n = n + 1) begin
                 if (!(pf_p_re[n] < 0.0)) begin
@@ -253,7 +271,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         reg [8*256-1:0] line;
         reg [8*24-1:0] name, key;
         real value;
-        reg [0:10 + 7 * 16 + 32 - 1] seen;
+        reg [0:10 + 7 * 16 + 32 + 10 - 1] seen;
         begin
             seen = '0;
             if (!$value$plusargs("jamix_params=%s", path)) begin
@@ -297,6 +315,16 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                         "buf_g_q":   begin buf_g[1] = value; slot = 135; end
                         "ppf_k_re":  begin pf_k_re = value;  slot = 136; end
                         "ppf_k_im":  begin pf_k_im = value;  slot = 137; end
+                        "ko":    begin ko = value;    slot = 154; end
+                        "koc":   begin koc = value;   slot = 155; end
+                        "k2":    begin k2 = value;    slot = 156; end
+                        "tau2":  begin tau2 = value;  slot = 157; end
+                        "gcm":   begin gcm = value;   slot = 158; end
+                        "ccm":   begin ccm = value;   slot = 159; end
+                        "mu_re": begin mu_re = value; slot = 160; end
+                        "mu_im": begin mu_im = value; slot = 161; end
+                        "lgl":   begin lgl = value;   slot = 162; end
+                        "lgc":   begin lgc = value;   slot = 163; end
                         default: ;
                     endcase
                     for (c = 1; c <= 4; c = c + 1) begin
@@ -331,6 +359,10 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
             $fclose(fd);
             if (~&seen) begin
                 $display("model: error: %0s lacks %0d of its %0d parameters", path, $countones(~seen), $bits(seen));
+                $fatal(1);
+            end
+            if (!(tau2 >= 0.0 && gcm > 0.0 && ccm > 0.0)) begin
+                $display("model: error: tau2 must not be negative, gcm and ccm must be positive");
                 $fatal(1);
             end
             for (c = 0; c < 16; c = c + 1)

@@ -34,13 +34,13 @@ def noise_plot(densities_nv, gain=GAIN, drop=(), extra=()):
 
 DEVICES = {"n.xif.xbqi.xm1.nsg13_lv_nmos": 30.0, "n.xif.xbqq.xm1.nsg13_lv_nmos": 30.0, "r.xif.xppf.xr1": 20.0,
            "n.xif.xbuf.xm1.nsg13_lv_nmos": 10.0, "p.xif.xpia.nsg13_lv_pmos": 2.0, "n.xbias.xmn5.nsg13_lv_nmos": 1.0,
-           "r.xri.xr1": 40.0}
+           "n.xif.xmin.nsg13_lv_nmos": 0.5, "r.xri.xr1": 40.0}
 
 
 class IfNoise(unittest.TestCase):
     def test_known_answer(self):
         got = if_noise_post.measure(noise_plot(DEVICES))
-        chain = math.sqrt(30 ** 2 * 2 + 20 ** 2 + 10 ** 2 + 2 ** 2 + 1)
+        chain = math.sqrt(30 ** 2 * 2 + 20 ** 2 + 10 ** 2 + 2 ** 2 + 1 + 0.5 ** 2)
         self.assertAlmostEqual(got["if_out_noise_nv"], chain, delta=1e-6)
         self.assertAlmostEqual(got["if_noise_nv"], chain / GAIN, delta=1e-6)
         self.assertAlmostEqual(got["if_noise_i_nv"], 2 * chain / GAIN, delta=1e-6)
