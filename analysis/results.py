@@ -404,14 +404,26 @@ def rx_long_lines(rx_long):
 
 def tail_lines(values, at, two_tone, boost):
     lines = []
-    tone = printed(two_tone)
-    iip3_t, slope_i, slope_q, rej12, rej22 = need(tone, ["iip3_dbm", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], two_tone)
-    model_iip3 = at("iip3", "tt")
-    lines += [f"**Two-tone at tt on transistors (DR10):** IIP3 {iip3_t:.2f} dBm (tones at LO+12 and LO+22 MHz, -30 dBm "
-              f"each, the whole stack at code 8, extracted core; IM3 slope {slope_i:.2f} and {slope_q:.2f} dB per dB "
-              f"between -30 and -25 dBm; the load rejects the tones by {rej12:.1f} and {rej22:.1f} dB; "
-              f"`{two_tone}`), against the model's iip3 "
-              + (f"{model_iip3[0]:.2f} dBm at tt at its trimmed code (the run above)." if model_iip3 else "(not in the run above)."), ""]
+    table = []
+    for record in two_tone:
+        match = re.search(r"/(tt|ss_cold|ff_hot)_c(\d+)/record\.txt$", record)
+        if not match:
+            raise MeasureError(f"{record}: not a make two-tone record (build/two-tone/CORNER_cCODE/record.txt)")
+        corner, code = match[1], match[2]
+        tone = printed(record)
+        iip3_t, iip3_25, slope_i, slope_q, rej12, rej22 = need(
+            tone, ["iip3_dbm", "iip3_dbm_at_m25", "im3_slope_i", "im3_slope_q", "rej12_db", "rej22_db"], record)
+        model_iip3 = at("iip3", corner)
+        shown = f"{model_iip3[0]:.2f} dBm" if model_iip3 else "not in the run above"
+        gap = f"{model_iip3[0] - iip3_t:+.2f} dB" if model_iip3 else "-"
+        table.append(f"| {corner} | {code} | {iip3_t:.2f} / {iip3_25:.2f} dBm | {slope_i:.2f}, {slope_q:.2f} | "
+                     f"{rej12:.1f}, {rej22:.1f} dB | {shown} | {gap} |")
+    lines += ["**Two-tone on transistors (DR10, R5-3)** (`make two-tone TT_CORNER=C TT_CODE=N`, each at the model's "
+              "landing code at that corner: tones at LO+12 and LO+22 MHz, four start phases a level, the whole stack, "
+              "extracted core; records " + ", ".join(f"`{record}`" for record in two_tone) + "), against the model's iip3 "
+              "at the same corner (the run above, at its trimmed code):", "",
+              "| corner | code | IIP3 from -30 / -25 dBm a tone | IM3 slope (I, Q), dB/dB | the load's rejection of the tones | model iip3 | model - transistors |",
+              "|---|---|---|---|---|---|---|", *table, ""]
     rows = []
     runs = {label: {**printed(os.path.join(boost, folder, "run.log")), **printed(os.path.join(boost, folder, "post.log"))}
             for label, folder in (("in", "tt_boost_1.0"), ("out", "tt_boost_0.0"))}
@@ -449,7 +461,8 @@ def _main(argv=None):
     parser.add_argument("--label", default="the run `signoff run signoff/jamix.toml`")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
-    parser.add_argument("--two-tone", default="build/two-tone/record.txt", help="make two-tone's record")
+    parser.add_argument("--two-tone", nargs="+", default=["build/two-tone/tt_c3/record.txt", "build/two-tone/ss_cold_c5/record.txt"],
+                        help="make two-tone's records, build/two-tone/CORNER_cCODE/record.txt")
     parser.add_argument("--boost", default="build/boost/spec/boost", help="make boost's run folders")
     parser.add_argument("--rx-noise", default="build/rx-noise/spec/rx_noise/tt/post.log", help="make rx-noise's post log")
     parser.add_argument("--rx-chain", default="build/rx-chain/record.txt", help="make rx-chain's record")

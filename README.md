@@ -269,14 +269,32 @@ The gain before trim (code 8, transistors, the stack with the IF chain) spreads 
 three corners (19.08, 19.76 and 18.47 dB). The model's image rejection at each corner's code,
 without mismatch: 7.52, 8.83 and 6.12 dB (irr_corners); its iip3 -7.52, -9.43 and -5.21 dBm.
 
-Two-tone at tt on transistors (`make two-tone`, `build/two-tone/record.txt`, on the front end of
-commit e0822c9, the README run's): IIP3 -10.37 dBm at code 8 from -30 dBm a tone (-9.89 dBm from
--25 dBm; IM3 slope 2.81 and 2.82 dB per dB), against the model's -7.52 dBm at its trimmed code 3
-(the README run): the model is 2.8 dB optimistic. A cubic fitted to one tone's compression had
-read the core's IM3 7.6 dB low (its IM3 has memory: `doc/failures.md`), hence model_im3; what is
-left is likely the IF nodes' nonlinearity (the core's IF admittance moves with the outputs'
-voltage), which the model leaves out (pending `model_if_nodes`). The transistors keep 4.6 dB of
-margin on the -15 dBm row.
+Two-tone on transistors (`make two-tone TT_CORNER=C TT_CODE=N`, record in
+`build/two-tone/C_cN/record.txt`), each at the model's own landing code at that corner: tones at
+LO+12 and LO+22 MHz, four start phases a level, the whole stack, extracted core, circuits of
+commit 325ac5a; the model from `signoff sim signoff/jamix.toml model --corner C --samples 0` on
+commit 6a6dd84:
+
+| corner, code | transistors, IIP3 from -30 / -25 dBm a tone | IM3 slope (I, Q) | model iip3 from -30 / -25 dBm | model less transistors |
+|---|---|---|---|---|
+| tt, 3 | -10.28 / -9.85 dBm | 2.83, 2.84 dB/dB | -9.85 / -9.36 dBm | 0.43 dB |
+| ss_cold, 5 | -11.28 / -10.68 dBm | 2.76, 2.78 dB/dB | -10.86 / -10.24 dBm | 0.43 dB |
+
+Before the IF nodes' terms the model gave -7.60 and -9.45 dBm (2.7 and 1.8 dB optimistic, R5-3).
+What it left out was the outputs' common mode, not their cubic: the core rectifies the tones (its
+node current rises 9 uA at -25 dBm a tone and carries the tones' 10 MHz beat); C_d sits across
+each pair, so the common mode sees only the load diodes' conductance (0.41 mS a node at tt), and
+the outputs' common mode swings 23.5 mV at 10 MHz on transistors at tt (-25 dBm a tone). That
+swing moves the core's transfer and the pole's g_L, and with the 12 MHz tone lands at 2 MHz. The
+model carries it (the equations head `model/jamix_rx.sv`): the rectified current k_2 |a|^2
+through a lag tau_2 (model_im3's beat line), the nodes' common-mode admittance (cp_ac with a
+common-mode control), and the slopes of the core's transfer (mu) and of g_L and g_c in the common
+mode (model_rf with the outputs 20 mV either side, cp_ac at its sinks' current +-5 %). It predicts
+21.5 mV at tt (transistors 23.5 mV). The core's own cubic in the pairs' voltage (`bench/model_if.sp`)
+and the load's cubic at every code (cp_dc) are in too; they move iip3 by 0.02 dB. The model
+stays a few tenths of a dB optimistic: its common-mode swing is 0.8 to 1.4 dB under the
+transistors', whose IM3 slope is 2.8 dB/dB. The iip3 row keeps its margin at the worst corner:
+-10.86 dBm at ss_cold (transistors -11.28 dBm) against -15 dBm.
 
 `signoff run --release` (the release bars: nothing may be open) was run in the previous stage on
 commit 7eef4cb, in a clean clone, alone on the machine: blixer_core.toml SIGNOFF PASS;
@@ -458,7 +476,7 @@ its benches; `make flow` takes it through the stock flow into build/flow and `ma
 draws it. Outside CI, each recorded below with its run: `make stack-codes` (the stack at codes 0,
 8 and 15 at every corner and crossing), `make crossings` (each block's shortest bench, the trim
 and start-up at the five crossings of `crossings/jamix.toml`, XJ runs at a time), `make
-two-tone` (the transistor two-tone at tt), `make rx-chain` (the whole receiver at tt at its
+two-tone` (the transistor two-tone at a corner and code), `make rx-chain` (the whole receiver at tt at its
 trimmed code with tones at LO+2 and LO-2 MHz, steady window), `make boost` (the gain boost in and out), `make
 rx-noise` (the load's noise at the IF), `make plots` and `make model-plots` (the datasheet's
 pictures), and `python3 -m analysis.results` (the README's table and the datasheet from a run).

@@ -504,3 +504,42 @@ alone on 8 cores), inside the plan's 200.
    takes pd and pdb; pb and pu go to vdd and both b nodes to vss in power-down, so m1 is off and
    no pmos copy conducts. pd_current 1.91 uA at ff_hot and 0.33 uA at tt (pd_current, commit
    325ac5a).
+
+## Fifth stage: the chain and the IF nodes in the model
+
+1. **The model's iip3 2 to 3 dB optimistic: the IF nodes' common mode left out (R5-3), fixed.** At
+   the model's landing codes the transistor two-tone gave -10.28 dBm at tt (code 3) and -11.28 dBm at
+   ss_cold (code 5), from -30 dBm a tone, against the model's -7.60 and -9.45 dBm. Cause: model_im3
+   holds the core's outputs, so it cannot see what their voltage does. The core's rectified current
+   (9 uA a node at -25 dBm, with the tones' 10 MHz beat) swings the outputs' common mode by 23.5 mV
+   at tt, on the load diodes' 0.41 mS; that moves the core's transfer (mu -0.23 - 0.35j per V at tt)
+   and the pole's g_L (-2.5 mS/V: the diodes' current, and the core's own output conductance), and
+   the product with the 12 MHz tone falls at 2 MHz. Attempts, each judged by `signoff sim
+   signoff/jamix.toml model` at tt and ss_cold on this branch against `make two-tone` at the
+   model's code:
+   - first: the core's IF current against the pairs' differential voltage held at nine offsets
+     (model_if: k_o 2.4e-3, k_oc -1.4e-3 A/V^3 at tt, against the load's k_c of -69e-3) and the
+     load's cubic from cp_dc at every code: -7.62 dBm at tt, -9.46 dBm at ss_cold (parameters of
+     the first pass, the model in Icarus); the gap stays 2.7 and 1.8 dB. The IF voltages at 12 and
+     22 MHz are 9 and 4 mV a pair at -30 dBm (the pole rejects them 16 and 22 dB), where a cubic of
+     that size makes almost nothing;
+   - second: the common-mode path above (k_2, tau_2, g_cm, C_cm, mu, l_L, l_c, all from block
+     benches at the run's corner): -9.85 dBm at tt (model bench, commit 6a6dd84) and -10.86 dBm
+     at ss_cold, within 0.43 dB of the transistors at both (0.49 and 0.44 dB from -25 dBm a tone). At tt the two halves of it give
+     -8.53 dBm with mu alone and -9.30 dBm with l_L and l_c alone. Taken.
+   What is left (model a few tenths of a dB optimistic at both corners): the model's common mode at
+   10 MHz is 0.8 to 1.4 dB under the transistors' (the rectified current is measured with the
+   outputs held), and the transistors' IM3 slope is 2.8 dB/dB, not 3.
+2. **The biquad's section fitted on its node in the chain missed by 0.7 dB.** The polyphase
+   filter's input admittance moves that node's load from 18.8 kohm at DC to about 11.6 kohm above
+   its poles, so the coupling-and-biquad form missed by up to 0.7 dB and 5 deg, and the filter
+   referred to it could not be fitted with its own poles (0.3 dB left with three sections). Cause:
+   the split between the blocks was taken at a node that both set. Fix: bench/model_chain.sp holds
+   an open copy of each biquad on the same inputs and bias (its section fits within 0.002 dB to
+   30 MHz), and the filter's transfer is taken from the chain's own filter outputs referred to
+   that section; it then fits with four sections (the biquads' output impedance and the three
+   stages) within 0.05 dB at +-2 MHz.
+3. **The chain's image rejection read in irr's window came out 0.6 to 1.6 dB low.** The
+   coupling's 1 us time constant leaves the start's step on the outputs from 1 to 3 us, and its
+   curvature leaks into the 2 MHz line of the image run. Fix: chain_irr_db is read from 5 to 8 us
+   (five time constants, six IF periods), within 0.1 dB of the known answer.
