@@ -11,6 +11,9 @@ still outside the band at the end of the averaged record has not settled: its se
 time is the end of the run, and `settled` is False.
 
 Several signals: the worst is the latest.
+
+A settle time counted from a later reference (a wake-up from pd's fall) takes the record from that
+time on (from_time): the reference becomes t = 0, so what the signals did before it is not read.
 """
 
 import math
@@ -65,6 +68,34 @@ def settle_time(t, y, final_window, average_window, tol=TOL, step=None, band=Non
     # error crosses zero between grid[last] (outside) and grid[last + 1] (inside)
     share = error[last] / (error[last] - error[last + 1])
     return {"time": float(grid[last] + share * (grid[last + 1] - grid[last])), "final": final, "settled": True}
+
+
+def from_time(t, signals, start):
+    """The record from start on, with start as t = 0: (t, {name: waveform}).
+
+    The first point is the waveforms' value at start, interpolated between the samples about it;
+    start = 0 returns the record as it is. start must lie inside the record.
+    """
+    t = check_scale(t)
+    if not (math.isfinite(start) and start >= t[0]):
+        raise MeasureError(f"the reference time must be a time of the record, not {start!r}")
+    if start >= t[-1]:
+        raise MeasureError(f"the reference time ({start * 1e9:.4g} ns) is not before the run's end "
+                           f"({t[-1] * 1e9:.4g} ns)")
+    if start == t[0]:
+        return t - t[0], {name: np.asarray(y, dtype=float) for name, y in signals.items()}
+    first = int(np.searchsorted(t, start, side="right"))
+    times = np.concatenate(([start], t[first:])) - start
+    cut = {}
+    for name, y in signals.items():
+        y = np.asarray(y, dtype=float)
+        if y.shape != t.shape:
+            raise MeasureError(f"the waveform {name} has {y.size} points, its time {t.size}")
+        cut[name] = np.concatenate(([np.interp(start, t, y)], y[first:]))
+    if times[1] <= 0:
+        # start fell on a sample: drop the duplicate
+        times, cut = times[1:], {name: y[1:] for name, y in cut.items()}
+    return times, cut
 
 
 def lo_window(periods, f_lo=F_LO):

@@ -193,6 +193,20 @@ and the chain gives 35.7 dB. The chain's output common modes rise 6 mV over the 
 that leaves if_power 0.8 uW from its settled value. Before the repair the same current moved
 207, 225, 233, 220 and 213 uA at 0, 50 ns, 0.2, 1 and 1.95 us (`doc/failures.md`, fifth stage).
 
+Wake-up from power-down (`signoff sim` of startup, wake and wake_chain at the three corners on
+the branch wake; no row is in the README run above yet). The ramp deck, now the supply ramp alone
+in a 1.3 us run with the bench reference (R8-2, R8-6): startup 753, 821 and 656 ns at tt, ss_cold
+and ff_hot, bias_start 2.17, 0.10 and 0.08 mV, and vdd's current at the end 547.7, 468.4 and
+646.7 uA, within 0.6 % of the stack's (549.1 uA at tt on this branch; 471.1 and 648.3 uA in the
+README run). The front end woken from a running operating point, pd high from 50 to 500 ns:
+wake_front 580, 634 and 544 ns after pd's fall, bias_start_wake 0.34, 0.55 and 0.37 mV; vdd draws
+0.25, 0.14 and 1.02 uA in power-down (the front end alone, LO running). The tails' bias itself
+comes within 5 mV of its operating point 743 to 828 ns after pd's fall (the multiplier's start
+from its held state), which the supply-current measure does not see. The chain woken with the
+load's outputs falling from their power-down level (1.05, 0.97 and 1.14 V) to their running level
+(0.63, 0.51 and 0.77 V): wake_chain 1527, 2584 and 1061 ns; vdd_if's current at 6 us 0.5 %, 2.0 % and 0.0 % under the running operating point (the
+chain's common-mode tail at ss_cold).
+
 ## Model and trim
 
 The model (`model/jamix_rx.sv`) is the receiver on the complex envelope about the LO: the
@@ -423,7 +437,9 @@ wire loads.
 | bench | what it does | view | rows |
 |---|---|---|---|
 | `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8, all four LO phases high for the first LO period (R7-1); `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
-| `startup` | 100 ns supply ramp in a 2 us run, LO running, after an operating point at full supply; `analysis/startup_post.py` | extracted | startup, startup_cm_split, bias_start |
+| `startup` | 100 ns supply ramp in a 1.3 us run (the ramp alone, R8-2), LO running, after an operating point at full supply; the bench reference (a mirror from a bench rail, ramping with the supply); `analysis/startup_post.py`; vdd's current at the end as a record (R8-6) | extracted | startup, startup_cm_split, bias_start |
+| `wake` | the front end on a steady supply from a running operating point (the stack's four-phase start), pd high from 50 to 500 ns, 1.7 us; `analysis/startup_post.py` counted from pd's fall | extracted | wake_front, bias_start_wake |
+| `wake_chain` | bias_gen, the load, a stand-in of the mixer's current that pd turns off and the chain on the load's outputs, from an operating point in power-down, pd falling at 50 ns, 6 us; `analysis/if_settle_post.py` counted from pd's fall; vdd_if's current at the end against a running operating point (record) | none (bias, load and chain) | wake_chain |
 | `bias_wake` | bias_gen and the load released from the multiplier's held dead state (pb at vdd, nb and ncg at vss), the tails' bias after 2 us against the operating point | none (bias and load alone) | bias_wake |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
 | `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code; 30 samples | extracted (mixer_in: schematic) | iip3, irr |
@@ -464,7 +480,9 @@ decks and core; the short benches as measured before.
 | bench | view | CPU time of one run |
 |---|---|---|
 | stack | extracted, with the IF chain | about 450 s (600 ns); the chain adds little to the front end's 470 s |
-| startup | extracted | about 1,376 s (2 us) |
+| startup | extracted | 858 to 964 s (1.3 us; ss_cold and ff_hot, `/usr/bin/time`), about 990 s at tt; 1,376 s with the 2 us run before |
+| wake | extracted | 1,139 s (ss_cold) to 1,230 s (ff_hot), 1,242 s at tt (1.7 us; the machine shared, load average 9 to 15 on 8 cores) |
+| wake_chain | bias, load and chain | 6 to 7 s |
 | trim | extracted | block benches about 75 s, then one stack run (front end alone), 400 to 417 s |
 | model | extracted | block benches about 330 s at a nominal corner; 75 to 78 s a mismatch sample; Icarus about 15 s a run |
 | if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
