@@ -19,8 +19,11 @@ machine shared with other sessions (load average 9 to 15 on 8 cores).
 | startup | supply_end_ua (record, R8-6) | 547.73 | 468.38 | 646.70 |
 | stack | vdd current, power_uw/vdd (200 to 600 ns) | 549.09 (this branch) | 471.14 (bfde9be run) | 648.25 (bfde9be run) |
 | startup | against the stack | -0.25 % | -0.58 % | -0.24 % |
-| wake | wake_ns (wake_front, max 1000) | 579.7 | 633.5 | 543.9 |
-| wake | bias_start_mv (bias_start_wake, max 15) | 0.343 | 0.549 | 0.375 |
+| wake, 1.6 us (committed) | wake_ns (wake_front, max 1000) | 581.1 | 631.4 | 539.2 |
+| wake, 1.6 us (committed) | bias_start_mv (bias_start_wake, max 15) | 0.531 | 0.663 | 1.034 |
+| wake, 1.6 us | supply_end_ua | 547.94 | 468.25 | 646.65 |
+| wake, 1.7 us (first runs) | wake_ns | 579.7 | 633.5 | 543.9 |
+| wake, 1.7 us (first runs) | bias_start_mv | 0.343 | 0.549 | 0.375 |
 | wake | cm_split_mv (record) | 0.670 | 0.731 | 0.592 |
 | wake | supply_op_ua / supply_end_ua / supply_pd_ua (records) | 589.24 / 547.99 / 0.250 | 505.36 / 468.74 / 0.143 | 691.39 / 646.70 / 1.019 |
 | wake_chain | wake_chain_ns (wake_chain, max 5000) | 1527.2 | 2584.4 | 1060.8 |
@@ -57,6 +60,16 @@ tt; wake_chain 6 to 7 s; the stack at tt 730 s.
    0.307 V at 6 us): the chain's slow common-mode tail (R7-7), inside the 5 % band from 2.6 us.
    The chain's differential outputs do not move (no mismatch in the deck), so their 1 mV band is
    met from the start; the figure is the common mode's.
-4. The wake deck's CPU: 1,242 s at tt, against about 20 minutes (R8-2); about 1,170 s scaled from the
-   2 us deck's 1,376 s on a quiet machine. Shortening it without moving the row: read to 1.6 us
-   (the final window then starts 900 ns after pd's fall, 270 ns after the latest settle).
+4. The wake deck's CPU, against about 20 minutes (R8-2): at 1.7 us 1,242 s at tt (twice), 1,139 s
+   at ss_cold, 1,230 s at ff_hot; the deck now reads to 1.6 us (the final window from 900 ns after
+   pd's fall, 270 ns after the latest settle): 1,106 s at tt, but 1,347 s at ss_cold and 1,447 s at
+   ff_hot, run together later on a quieter machine (load average 1 to 2). The same deck moves by up
+   to 25 % between runs here, so the 20-minute budget is not shown; it wants a measure alone on
+   a quiet machine (R8-2's clean-clone run).
+
+## The planted start-up fault on the wake deck (a check, not a row of the fault list)
+
+tests/faults/ptat_startup_off.patch applied to a copy, wake at tt (1,165 s): wake_front 562.5 ns
+(met), bias_start_wake 55.24 mV (missed, against 0.34 mV without the slip), vdd's current at the
+end 534.85 uA against 547.99 uA. The wake deck's bias row catches the slip that wake_front does
+not see; the fault stays aimed at bias_wake (3.6 s a run) for CI time.

@@ -199,7 +199,7 @@ in a 1.3 us run with the bench reference (R8-2, R8-6): startup 753, 821 and 656 
 and ff_hot, bias_start 2.17, 0.10 and 0.08 mV, and vdd's current at the end 547.7, 468.4 and
 646.7 uA, within 0.6 % of the stack's (549.1 uA at tt on this branch; 471.1 and 648.3 uA in the
 README run). The front end woken from a running operating point, pd high from 50 to 500 ns:
-wake_front 580, 634 and 544 ns after pd's fall, bias_start_wake 0.34, 0.55 and 0.37 mV; vdd draws
+wake_front 581, 631 and 539 ns after pd's fall, bias_start_wake 0.53, 0.66 and 1.03 mV (a 1.6 us run); vdd draws
 0.25, 0.14 and 1.02 uA in power-down (the front end alone, LO running). The tails' bias itself
 comes within 5 mV of its operating point 743 to 828 ns after pd's fall (the multiplier's start
 from its held state), which the supply-current measure does not see. The chain woken with the
@@ -438,7 +438,7 @@ wire loads.
 |---|---|---|---|
 | `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8, all four LO phases high for the first LO period (R7-1); `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
 | `startup` | 100 ns supply ramp in a 1.3 us run (the ramp alone, R8-2), LO running, after an operating point at full supply; the bench reference (a mirror from a bench rail, ramping with the supply); `analysis/startup_post.py`; vdd's current at the end as a record (R8-6) | extracted | startup, startup_cm_split, bias_start |
-| `wake` | the front end on a steady supply from a running operating point (the stack's four-phase start), pd high from 50 to 500 ns, 1.7 us; `analysis/startup_post.py` counted from pd's fall | extracted | wake_front, bias_start_wake |
+| `wake` | the front end on a steady supply from a running operating point (the stack's four-phase start), pd high from 50 to 500 ns, 1.6 us; `analysis/startup_post.py` counted from pd's fall | extracted | wake_front, bias_start_wake |
 | `wake_chain` | bias_gen, the load, a stand-in of the mixer's current that pd turns off and the chain on the load's outputs, from an operating point in power-down, pd falling at 50 ns, 6 us; `analysis/if_settle_post.py` counted from pd's fall; vdd_if's current at the end against a running operating point (record) | none (bias, load and chain) | wake_chain |
 | `bias_wake` | bias_gen and the load released from the multiplier's held dead state (pb at vdd, nb and ncg at vss), the tails' bias after 2 us against the operating point | none (bias and load alone) | bias_wake |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
@@ -481,7 +481,7 @@ decks and core; the short benches as measured before.
 |---|---|---|
 | stack | extracted, with the IF chain | about 450 s (600 ns); the chain adds little to the front end's 470 s |
 | startup | extracted | 858 to 964 s (1.3 us; ss_cold and ff_hot, `/usr/bin/time`), about 990 s at tt; 1,376 s with the 2 us run before |
-| wake | extracted | 1,139 s (ss_cold) to 1,230 s (ff_hot), 1,242 s at tt (1.7 us; the machine shared, load average 9 to 15 on 8 cores) |
+| wake | extracted | 1.6 us: 1,106 s at tt, 1,347 s at ss_cold, 1,447 s at ff_hot; 1.7 us: 1,242, 1,139 and 1,230 s (the machine shared; the same deck moved by up to 25 % from run to run) |
 | wake_chain | bias, load and chain | 6 to 7 s |
 | trim | extracted | block benches about 75 s, then one stack run (front end alone), 400 to 417 s |
 | model | extracted | block benches about 330 s at a nominal corner; 75 to 78 s a mismatch sample; Icarus about 15 s a run |
