@@ -215,7 +215,7 @@ that leaves if_power 0.8 uW from its settled value. Before the repair the same c
 207, 225, 233, 220 and 213 uA at 0, 50 ns, 0.2, 1 and 1.95 us (`doc/failures.md`, fifth stage).
 
 Wake-up from power-down (`signoff sim` of startup, wake and wake_chain at the three corners on
-the branch wake; no row is in the README run above yet). The ramp deck, now the supply ramp alone
+commit 30df28a; these rows are not in the README run above). The ramp deck, now the supply ramp alone
 in a 1.3 us run with the bench reference (R8-2, R8-6): startup 753, 821 and 656 ns at tt, ss_cold
 and ff_hot, bias_start 2.17, 0.10 and 0.08 mV, and vdd's current at the end 547.7, 468.4 and
 646.7 uA, within 0.6 % of the stack's (549.1 uA at tt on this branch; 471.1 and 648.3 uA in the

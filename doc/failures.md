@@ -543,3 +543,30 @@ alone on 8 cores), inside the plan's 200.
    coupling's 1 us time constant leaves the start's step on the outputs from 1 to 3 us, and its
    curvature leaks into the 2 MHz line of the image run. Fix: chain_irr_db is read from 5 to 8 us
    (five time constants, six IF periods), within 0.1 dB of the known answer.
+
+## Fifth stage: wake-up and the entry into power-down
+
+1. **The receiver's current after pd rises has a long tail.** `make pd-entry` (commit f9b8312, 5
+   us, pd rising at 50 ns from the running state) reads 9.6 uA 0.25 us after pd's rise at tt,
+   3.2 uA at 1 us and 1.87 uA at 5 us, against 0.26 uA in power-down's own operating point
+   (pd_current); at ff_hot 5.8 uA at 1 us and 3.77 uA at 5 us against 1.88 uA. The entry charge
+   above the last 200 ns is 20.2 pC at tt and 21.6 pC at ff_hot. Cause: the load's outputs rise
+   from about 0.6 V to about 1.19 V and recharge the couplings' 13.5 pF through the load's pmos
+   diodes, whose current falls exponentially with their V_SG as the nodes approach vdd; the
+   charge comes as C n U_T / t, a tail in 1/t, not the exponential of tau 1 us that R8-1
+   estimated. The row pd_current reads the settled state and is met; the time under 1 uA is
+   longer than the 5 us record. Not changed here: a switch that pulls the load's outputs up in
+   power-down would end the tail in about R_sw C, but puts a device on each IF node; it waits
+   for the load's drawing (cp_load's ports).
+2. **The tails' bias comes back from power-down in about 0.8 us.** After pd falls, the
+   multiplier starts from its held dead state through its start-up device alone, and v(vdd) -
+   v(ib_ct) climbs at about 60 mV per 100 ns: within 5 mV of its operating point 743, 798 and
+   828 ns after pd's fall (tt, ss_cold, ff_hot). wake_front's measure (supply current and common
+   modes) settles at 539 to 631 ns and does not see it (the dead state moves the supply current by
+   about 1.4 %, R8-4); bias_start_wake, read 0.9 to 1.1 us after the fall, is met (0.53 to 1.03
+   mV). With ptat_startup_off applied, the wake deck reads bias_start_wake 55.2 mV at tt while
+   wake_front still passes.
+3. **The ramp deck cut to 1.3 us.** bias_start at tt reads 2.17 mV (0.015 mV at 2 us): the tails'
+   bias is still coming in over 1.1 to 1.3 us. startup at ss_cold reads 821 ns (702 ns before):
+   the bench reference starts 60 ns into the ramp, where the bench diode can carry it, and the
+   final value is taken 700 ns earlier.
