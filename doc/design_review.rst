@@ -278,7 +278,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The model takes the IF nodes' nonlinearity from its block benches (the plan's fifth stage).
      - The transistor two-tone at tt and ss_cold (``make two-tone``) with the model's iip3
        beside it, within 1 dB at both.
-     - open, pending ``model_if_nodes`` (the plan's fifth stage): the two-tone at tt is recorded again on this stage's front end (-10.37 dBm, README), the one at ss_cold is not run.
+     - fixed: the model carries the IF nodes' common mode (the core's rectified current, the nodes' common-mode admittance, the slopes of the core's transfer and of g_L and g_c in it) with the core's own cubic and the load's at every code; the transistor two-tone at the model's codes reads -10.28 dBm at tt (code 3) and -11.28 dBm at ss_cold (code 5), the model -9.85 and -10.86 dBm: 0.43 dB at both (README, ``make two-tone`` on 325ac5a, the model on 6a6dd84).
    * - R5-4
      - minor
      - Power printed at tt alone; 794.7 uW at ff_hot at code 0.
@@ -303,7 +303,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
        ``jamix_rx``'s rows unchanged; both pins' power printed as a record.
      - ``power`` and ``op_power`` unchanged; ``if_power`` on vdd_if (tt); ``stack`` prints
        ``power_if_uw`` and ``rx_power_uw``; the power-down bench in the fifth stage.
-     - fixed: ``jamix_top`` holds ``jamix_rx`` on vdd and ``if_chain`` on vdd_if; the chain draws 248.4 uW at tt (if_power); power and op_power measure the front end as before; the stack prints both pins (897 uW at tt in all). The power-down bench is the fifth stage's (pending ``power_down``).
+     - fixed: ``jamix_top`` holds ``jamix_rx`` on vdd and ``if_chain`` on vdd_if; power and op_power measure the front end as before; the stack prints both pins. The power-down bench ``pd_current`` sums both pins with the bench reference a mirror that pd turns off: 0.26, 0.09 and 1.88 uA at tt, ss_cold and ff_hot (commit f9b8312; rows pd_current and pd_current_hot).
    * - R6-2
      - major
      - The 7 nV/sqrt(Hz) budget cannot be met at the budgeted current: the input pair alone is
@@ -329,7 +329,7 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - The chain's own settling row, at most 5 us from its supply ramp, coupling tau at least
        0.45 us, its supply outside the start-up measure.
      - ``if_settle`` on a chain-only deck at three corners.
-     - fixed: coupling tau 1.0 to 1.2 us (corner about 0.15 MHz); the chain settles within 4.2 us at the corners and 3.6 us at the crossings (if_settle, README run).
+     - fixed: coupling tau 1.0 to 1.2 us; the chain settles within 4.2 us of its supply ramp at the corners (if_settle) and, woken with the load's outputs from their power-down level, within 1.5, 2.6 and 1.1 us of pd's fall at tt, ss_cold and ff_hot (wake_chain, commit 30df28a).
    * - R6-5
      - major
      - The whole circuit must run in ngspice at every corner; a tt record does not do it for the
@@ -425,16 +425,14 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - pd_current on jamix_top with its operating point taken in power-down; the entry charge as
        a record.
      - The power-down rows.
-     - open: the next stage's (pending ``power_down``).
+     - fixed in the benches: pd_current's operating point is taken in power-down on jamix_top; ``make pd-entry`` records the entry at tt and ff_hot (entry charge 20.2 and 21.6 pC; 3.2 and 5.8 uA 1 us after pd's rise). The tail falls as 1/t (the load's diodes recharge the couplings near zero current), not with tau 1 us: 1.87 uA at tt and 3.77 uA at ff_hot 5 us after pd's rise, so the time under 1 uA lies beyond the record (``doc/failures.md``).
    * - R8-2
      - major
      - The start-up deck grown for a pd pulse would take about 34 minutes alone.
      - The ramp deck and a wake deck side by side; faults aimed at short decks; the chain in the
        model characterised once a corner.
      - The whole ``.ci/run`` measured, rows and faults apart.
-     - in part: the multiplier's fault is aimed at the 3.6 s ``bias_wake`` deck; the wake deck
-       and the chain in the model are the next stage's (pending ``power_down``,
-       ``model_chain``).
+     - in part: the ramp deck (1.3 us, 858 to 990 s) and the wake deck (1.6 us, 1,106 to 1,447 s on a shared machine) run side by side; the power-down fault is aimed at the 25 ns pd_current deck and the multiplier's at bias_wake; the chain in the model is characterised once a corner (a mismatch sample adds about 2.4 s of ngspice). The whole ``.ci/run`` alone: pending ``ci_time`` until measured.
    * - R8-3
      - major
      - Drawing cp_load multiplies its devices and the long decks' CPU.
@@ -464,4 +462,4 @@ the first circuit's run where they say so, the R3 and R4 statuses those of the d
      - A resistor reference from vdd spreads the bias 0.66 to 1.37 times.
      - The benches' reference as a mirror that pd turns off.
      - The start-up deck's current against the stack's.
-     - open: the next stage's, with power-down (pending ``power_down``).
+     - fixed: every power-down deck (pd_current, startup, wake, wake_chain) takes the bench reference as a mirror on vdd behind a switch that pd opens; the start-up deck's supply current at the end of its ramp is within 0.25, 0.58 and 0.24 % of the stack's at tt, ss_cold and ff_hot (commit 30df28a).
