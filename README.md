@@ -554,7 +554,8 @@ decks and core; the short benches as measured before.
 | wake | extracted | 1.6 us: 1,106 s at tt, 1,347 s at ss_cold, 1,447 s at ff_hot; 1.7 us: 1,242, 1,139 and 1,230 s (the machine shared; the same deck moved by up to 25 % from run to run) |
 | wake_chain | bias, load and chain | 6 to 7 s |
 | trim | extracted | block benches about 75 s, then one stack run (front end alone), 400 to 417 s |
-| model | extracted | block benches about 330 s at a nominal corner; 75 to 78 s a mismatch sample; Icarus about 15 s a run |
+| model | extracted | block benches with the IF nodes' terms about 600 to 650 s at a nominal corner (model_if about 190 s; the chain's deck 1.5 s), then one stack run with the chain, 610 to 760 s; a mismatch sample about 85 s of ngspice and 100 s in all (the chain's deck 2.4 s, two 8 us Icarus runs about 7 s) |
+| pd_current | extracted | about 100 s (25 ns); `make pd-entry`, 5 us, about an hour a corner |
 | if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
 | if_noise, if_settle, if_loop | chain alone | 1.4 s, 2.8 s and 1.3 s |
 | if_settle_cm | chain alone | about 3 s a step direction (two runs) |
