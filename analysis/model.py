@@ -215,7 +215,37 @@ end
 
 # cp_ac at code 8: a node's common-mode admittance at the tones' beat (all four nodes driven
 # alike), then the outputs' common mode, g_L and g_c at 2 MHz with the sinks 5 % under and over
-CM_CONTROL = """.control
+_SINK_STEP = """let isks = {scale}*$isk0
+alter isk dc = $&isks
+op
+let vcm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))/4
+echo "vcm_{tag} = $&vcm"
+alter @ii_p[acmag] = 1
+alter @ii_n[acmag] = 1
+alter @ii_n[acphase] = 180
+alter @iq_p[acmag] = 0
+alter @iq_n[acmag] = 0
+ac lin 3 2meg 4meg
+set pI = $curplot
+alter @ii_p[acmag] = 0
+alter @ii_n[acmag] = 0
+alter @iq_p[acmag] = 1
+alter @iq_n[acmag] = 1
+alter @iq_n[acphase] = 180
+ac lin 3 2meg 4meg
+set pQ = $curplot
+let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
+let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
+let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
+let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
+let det = zii*zqq - ziq*zqi
+let gl = 1e3*real(zqq[0]/det[0])
+let gc = 1e3*real(-ziq[0]/det[0])
+echo "gl_ms_{tag} = $&gl"
+echo "gc_ms_{tag} = $&gc"
+"""
+
+CM_CONTROL = (""".control
 op
 alter @ii_p[acmag] = 1
 alter @ii_n[acmag] = 1
@@ -231,63 +261,9 @@ echo "ycm_re_ms = $&yre"
 echo "ycm_im_ms = $&yim"
 let isk0 = @isk[dc]
 set isk0 = "$&isk0"
-let isks = 0.95*$isk0
-alter isk dc = $&isks
-op
-let vcm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))/4
-echo "vcm_lo = $&vcm"
-alter @ii_p[acmag] = 1
-alter @ii_n[acmag] = 1
-alter @ii_n[acphase] = 180
-alter @iq_p[acmag] = 0
-alter @iq_n[acmag] = 0
-ac lin 3 2meg 4meg
-set pI = $curplot
-alter @ii_p[acmag] = 0
-alter @ii_n[acmag] = 0
-alter @iq_p[acmag] = 1
-alter @iq_n[acmag] = 1
-alter @iq_n[acphase] = 180
-ac lin 3 2meg 4meg
-set pQ = $curplot
-let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
-let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
-let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
-let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
-let det = zii*zqq - ziq*zqi
-let gl = 1e3*real(zqq[0]/det[0])
-let gc = 1e3*real(-ziq[0]/det[0])
-echo "gl_ms_lo = $&gl"
-echo "gc_ms_lo = $&gc"
-let isks = 1.05*$isk0
-alter isk dc = $&isks
-op
-let vcm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn))/4
-echo "vcm_hi = $&vcm"
-alter @ii_p[acmag] = 1
-alter @ii_n[acmag] = 1
-alter @ii_n[acphase] = 180
-alter @iq_p[acmag] = 0
-alter @iq_n[acmag] = 0
-ac lin 3 2meg 4meg
-set pI = $curplot
-alter @ii_p[acmag] = 0
-alter @ii_n[acmag] = 0
-alter @iq_p[acmag] = 1
-alter @iq_n[acmag] = 1
-alter @iq_n[acphase] = 180
-ac lin 3 2meg 4meg
-set pQ = $curplot
-let zii = ({$pI}.v(out_ip) - {$pI}.v(out_in))/2
-let zqi = ({$pI}.v(out_qp) - {$pI}.v(out_qn))/2
-let ziq = ({$pQ}.v(out_ip) - {$pQ}.v(out_in))/2
-let zqq = ({$pQ}.v(out_qp) - {$pQ}.v(out_qn))/2
-let det = zii*zqq - ziq*zqi
-let gl = 1e3*real(zqq[0]/det[0])
-let gc = 1e3*real(-ziq[0]/det[0])
-echo "gl_ms_hi = $&gl"
-echo "gc_ms_hi = $&gc"
-.endc"""
+"""
+              + "".join(_SINK_STEP.replace("{scale}", scale).replace("{tag}", tag) for scale, tag in (("0.95", "lo"), ("1.05", "hi")))
+              + ".endc")
 
 
 def if_nodes(runner, rf, isink, vcm, im3):
