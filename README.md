@@ -228,6 +228,19 @@ load's outputs falling from their power-down level (1.05, 0.97 and 1.14 V) to th
 (0.63, 0.51 and 0.77 V): wake_chain 1527, 2584 and 1061 ns; vdd_if's current at 6 us 0.5 %, 2.0 % and 0.0 % under the running operating point (the
 chain's common-mode tail at ss_cold).
 
+Entering power-down (`make pd-entry`, `build/pd-entry/record.txt`, commit f9b8312: jamix_top from
+the running state, pd rising at 50 ns, 5 us, LO running, vdd and vdd_if summed over 4 LO periods):
+
+| after pd's rise | 0.25 us | 0.5 us | 1 us | 2 us | 3 us | 4.75 us | entry charge above the last 200 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 9.59 uA | 4.69 uA | 3.23 uA | 2.74 uA | 2.37 uA | 1.89 uA | 20.2 pC |
+| ff_hot | 8.94 uA | 6.63 uA | 5.80 uA | 5.04 uA | 4.48 uA | 3.80 uA | 21.6 pC |
+
+The current falls under 5 uA 0.47 us (tt) and 2.06 us (ff_hot) after pd's rise; it does not fall
+under 1 uA within the 5 us record at either corner. The settled power-down current is pd_current's
+(0.26 uA at tt, 1.88 uA at ff_hot): the tail is the couplings' 13.5 pF recharging through the
+load's diodes near zero current, a 1/t decay rather than R8-1's exponential (`doc/failures.md`).
+
 ## Model and trim
 
 The model (`model/jamix_rx.sv`) is the receiver on the complex envelope about the LO: the
@@ -492,7 +505,7 @@ draws it. Outside CI, each recorded below with its run: `make stack-codes` (the 
 and start-up at the five crossings of `crossings/jamix.toml`, XJ runs at a time), `make
 two-tone` (the transistor two-tone at a corner and code), `make rx-chain` (the whole receiver at tt at its
 trimmed code with tones at LO+2 and LO-2 MHz, steady window), `make boost` (the gain boost in and out), `make
-rx-noise` (the load's noise at the IF), `make plots` and `make model-plots` (the datasheet's
+rx-noise` (the load's noise at the IF), `make pd-entry` (the receiver entering power-down at tt and ff_hot), `make plots` and `make model-plots` (the datasheet's
 pictures), and `python3 -m analysis.results` (the README's table and the datasheet from a run).
 
 ## Benches
