@@ -330,6 +330,19 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long, pd_entry)
         lines += [f"**Receiver noise figure at the IF chain's output, an estimate:** {receiver_nf_db(nf[0], gain[0], both):.1f} dB "
                   f"at tt: the estimate at the load above with the chain's own input-referred noise ({chain_noise[0]:.2f} "
                   "nV/sqrt(Hz) differential at 2 MHz, if_noise, the run above) added to the load's at the chain's input.", ""]
+    chain_model = corner_figures(run, "model", "command.log", ["model_code", "model_chain_db", "rx_chain_db", "chain_irr_db"])
+    if chain_model:
+        if_irr = {corner: at("if_irr", corner) for corner in CORNERS}
+        rows = [f"| {corner} | {model_db:.2f} dB | {rx_db:.2f} dB | {chain_irr:.2f} dB (code {code:.0f}) | "
+                + (f"{if_irr[corner][0]:.2f} dB |" if if_irr[corner] else "- |")
+                for corner, (code, model_db, rx_db, chain_irr) in chain_model]
+        lines += ["**The receiver at the IF chain's output: model and transistors** (the run above; the model's gain at "
+                  "code 8 from the stack's start and fit, lesser of I and Q; the transistors' from one stack run with the "
+                  "chain at code 8 in the model command, extracted core; the model's image rejection at its trimmed code, "
+                  "no mismatch, beside if_irr, the load and chain on transistors (.ac, schematic with the core's IF "
+                  "admittance) at code 8):", "",
+                  "| corner | model gain | transistors' gain | model image rejection | if_irr |", "|---|---|---|---|---|",
+                  *rows, ""]
     lines += pd_entry_lines(pd_entry)
     if not os.path.isfile(rx_chain):
         lines += [f"**The whole receiver at tt, in a steady window:** `make rx-chain` was not run for this commit "
