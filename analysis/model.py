@@ -99,14 +99,8 @@ wrdata model_rf.dat i(vip) i(vin) i(vqp) i(vqn)
 """
 PROBE_WINDOW = (10e-9, 20e-9)
 
-OP_CONTROL = """.control
-* the stack's t = 0 state at every code: all four LO phases high for the first LO period, as
-* the stack deck's sources start (R7-1)
-op
-let vhi = v(vdd)
-set vh = "$&vhi"
-echo "emf = $&emf_v"
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+# every code on the code pins vc0 to vc3 at the deck's vdd (set vh first): a control loop's head
+CODE_LOOP = """foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vb0 = $vh*($c - 2*floor($c/2))
   let vb1 = $vh*(floor($c/2) - 2*floor($c/4))
   let vb2 = $vh*(floor($c/4) - 2*floor($c/8))
@@ -115,13 +109,22 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc1 dc = $&vb1
   alter vc2 dc = $&vb2
   alter vc3 dc = $&vb3
-  op
+"""
+
+OP_CONTROL = (""".control
+* the stack's t = 0 state at every code: all four LO phases high for the first LO period, as
+* the stack deck's sources start (R7-1)
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+echo "emf = $&emf_v"
+""" + CODE_LOOP + """  op
   let v0i = (v(out_ip) - v(out_in))/2
   let v0q = (v(out_qp) - v(out_qn))/2
   echo "v0i_c$c = $&v0i"
   echo "v0q_c$c = $&v0q"
 end
-.endc"""
+.endc""")
 
 
 class Model:
@@ -193,25 +196,16 @@ class Runner(Model):
 
 
 # cp_dc at every code: the load's cubic at the landing code
-CP_DC_CONTROL = """.control
+CP_DC_CONTROL = (""".control
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let vb0 = $vh*($c - 2*floor($c/2))
-  let vb1 = $vh*(floor($c/2) - 2*floor($c/4))
-  let vb2 = $vh*(floor($c/4) - 2*floor($c/8))
-  let vb3 = $vh*floor($c/8)
-  alter vc0 dc = $&vb0
-  alter vc1 dc = $&vb1
-  alter vc2 dc = $&vb2
-  alter vc3 dc = $&vb3
-  dc vdi -0.12 0.12 0.01
+""" + CODE_LOOP + """  dc vdi -0.12 0.12 0.01
   set wr_singlescale
   set wr_vecnames
   wrdata cp_dc_c{$c}.dat i(vdi) i(vsq)
 end
-.endc"""
+.endc""")
 
 # cp_ac at code 8: a node's common-mode admittance at the tones' beat (all four nodes driven
 # alike), then the outputs' common mode, g_L and g_c at 2 MHz with the sinks 5 % under and over

@@ -63,7 +63,9 @@ def transfer(f, gl=GL):
     return 2 / complex(gl, 2 * math.pi * f * C - GC)
 
 
-class Known(unittest.TestCase):
+class ModelRuns(unittest.TestCase):
+    """A test that runs the model in a folder of its own."""
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.work = Path(self.folder.name)
@@ -72,6 +74,8 @@ class Known(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+
+class Known(ModelRuns):
     def im3_line(self, path, tones):
         runs = model.run_model(self.runner, path, 8, 8, 3501, tones, "im3")
         pi, pq = model.steady(runs, 8, (F3, *(f for f, _ in tones)), 1.5e-6, 3.5e-6)
@@ -351,17 +355,9 @@ class Core(unittest.TestCase):
             model_char.node_current(path)
 
 
-class IfNodes(unittest.TestCase):
+class IfNodes(ModelRuns):
     """The IF nodes' terms: known answers for the common-mode path in the model and for the fits
     that give its parameters."""
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.work = Path(self.folder.name)
-        self.runner = model.Model(self.work)
-
-    def tearDown(self):
-        self.folder.cleanup()
 
     def line(self, nodes, a12=40e-3, a22=25e-3):
         path = params(self.work, g3=0.0, nodes=nodes)
