@@ -269,7 +269,7 @@ def if_nodes(runner, rf, isink, vcm, im3):
     load = model_char.load_cm(runner.deck("cp_ac", params=isink, control=CM_CONTROL, tag="_cm")[1])
     if im3 is None:
         still = dict(model_char.common_mode(load, rf, rf, rf, CM_STEP, 0.0, 0.0))
-        return [("ko", 0.0), ("koc", 0.0), ("k2", 0.0), ("tau2", 0.0), ("gcm", still["gcm"]), ("ccm", still["ccm"]),
+        return [("ko", 0.0), ("koc", 0.0), ("k2", 0.0), ("tau2", 0.0), ("gcm", still["gcm"]),
                 ("mu_re", 0.0), ("mu_im", 0.0), ("lgl", 0.0), ("lgc", 0.0)], "the IF nodes' terms are not characterised in this run (0)"
     cubic = model_char.core_cubic(runner.deck("model_if", params={"vcm": f"{vcm:.6f}"})[1])
     k2, tau2 = model_char.rectified(im3, emf_of(RF_IM3_DBM))
@@ -279,11 +279,12 @@ def if_nodes(runner, rf, isink, vcm, im3):
         sides.append((model_char.core(folder / "model_rf.dat", VT, emf_of(RF_SMALL_DBM)), model_char.node_current(folder / "model_rf.dat")))
     terms = model_char.common_mode(load, rf, sides[0][0], sides[1][0], CM_STEP, sides[0][1], sides[1][1])
     values = dict(terms)
+    lag = model_char.common_mode_lag(tau2, values["gcm"], values["ccm"])
     note = (f"IF nodes: core's cubic k_o {cubic['ko']:.4g}, k_oc {cubic['koc']:.4g} A/V^3 (g_o {cubic['go'] * 1e3:.4f} mS DC); "
             f"rectified k_2 {k2:.4g} A/V^2, tau_2 {tau2 * 1e9:.2f} ns; common mode g_cm {values['gcm'] * 1e3:.4f} mS, "
-            f"C_cm {values['ccm'] * 1e12:.3f} pF; mu {complex(values['mu_re'], values['mu_im']):.4g} /V, "
-            f"l_L {values['lgl'] * 1e3:.4g} mS/V, l_c {values['lgc'] * 1e3:.4g} mS/V")
-    return [("ko", cubic["ko"]), ("koc", cubic["koc"]), ("k2", k2), ("tau2", tau2)] + terms, note
+            f"C_cm {values['ccm'] * 1e12:.3f} pF (the model's lag {lag * 1e9:.2f} ns); "
+            f"mu {complex(values['mu_re'], values['mu_im']):.4g} /V, l_L {values['lgl'] * 1e3:.4g} mS/V, l_c {values['lgc'] * 1e3:.4g} mS/V")
+    return [("ko", cubic["ko"]), ("koc", cubic["koc"]), ("k2", k2), ("tau2", lag)] + [t for t in terms if t[0] != "ccm"], note
 
 
 def core_at_load(runner):

@@ -295,17 +295,30 @@ def common_mode(load, rf, rf_lo, rf_hi, step, i_lo, i_hi):
     common mode and at -step and +step (V) from it, and the core's node current (A, sunk) at those
     two: mu = dG/du / G; l_L and l_c the slopes of the pole's g_L and g_c (load and core) in u;
     g_cm and C_cm the load's common-mode admittance with the core's (its sunk current's slope,
-    and its IF output capacitance). Returns [(name, value)] for gcm, ccm, mu_re, mu_im, lgl, lgc."""
+    and its IF output capacitance; C_cm may be negative, see load_cm). Returns [(name, value)] for
+    gcm, ccm, mu_re, mu_im, lgl, lgc."""
     if not step > 0:
         raise MeasureError("the common-mode step must be positive")
     mu = (rf_hi["G"] - rf_lo["G"]) / (2 * step * rf["G"])
     lo, hi, mid = core_admittance(rf_lo), core_admittance(rf_hi), core_admittance(rf)
     gcm = load["gcm"] + (i_hi - i_lo) / (2 * step)
     ccm = load["ccm"] + mid[2]
-    if not (gcm > 0 and ccm > 0):
-        raise MeasureError(f"the nodes' common-mode conductance {gcm:.4g} S or capacitance {ccm:.4g} F is not positive")
+    if not gcm > 0:
+        raise MeasureError(f"the nodes' common-mode conductance {gcm:.4g} S is not positive")
     return [("gcm", gcm), ("ccm", ccm), ("mu_re", mu.real), ("mu_im", mu.imag),
             ("lgl", load["dgl"] + (hi[0] - lo[0]) / (2 * step)), ("lgc", load["dgc"] + (hi[1] - lo[1]) / (2 * step))]
+
+
+def common_mode_lag(tau2, gcm, ccm):
+    """The model's one lag of the common mode: the rectified current's tau_2 and the nodes' own
+    pole C_cm/g_cm in series, to first order at the beat (their product 0.1 to 0.6 % of 1/w^2 at
+    the corners in the .ci/run of e1dab37). C_cm may be negative (a lead: the diodes' lag); the sum
+    may not."""
+    lag = tau2 + ccm / gcm
+    if not lag >= 0:
+        raise MeasureError(f"the common mode's lag {lag * 1e9:.3g} ns (tau_2 {tau2 * 1e9:.3g} ns, the nodes' pole "
+                           f"{ccm / gcm * 1e9:.3g} ns) is negative")
+    return lag
 
 
 def assemble(load, cubic, g1, rf, state):

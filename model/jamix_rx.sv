@@ -2,7 +2,7 @@
 // jamix_rx real-number model: the complex envelope about the LO (I + jQ), one step every STEP_NS.
 //   balun-LNA      d = g1 a + (3/4) g3 |a|^2 a                       (branch current difference)
 //   mixer          x = c_m d (1 + mu u);  i_I = Re x,  i_Q = (1 + e) Im(x e^(-jt))   (plus i0, its own offset)
-//   common mode    tau_2 dr/dt = -r + k_2 |a|^2;  C_cm du/dt = -g_cm u + r     (the core's rectified current)
+//   common mode    tau_2 dr/dt = -r + k_2 |a|^2;  u = r/g_cm     (the core's rectified current)
 //   load           C dv/dt = -(g_L(code) + l_L u - j (g_c + l_c u)) v
 //                           - (k_L + k_o - j (k_c + k_oc))(Re(v)^3 + j Im(v)^3) + i
 //   outputs        out_i + j out_q = 2 v
@@ -18,8 +18,9 @@
 // (half the pair's difference) and i the differential-mode current into them, as cp_ac reads
 // them; g_L, g_c and C hold the load, the next stage and the core's own IF output admittance.
 // u is the outputs' common mode less its rest, driven by the core's current r that the RF
-// rectifies; it moves the core's transfer (mu) and the pole's conductances (l_L, l_c); k_o, k_oc
-// are the core's own cubic in the pairs' voltage, k_L, k_c the load's.
+// rectifies; tau_2 holds the rectifier's lag and the nodes' own pole C_cm/g_cm in one. u moves
+// the core's transfer (mu) and the pole's conductances (l_L, l_c); k_o, k_oc are the core's own
+// cubic in the pairs' voltage, k_L, k_c the load's.
 // Parameters come at time 0 from the file named by +jamix_params=PATH, one 'name value' a line
 // (SI units); a missing or unknown name stops the run. run low holds v at the stack's t = 0
 // state (v0i + j v0q at the code) and the chain at rest on it (each coupling charged to its
@@ -35,7 +36,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
     output real        if_q
 );
     real g1_re, g1_im, g3_re, g3_im, cm_re, cm_im, e, t, i0_re, i0_im;
-    real ko, koc, k2, tau2, gcm, ccm, mu_re, mu_im, lgl, lgc;
+    real ko, koc, k2, tau2, gcm, mu_re, mu_im, lgl, lgc;
     real gl [0:15];
     real gc [0:15];
     real cl [0:15];
@@ -113,11 +114,10 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
             h = STEP_NS * 1e-9;
             // balun-LNA: band-pass cubic
             p = a_re * a_re + a_im * a_im;
-            // common mode: the rectified current's lag, then the nodes' pole
+            // common mode: the rectified current's lag, on the nodes' conductance
             b = (tau2 > 0.0) ? $exp(-h / tau2) : 0.0;
             r = b * r + (1.0 - b) * k2 * p;
-            b = $exp(-h * gcm / ccm);
-            u = b * u + (1.0 - b) * r / gcm;
+            u = r / gcm;
             d_re = g1_re * a_re - g1_im * a_im + 0.75 * p * (g3_re * a_re - g3_im * a_im);
             d_im = g1_re * a_im + g1_im * a_re + 0.75 * p * (g3_re * a_im + g3_im * a_re);
             // mixer and its I/Q errors, its transfer moved by the common mode
@@ -271,7 +271,7 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
         reg [8*256-1:0] line;
         reg [8*24-1:0] name, key;
         real value;
-        reg [0:10 + 7 * 16 + 32 + 10 - 1] seen;
+        reg [0:10 + 7 * 16 + 32 + 9 - 1] seen;
         begin
             seen = '0;
             if (!$value$plusargs("jamix_params=%s", path)) begin
@@ -320,11 +320,10 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                         "k2":    begin k2 = value;    slot = 156; end
                         "tau2":  begin tau2 = value;  slot = 157; end
                         "gcm":   begin gcm = value;   slot = 158; end
-                        "ccm":   begin ccm = value;   slot = 159; end
-                        "mu_re": begin mu_re = value; slot = 160; end
-                        "mu_im": begin mu_im = value; slot = 161; end
-                        "lgl":   begin lgl = value;   slot = 162; end
-                        "lgc":   begin lgc = value;   slot = 163; end
+                        "mu_re": begin mu_re = value; slot = 159; end
+                        "mu_im": begin mu_im = value; slot = 160; end
+                        "lgl":   begin lgl = value;   slot = 161; end
+                        "lgc":   begin lgc = value;   slot = 162; end
                         default: ;
                     endcase
                     for (c = 1; c <= 4; c = c + 1) begin
@@ -361,8 +360,8 @@ module jamix_rx_model #(parameter real STEP_NS = 0.1) (
                 $display("model: error: %0s lacks %0d of its %0d parameters", path, $countones(~seen), $bits(seen));
                 $fatal(1);
             end
-            if (!(tau2 >= 0.0 && gcm > 0.0 && ccm > 0.0)) begin
-                $display("model: error: tau2 must not be negative, gcm and ccm must be positive");
+            if (!(tau2 >= 0.0 && gcm > 0.0)) begin
+                $display("model: error: tau2 must not be negative, gcm must be positive");
                 $fatal(1);
             end
             for (c = 0; c < 16; c = c + 1)

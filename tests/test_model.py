@@ -19,7 +19,7 @@ from analysis.waves import MeasureError
 G1, G3, CM = 10e-3, -0.3, 0.2
 GL, GC, C = 0.4e-3, 0.36e-3, 28.8e-12
 F3 = 2e6
-NODES = {"ko": 0.0, "koc": 0.0, "k2": 0.0, "tau2": 0.0, "gcm": 1e-3, "ccm": 1e-12, "mu_re": 0.0, "mu_im": 0.0,
+NODES = {"ko": 0.0, "koc": 0.0, "k2": 0.0, "tau2": 0.0, "gcm": 1e-3, "mu_re": 0.0, "mu_im": 0.0,
          "lgl": 0.0, "lgc": 0.0}
 TWO_PI = 2 * math.pi
 # a known chain: coupling at 1 kHz, a low-pass biquad at 2.4 MHz (q 0.87, gain 10), buffers 0.8,
@@ -366,27 +366,25 @@ class IfNodes(ModelRuns):
         return abs(pi[F3])
 
     def test_common_mode_moves_the_transfer(self):
-        # u at the 10 MHz beat, k2 a12 a22 Zc, times mu c_m g1 a12: (mu k2 Zc) c_m g1 a12^2 a22 at
-        # +2 MHz (the common mode's DC shift scales the tones, not this line)
-        k2, gcm, ccm, mu, a12, a22 = -2e-3, 0.5e-3, 2e-12, -3.0, 40e-3, 25e-3
-        zc = 1 / complex(gcm, 2 * math.pi * 10e6 * ccm)
-        expected = abs(mu * k2 * zc) * G1 * CM * a12**2 * a22 * abs(transfer(F3))
-        got = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "mu_re": mu})
+        # u at the 10 MHz beat, k2 a12 a22 / g_cm, times mu c_m g1 a12: (mu k2 / g_cm) c_m g1
+        # a12^2 a22 at +2 MHz (the common mode's DC shift scales the tones, not this line)
+        k2, gcm, mu, a12, a22 = -2e-3, 0.5e-3, -3.0, 40e-3, 25e-3
+        expected = abs(mu * k2 / gcm) * G1 * CM * a12**2 * a22 * abs(transfer(F3))
+        got = self.line({"k2": k2, "gcm": gcm, "mu_re": mu})
         self.assertAlmostEqual(20 * math.log10(got / expected), 0.0, delta=0.1)
         # a lag of the rectified current at the beat: 1/|1 + j w tau|
         tau = 1 / (2 * math.pi * 10e6)
-        lagged = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "mu_re": mu, "tau2": tau})
+        lagged = self.line({"k2": k2, "gcm": gcm, "mu_re": mu, "tau2": tau})
         self.assertAlmostEqual(20 * math.log10(lagged / expected), -10 * math.log10(2), delta=0.1)
 
     def test_common_mode_moves_the_pole(self):
         # -l_L u v with v the 12 MHz tone's node voltage (half the output): the beat times it, on
         # the pole whose g_L the common mode's DC shift has moved
-        k2, gcm, ccm, lgl, a12, a22 = -2e-3, 0.5e-3, 2e-12, 4e-3, 40e-3, 25e-3
-        zc = 1 / complex(gcm, 2 * math.pi * 10e6 * ccm)
+        k2, gcm, lgl, a12, a22 = -2e-3, 0.5e-3, 4e-3, 40e-3, 25e-3
         gl = GL + lgl * k2 * (a12**2 + a22**2) / gcm
         v12 = G1 * CM * a12 * abs(transfer(12e6, gl)) / 2
-        expected = abs(lgl * k2 * zc) * a12 * a22 * v12 * abs(transfer(F3, gl))
-        got = self.line({"k2": k2, "gcm": gcm, "ccm": ccm, "lgl": lgl})
+        expected = abs(lgl * k2 / gcm) * a12 * a22 * v12 * abs(transfer(F3, gl))
+        got = self.line({"k2": k2, "gcm": gcm, "lgl": lgl})
         self.assertAlmostEqual(20 * math.log10(got / expected), 0.0, delta=0.2)
 
     def test_core_cubic_adds_to_the_load(self):
@@ -465,6 +463,12 @@ class IfNodes(ModelRuns):
         self.assertAlmostEqual(terms["mu_im"], -0.5)
         self.assertAlmostEqual(terms["gcm"], 0.41e-3 + 0.05e-3)
         self.assertAlmostEqual(terms["ccm"], 1.6e-12, delta=1e-18)
+        # a negative C_cm (the diodes' lag) is a lead in the model's one lag, not an error
+        lead = model_char.load_cm(text.replace(f"ycm_im_ms = {w * 1.5e-12 * 1e3}", f"ycm_im_ms = {-w * 0.2e-12 * 1e3}"))
+        self.assertAlmostEqual(dict(model_char.common_mode(lead, mid, lo, hi, 0.02, 99e-6, 101e-6))["ccm"], -0.1e-12, delta=1e-18)
+        self.assertAlmostEqual(model_char.common_mode_lag(6e-9, 0.5e-3, -0.1e-12), 5.8e-9, delta=1e-18)
+        with self.assertRaisesRegex(MeasureError, "lag .* is negative"):
+            model_char.common_mode_lag(0.1e-9, 0.5e-3, -0.1e-12)
         self.assertAlmostEqual(terms["lgl"], -1e-3 + 0.5e-3)
         self.assertAlmostEqual(terms["lgc"], 0.05e-3 + 0.05e-3)  # y_IQ - y_QI over 2: -gc
 

@@ -543,6 +543,14 @@ alone on 8 cores), inside the plan's 200.
    coupling's 1 us time constant leaves the start's step on the outputs from 1 to 3 us, and its
    curvature leaks into the 2 MHz line of the image run. Fix: chain_irr_db is read from 5 to 8 us
    (five time constants, six IF periods), within 0.1 dB of the known answer.
+4. **A mismatch sample stopped the model on a negative node capacitance.** In the `.ci/run` of
+   commit e1dab37, irr gave no value at tt sample 21: the IF nodes' common-mode admittance at the
+   10 MHz beat read 0.440 mS with -0.0019 mS of susceptance (the load diodes' lag), so C_cm
+   came out -0.024 pF with the core's part in, and the model's node pole C_cm du/dt = -g_cm u + r
+   would have grown. The nominal corners read 0.025 to 0.098 pF, a small difference of two
+   parts. Fix: the model takes the nodes' pole into the rectified current's lag, tau_2 + C_cm/g_cm
+   (0.05 to 0.24 ns against tau_2's 5.2 to 8.1 ns, so the dropped product is 0.1 to 0.6 % of
+   1/w^2 at the beat), and u = r/g_cm; only the sum must not be negative.
 
 ## Fifth stage: wake-up and the entry into power-down
 
