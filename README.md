@@ -186,7 +186,7 @@ three recorded attempts).
 ![IF response of load and chain](doc/if_chain_response.png)
 
 The whole receiver at tt in a steady window (`make rx-chain` in a clean worktree of commit
-bfde9be, the circuits of the README run; its post read with the window's end mended in the next
+bfde9be, the circuits of that commit's `.ci/run`; its post read with the window's end mended in the next
 commit): the trim at tt gave code 3; the stack with the IF chain from the deck's four-phase
 start, 2 us, tones at LO+2 and LO-2 MHz, fitted at 2 MHz over 1 to 2 us (two IF periods),
 extracted core. Gain against EMF/2 and image rejection (the LO+2 MHz tone's gain over the LO-2 MHz
@@ -204,8 +204,8 @@ The load's I/Q balance there is -0.003 dB and -89.93 deg, and the chain's supply
 on transistors at tt, over if_irr's 30 dB (rx_irr_transistors closed); the 25.6 dB of the
 previous stage was the deck's start.
 
-The receiver for 6 us at tt (`make rx-long`, R7-7, on commit f578da3: the chain as in the README
-run without its junction areas, bias_gen with its cascode, the load before its last change):
+The receiver for 6 us at tt (`make rx-long`, R7-7, on commit f578da3: the chain as in the `.ci/run` of bfde9be
+without its junction areas, bias_gen with its cascode, the load before its last change):
 the chain's supply current a microsecond at a time is 195.3, 194.7, 194.4, 194.1, 193.9 and
 193.7 uA (if_ac's operating point 193.1 uA), and the front end's 548.2 uA within 0.1 uA
 throughout; over the last microsecond vdd draws 657.8 uW, vdd_if 232.5 uW (if_power: 231.7 uW)
@@ -214,21 +214,22 @@ and the chain gives 35.7 dB. The chain's output common modes rise 6 mV over the 
 that leaves if_power 0.8 uW from its settled value. Before the repair the same current moved
 207, 225, 233, 220 and 213 uA at 0, 50 ns, 0.2, 1 and 1.95 us (`doc/failures.md`, fifth stage).
 
-Wake-up from power-down (`signoff sim` of startup, wake and wake_chain at the three corners on
-commit 30df28a; these rows are not in the README run above). The ramp deck, now the supply ramp alone
-in a 1.3 us run with the bench reference (R8-2, R8-6): startup 753, 821 and 656 ns at tt, ss_cold
+Wake-up from power-down (startup, wake and wake_chain at the three corners in the `.ci/run` of 70926f3;
+the same figures as the decks' runs on commit 30df28a). The ramp deck, the supply ramp alone in
+a 1.3 us run with the bench reference (R8-2, R8-6): startup 753, 821 and 656 ns at tt, ss_cold
 and ff_hot, bias_start 2.17, 0.10 and 0.08 mV, and vdd's current at the end 547.7, 468.4 and
-646.7 uA, within 0.6 % of the stack's (549.1 uA at tt on this branch; 471.1 and 648.3 uA in the
-README run). The front end woken from a running operating point, pd high from 50 to 500 ns:
-wake_front 581, 631 and 539 ns after pd's fall, bias_start_wake 0.53, 0.66 and 1.03 mV (a 1.6 us run); vdd draws
-0.25, 0.14 and 1.02 uA in power-down (the front end alone, LO running). The tails' bias itself
+646.7 uA, within 0.6 % of the stack's (549.1, 471.1 and 648.0 uA). The front end woken from a
+running operating point, pd high from 50 to 500 ns: wake_front 581, 631 and 539 ns after pd's
+fall, bias_start_wake 0.53, 0.66 and 1.03 mV (a 1.6 us run); vdd draws 0.25, 0.14 and 1.02 uA in
+power-down (the front end alone, LO running; read on commit 30df28a). The tails' bias itself
 comes within 5 mV of its operating point 743 to 828 ns after pd's fall (the multiplier's start
 from its held state), which the supply-current measure does not see. The chain woken with the
 load's outputs falling from their power-down level (1.05, 0.97 and 1.14 V) to their running level
-(0.63, 0.51 and 0.77 V): wake_chain 1527, 2584 and 1061 ns; vdd_if's current at 6 us 0.5 %, 2.0 % and 0.0 % under the running operating point (the
-chain's common-mode tail at ss_cold).
+(0.63, 0.51 and 0.77 V): wake_chain 1527, 2584 and 1061 ns; vdd_if's current at 6 us 0.5 %,
+2.0 % and 0.0 % under the running operating point (the chain's common-mode tail at ss_cold).
 
-Entering power-down (`make pd-entry`, `build/pd-entry/record.txt`, commit f9b8312: jamix_top from
+Entering power-down (`make pd-entry`, `build/pd-entry/record.txt`, on commit 70926f3 as on f9b8312,
+the same figures: jamix_top from
 the running state, pd rising at 50 ns, 5 us, LO running, vdd and vdd_if summed over 4 LO periods):
 
 | after pd's rise | 0.25 us | 0.5 us | 1 us | 2 us | 3 us | 4.75 us | entry charge above the last 200 ns |
@@ -272,40 +273,44 @@ at each corner its gain at the chain's outputs at code 8 beside one stack run wi
 
 | corner | model at the chain's output, code 8 (I / Q) | stack with the chain (I / Q) | model_chain_err_db | chain_irr_db (landing code) |
 |---|---|---|---|---|
-| tt | 33.78 / 32.70 dB | 34.11 / 32.99 dB | 0.29 dB | 44.67 dB (code 3) |
-| ss_cold | 34.22 / 32.56 dB | 34.44 / 32.79 dB | 0.23 dB | 43.24 dB (code 5) |
+| tt | 33.78 / 32.70 dB | 34.11 / 32.99 dB | 0.30 dB | 44.67 dB (code 3) |
+| ss_cold | 34.22 / 32.56 dB | 34.44 / 32.79 dB | 0.23 dB | 43.23 dB (code 5) |
 | ff_hot | 31.60 / 32.05 dB | 31.66 / 32.06 dB | 0.06 dB | 41.74 dB (code 1) |
 
-(`signoff sim signoff/jamix.toml model --corner C --samples 0 -j 1` on commit 12a2917.) A
+(The model bench at the three corners in the `.ci/run` of 70926f3.) A
 mismatch sample at tt (seed 7, the command run by hand) gives chain_irr_db 36.19 dB at its code
 4: the rails' biquads and buffers differ and the load's I/Q error passes the filter. The filter's
 own mismatch enters only through its complex transfer (what the bench's two sequences give); its
 I/Q-asymmetric part is left out. The chain's noise is not in the model.
 
 The trim bench runs those benches, runs `rtl/trim_sar.sv` on the model with a prompt tester, and
-confirms the chosen code with one stack run on transistors (the front end alone). In the README
-run:
+confirms the chosen code with one stack run on transistors (the front end alone). In the
+`.ci/run` of 70926f3:
 
 | corner | model, code 0 / 8 / 15 (dB) | engine's code | model at it | stack at it (transistors) | agreement | power at it |
 |---|---|---|---|---|---|---|
-| tt | 21.01 / 18.93 / 17.38 | 3 | 20.18 dB | 20.24 dB | 0.05 dB | 656.3 uW |
-| ss_cold | 21.54 / 19.47 / 17.92 | 5 | 20.21 dB | 20.20 dB | 0.01 dB | 535.3 uW |
-| ff_hot | 20.45 / 18.45 / 16.97 | 1 | 20.18 dB | 20.15 dB | 0.03 dB | 811.6 uW |
+| tt | 20.87 / 18.85 / 17.37 | 3 | 20.06 dB | 20.46 dB | 0.39 dB | 659.2 uW |
+| ss_cold | 21.30 / 19.34 / 17.87 | 5 | 20.03 dB | 20.30 dB | 0.28 dB | 537.4 uW |
+| ff_hot | 20.43 / 18.46 / 17.02 | 1 | 20.16 dB | 20.57 dB | 0.41 dB | 815.8 uW |
 
-The gain before trim (code 8, transistors, the stack with the IF chain) spreads 1.29 dB over the
-three corners (19.08, 19.76 and 18.47 dB). The model's image rejection at each corner's code,
-without mismatch: 7.52, 8.83 and 6.12 dB (irr_corners); its iip3 -7.52, -9.43 and -5.21 dBm.
+The engine lands on the same codes as in the `.ci/run` of bfde9be, where the model and the stack
+agreed within 0.05 dB at the landing (model 20.18, 20.21 and 20.18 dB; stack 20.24, 20.20 and
+20.15 dB); in this run the stack reads 0.10 to 0.42 dB higher at the same codes and the model up
+to 0.18 dB lower. The cause was not traced here; model_agreement (at most 1 dB) and sar_landing
+hold. The gain before trim (code 8, transistors, the stack with the IF chain) spreads 0.83 dB
+over the three corners (19.22, 19.61 and 18.78 dB). The model's image rejection at each corner's
+code, without mismatch: 8.02, 9.28 and 6.71 dB (irr_corners); its iip3 -9.84, -10.85 and -8.85
+dBm.
 
 Two-tone on transistors (`make two-tone TT_CORNER=C TT_CODE=N`, record in
 `build/two-tone/C_cN/record.txt`), each at the model's own landing code at that corner: tones at
-LO+12 and LO+22 MHz, four start phases a level, the whole stack, extracted core, circuits of
-commit 325ac5a; the model from `signoff sim signoff/jamix.toml model --corner C --samples 0` on
-commit 6a6dd84:
+LO+12 and LO+22 MHz, four start phases a level, the whole stack, extracted core, on commit
+70926f3; the model's figures from the `.ci/run` of 70926f3:
 
 | corner, code | transistors, IIP3 from -30 / -25 dBm a tone | IM3 slope (I, Q) | model iip3 from -30 / -25 dBm | model less transistors |
 |---|---|---|---|---|
-| tt, 3 | -10.28 / -9.85 dBm | 2.83, 2.84 dB/dB | -9.85 / -9.36 dBm | 0.43 dB |
-| ss_cold, 5 | -11.28 / -10.68 dBm | 2.76, 2.78 dB/dB | -10.86 / -10.24 dBm | 0.43 dB |
+| tt, 3 | -10.28 / -9.85 dBm | 2.83, 2.84 dB/dB | -9.84 / -9.35 dBm | 0.44 dB |
+| ss_cold, 5 | -11.28 / -10.68 dBm | 2.76, 2.78 dB/dB | -10.85 / -10.24 dBm | 0.43 dB |
 
 Before the IF nodes' terms the model gave -7.60 and -9.45 dBm (2.7 and 1.8 dB optimistic, R5-3).
 What it left out was the outputs' common mode, not their cubic: the core rectifies the tones (its
@@ -321,7 +326,9 @@ mode (model_rf with the outputs 20 mV either side, cp_ac at its sinks' current +
 and the load's cubic at every code (cp_dc) are in too; they move iip3 by 0.02 dB. The model
 stays a few tenths of a dB optimistic: its common-mode swing is 0.8 to 1.4 dB under the
 transistors', whose IM3 slope is 2.8 dB/dB. The iip3 row keeps its margin at the worst corner:
--10.86 dBm at ss_cold (transistors -11.28 dBm) against -15 dBm.
+-10.85 dBm at ss_cold (transistors -11.28 dBm) against -15 dBm. The nodes' own pole C_cm/g_cm
+(0.05 to 0.24 ns) is taken into the rectified current's lag: a mismatch sample can read a
+negative C_cm (the load diodes' lag), which as a pole of its own would grow (`doc/failures.md`).
 
 `signoff run --release` (the release bars: nothing may be open) was run in the previous stage on
 commit 7eef4cb, in a clean clone, alone on the machine: blixer_core.toml SIGNOFF PASS;
@@ -346,7 +353,7 @@ Each block's shortest bench, the IF chain's benches, the trim and start-up at th
 of `crossings/jamix.toml` (ff_lv_hot, ss_cold_bcs, ff_hot_wcs, ss_hot, ff_cold; their conditions
 in `build/crossings/summary.md`), from `make crossings XJ=3` (the front end's benches, the trim
 and start-up) and `make crossings XJ=2 XS= XB="if_ac if_noise if_loop if_settle"` on the circuits
-of the README run (commit 2f39bb3 and the same cells), schematic outside the core and the
+of the `.ci/run` of commit 2f39bb3 (the same cells), schematic outside the core and the
 extracted core in trim, start-up and if_ac's admittance, without mismatch samples: 65 runs,
 `python3 -m analysis.crossings`. Two binding rows miss at a crossing and stand in
 `signoff/pending`: if_adjacent at ff_cold (17.78 dB: fast devices at 0 C lift the biquad's f_0
@@ -401,7 +408,7 @@ At ff_hot_wcs the engine ends on code 0, the top of the trim, with 19.82 dB on t
 19.94 dB on transistors: no reach is left above 20 dB (pending `trim_reach`).
 
 The stack at codes 0, 8 and 15 at every corner and crossing (24 runs, extracted core, on the
-circuits of the README run; fitted gain at the load's pairs, lesser of I and Q). They ran as
+circuits of the `.ci/run` of 2f39bb3; fitted gain at the load's pairs, lesser of I and Q). They ran as
 `make stack-codes SJ=3` did then, with the front end alone (chain = 0): the stack post printed
 these figures and then failed for want of the chain's data, so signoff counted the runs' rows as
 not measured; the target now runs the stack with the chain, as the bench does:
@@ -557,8 +564,8 @@ logic slip in trim_sar's restart, caught by sar_bench), and in blixer_core.toml
 <!-- times:begin -->
 CPU time of one run of each bench at tt (single-thread ngspice). The stack with the IF chain, the
 chain's benches and boost_nf measured here (`/usr/bin/time` on `signoff sim`, or the ngspice CPU
-that a command prints); the start-up, trim and model as measured in the previous stage on the same
-decks and core; the short benches as measured before.
+that a command prints); the trim and model from the `.ci/run` of 70926f3; the start-up and wake
+decks as measured with their change; the short benches as measured before.
 
 | bench | view | CPU time of one run |
 |---|---|---|
@@ -566,8 +573,8 @@ decks and core; the short benches as measured before.
 | startup | extracted | 858 to 964 s (1.3 us; ss_cold and ff_hot, `/usr/bin/time`), about 990 s at tt; 1,376 s with the 2 us run before |
 | wake | extracted | 1.6 us: 1,106 s at tt, 1,347 s at ss_cold, 1,447 s at ff_hot; 1.7 us: 1,242, 1,139 and 1,230 s (the machine shared; the same deck moved by up to 25 % from run to run) |
 | wake_chain | bias, load and chain | 6 to 7 s |
-| trim | extracted | block benches about 75 s, then one stack run (front end alone), 400 to 417 s |
-| model | extracted | block benches with the IF nodes' terms about 600 to 650 s at a nominal corner (model_if about 190 s; the chain's deck 1.5 s), then one stack run with the chain, 610 to 760 s; a mismatch sample about 85 s of ngspice and 100 s in all (the chain's deck 2.4 s, two 8 us Icarus runs about 7 s) |
+| trim | extracted | block benches 100 to 105 s, then one stack run (front end alone), 485 to 497 s (.ci/run of 70926f3) |
+| model | extracted | block benches with the IF nodes' terms 658 to 727 s at the three corners (model_if about 190 s; the chain's deck 1.5 s), then one stack run with the chain, 660 to 693 s: 1,317 to 1,420 s of ngspice a corner, one thread (.ci/run of 70926f3); a mismatch sample 94 s of ngspice on average over the 30 at tt (the chain's deck 2.4 s, two 8 us Icarus runs about 7 s) |
 | pd_current | extracted | about 100 s (25 ns); `make pd-entry`, 5 us, about an hour a corner |
 | if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
 | if_noise, if_settle, if_loop | chain alone | 1.4 s, 2.8 s and 1.3 s |
@@ -581,14 +588,16 @@ decks and core; the short benches as measured before.
 | flow | routed | about 75 s (the stock flow and two OpenSTA sessions) |
 | blixer_core.toml | extracted | 17 s for the whole configuration |
 
-The whole `.ci/run` of commit bfde9be (the README run) took 49.2 minutes of wall time and 229
-core-minutes (13,638 s user, 79 s system, `/usr/bin/time`) on this 8-core machine, not alone:
-`make rx-chain`, `make two-tone`, `make boost`, `make rx-noise` and `make plots` ran beside it
-(up to about five more ngspice runs at a time), so its time alone was not measured (pending
-`ci_time`). Its rows took 2,647 s and its planted faults 242 s (signoff's own timings). Against
-the previous stage's 282 core-minutes (also shared), the chain's benches are cheaper (the
-if_settle_cm deck adds about 3 s a run) and the new fault is aimed at the 3.6 s bias_wake deck;
-the difference was not broken down further.
+The whole `.ci/run` is not yet measured alone (pending `ci_time`). The `.ci/run` of commit
+e1dab37 ran alone on this 8-core machine: its rows took 3,453 s (57.6 minutes; the three wake
+decks, about 20 minutes each, start about 36 minutes in, after the start-up, trim and model
+decks), and it was stopped 30 minutes into its planted faults once irr had failed on a mismatch
+sample (`doc/failures.md`). In the `.ci/run` of 70926f3, with `make pd-entry` and `make plots`
+beside it for its first 50 minutes (up to three more ngspice runs), the rows took 4,183 s; its
+faults had run 35 minutes when this stage ended, the fault cd_width_slip in its second whole
+model command (tt, then ss_cold; about 1,320 to 1,420 s of ngspice a corner on one thread). The
+`.ci/run` of bfde9be (the README's table) took 49.2 minutes and 229 core-minutes beside other
+runs (rows 2,647 s, faults 242 s), before the wake decks and the model's chain and IF nodes.
 <!-- times:end -->
 
 ## Files

@@ -550,7 +550,10 @@ alone on 8 cores), inside the plan's 200.
    would have grown. The nominal corners read 0.025 to 0.098 pF, a small difference of two
    parts. Fix: the model takes the nodes' pole into the rectified current's lag, tau_2 + C_cm/g_cm
    (0.05 to 0.24 ns against tau_2's 5.2 to 8.1 ns, so the dropped product is 0.1 to 0.6 % of
-   1/w^2 at the beat), and u = r/g_cm; only the sum must not be negative.
+   1/w^2 at the beat), and u = r/g_cm; only the sum must not be negative. The sar bench's
+   typed-in parameter sets (`tests/cases/model_*.params`) still named ccm, so in the `.ci/run` of
+   70926f3 sar_bench and sar_reset gave no value; the sets were mended in 041d97d (the sar bench
+   at tt: failures 0, unknown outputs 0).
 
 ## Fifth stage: wake-up and the entry into power-down
 
