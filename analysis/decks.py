@@ -107,7 +107,8 @@ def log_failures(text):
 
 
 def run_deck(folder, deck, spiceinit, ngspice="ngspice"):
-    """Run one deck in a fresh folder; returns its log's text (run.log), or raises MeasureError."""
+    """Run one deck in a fresh folder; returns (its log's text (run.log), the run's CPU seconds),
+    or raises MeasureError. The CPU is this child's own, so runs side by side count apart."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -116,24 +117,23 @@ def run_deck(folder, deck, spiceinit, ngspice="ngspice"):
     (folder / ".spiceinit").write_text(spiceinit)
     env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run([ngspice, "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        child = subprocess.Popen([ngspice, "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise MeasureError(f"{ngspice} is not installed") from None
-    (folder / "ngspice.out").write_bytes(done.stdout)
+    # read to the end, then reap with wait4 for this child's own usage
+    out = child.stdout.read()
+    child.stdout.close()
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "ngspice.out").write_bytes(out)
     log = folder / "run.log"
-    text = (log.read_text(errors="replace") if log.is_file() else "") + done.stdout.decode(errors="replace")
+    text = (log.read_text(errors="replace") if log.is_file() else "") + out.decode(errors="replace")
     failures = log_failures(text)
-    if done.returncode != 0 or failures:
+    if child.returncode != 0 or failures:
         said = f": {failures[0][:160]}" + (f" (and {len(failures) - 1} more)" if len(failures) > 1 else "") if failures else ""
-        raise MeasureError(f"ngspice reported in {folder} (exit code {done.returncode}){said}; see run.log")
-    return text
-
-
-def child_cpu():
-    """User and system CPU seconds of the finished child processes (the ngspice runs)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+        raise MeasureError(f"ngspice reported in {folder} (exit code {child.returncode}){said}; see run.log")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def environment(name):

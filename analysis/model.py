@@ -34,6 +34,10 @@ without model_im3, model_if and the common-mode steps (the core's cubic g3, its 
 the rectified current k_2 and the common-mode slopes set to 0; the load's cubic kept at codes 0,
 8 and 15) and prints no iip3_dbm; the chain's deck (a few seconds) runs at its seed, and the
 stack run is left out.
+
+The ngspice runs go side by side, WORKERS at a time, one thread each: a corner's stack run with
+the chain (step 5) starts first, and each block bench as soon as the runs it needs have ended (the
+core's node current first; then model_im3, model_if and the rest). Each run's CPU is its own.
 Any failed simulation or unread figure exits 1.
 """
 
@@ -42,6 +46,8 @@ import math
 import os
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +72,9 @@ IIP3_DBM = (-30.0, -25.0)
 F_IM = (12e6, 22e6)
 # the chain's steady window for its image rejection (s)
 CHAIN_STEADY = (5e-6, 8e-6)
+# the command's ngspice runs side by side, one thread each: the corner's stack run with the chain
+# (about 10 min at tt) beside the block benches (about 7 min)
+WORKERS = 3
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
       "trim": ["rtl/trim_sar.sv", "model/jamix_rx.sv", "tb/rf_tone.sv", "tb/gain_meter.sv", "tb/model_trim.sv"]}
 
@@ -173,6 +182,8 @@ class Runner(Model):
         self.held = decks.header_params(self.header.read_text()) or {"vdd"}
         self.spiceinit = decks.spiceinit_text(decks.environment("PDK_ROOT"))
         self.cpu = 0.0
+        self.cpu_of = {}
+        self._lock = threading.Lock()
 
     def deck(self, name, code=8, control=None, params=None, tag=""):
         """Run bench/NAME.sp (its .control swapped for control, .param lines replaced by params)
@@ -189,9 +200,10 @@ class Runner(Model):
         built = decks.build_deck(text, code, self.header, self.netlist, self.cells, self.root, self.held,
                                  what=f"bench/{name}.sp")
         folder = self.work / (name + tag + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
-        start = decks.child_cpu()
-        log = decks.run_deck(folder, built, self.spiceinit)
-        self.cpu += decks.child_cpu() - start
+        log, cpu = decks.run_deck(folder, built, self.spiceinit)
+        with self._lock:
+            self.cpu += cpu
+            self.cpu_of[folder.name] = cpu
         return folder, log
 
 
@@ -260,22 +272,34 @@ set isk0 = "$&isk0"
               + ".endc")
 
 
-def if_nodes(runner, rf, isink, vcm, im3):
-    """The IF nodes' terms of the model (see analysis.model_char): the core's own cubic in the
-    pairs' voltage (model_if), its rectified common-mode current (model_im3's run, im3; None for
-    a sample, which sets the terms that need the large runs to 0), the nodes' common-mode
-    admittance and the pole's slopes in it (cp_ac's common-mode control, model_rf at vcm
-    +- CM_STEP). Returns ([(name, value)], a note)."""
-    load = model_char.load_cm(runner.deck("cp_ac", params=isink, control=CM_CONTROL, tag="_cm")[1])
+def if_node_runs(runner, pool, isink, vcm, large=True):
+    """The IF nodes' block runs put on pool: cp_ac's common-mode control, and for a corner's run
+    model_if and model_rf at vcm +- CM_STEP. Returns {name: future of (folder, log)}."""
+    runs = {"cm": pool.submit(runner.deck, "cp_ac", params=isink, control=CM_CONTROL, tag="_cm")}
+    if large:
+        runs["if"] = pool.submit(runner.deck, "model_if", params={"vcm": f"{vcm:.6f}"})
+        for side, step in (("lo", -CM_STEP), ("hi", CM_STEP)):
+            runs[side] = pool.submit(runner.deck, "model_rf", params={"vcm": f"{vcm + step:.6f}", "vt": f"{VT:g}",
+                                                                      "rf_dbm": f"{RF_SMALL_DBM:g}"})
+    return runs
+
+
+def if_nodes(rf, runs, im3):
+    """The IF nodes' terms of the model (see analysis.model_char) from if_node_runs' runs: the
+    core's own cubic in the pairs' voltage (model_if), its rectified common-mode current
+    (model_im3's run, im3; None for a sample, which sets the terms that need the large runs to 0),
+    the nodes' common-mode admittance and the pole's slopes in it (cp_ac's common-mode control,
+    model_rf at vcm +- CM_STEP). Returns ([(name, value)], a note)."""
+    load = model_char.load_cm(runs["cm"].result()[1])
     if im3 is None:
         still = dict(model_char.common_mode(load, rf, rf, rf, CM_STEP, 0.0, 0.0))
         return [("ko", 0.0), ("koc", 0.0), ("k2", 0.0), ("tau2", 0.0), ("gcm", still["gcm"]),
                 ("mu_re", 0.0), ("mu_im", 0.0), ("lgl", 0.0), ("lgc", 0.0)], "the IF nodes' terms are not characterised in this run (0)"
-    cubic = model_char.core_cubic(runner.deck("model_if", params={"vcm": f"{vcm:.6f}"})[1])
+    cubic = model_char.core_cubic(runs["if"].result()[1])
     k2, tau2 = model_char.rectified(im3, emf_of(RF_IM3_DBM))
     sides = []
-    for step in (-CM_STEP, CM_STEP):
-        folder, _ = runner.deck("model_rf", params={"vcm": f"{vcm + step:.6f}", "vt": f"{VT:g}", "rf_dbm": f"{RF_SMALL_DBM:g}"})
+    for side in ("lo", "hi"):
+        folder, _ = runs[side].result()
         sides.append((model_char.core(folder / "model_rf.dat", VT, emf_of(RF_SMALL_DBM)), model_char.node_current(folder / "model_rf.dat")))
     terms = model_char.common_mode(load, rf, sides[0][0], sides[1][0], CM_STEP, sides[0][1], sides[1][1])
     values = dict(terms)
@@ -310,23 +334,33 @@ def core_at_load(runner):
     return small, isink, load, vcm
 
 
-def characterise(runner, large=True):
-    """The model's parameters at the runner's corner and seed (see analysis.model_char). Returns
-    (table, emf of the stack's source, notes)."""
-    small, isink, load, vcm = core_at_load(runner)
-    folder, _ = runner.deck("cp_dc", params=isink, control=CP_DC_CONTROL if large else None)
+def characterise(runner, large=True, pool=None):
+    """The model's parameters at the runner's corner and seed (see analysis.model_char), the block
+    benches side by side on pool (WORKERS of them when none is given). Returns (table, emf of the
+    stack's source, notes)."""
+    if pool is None:
+        with ThreadPoolExecutor(WORKERS) as own:
+            return characterise(runner, large, own)
+    at_load = pool.submit(core_at_load, runner)
+    op_run = pool.submit(runner.deck, "stack", control=OP_CONTROL, params={"chain": "0"})
+    mixer_run = pool.submit(runner.deck, "mixer_in")
+    small, isink, load, vcm = at_load.result()
+    # the longest runs first: model_im3, then model_if
+    im3_run = pool.submit(runner.deck, "model_im3", params={"vcm": f"{vcm:.6f}", "rf_dbm": f"{RF_IM3_DBM:g}"}) if large else None
+    node_runs = if_node_runs(runner, pool, isink, vcm, large)
+    dc_run = pool.submit(runner.deck, "cp_dc", params=isink, control=CP_DC_CONTROL if large else None)
+    chain_run = pool.submit(chain_sections, runner, load["vcm"])
+    folder, _ = dc_run.result()
     swept = range(model_char.CODES) if large else model_char.ENDS
     cubic = model_char.load_cubic({code: folder / f"cp_dc_c{code}.dat" for code in swept})
-    _, mixer_log = runner.deck("mixer_in")
-    g1 = model_char.lna_g1(mixer_log)
-    im3 = runner.deck("model_im3", params={"vcm": f"{vcm:.6f}", "rf_dbm": f"{RF_IM3_DBM:g}"})[0] / "model_im3.dat" if large else None
+    g1 = model_char.lna_g1(mixer_run.result()[1])
+    im3 = im3_run.result()[0] / "model_im3.dat" if large else None
     rf = model_char.core(small / "model_rf.dat", VT, emf_of(RF_SMALL_DBM), im3, emf_of(RF_IM3_DBM))
-    _, op_log = runner.deck("stack", control=OP_CONTROL, params={"chain": "0"})
-    state = model_char.t0_state(op_log)
+    state = model_char.t0_state(op_run.result()[1])
     table = model_char.assemble(load, cubic, g1, rf, state)
-    terms, if_note = if_nodes(runner, rf, isink, vcm, im3)
+    terms, if_note = if_nodes(rf, node_runs, im3)
     table += terms
-    chain, chain_notes = chain_sections(runner, load["vcm"])
+    chain, chain_notes = chain_run.result()
     table += chain
     y = rf["y"]
     notes = [f"core: G = {abs(rf['G']) * 1e3:.4f} mS at {math.degrees(np.angle(rf['G'])):.2f} deg, "
@@ -486,7 +520,7 @@ def chain_irr(runner, params, code, emf):
 
 def chain_transistors(runner, code=8):
     """The stack deck with the IF chain (chain = 1) at code, as rx_function runs it, read by
-    analysis.stack_post: (rx_gain_i_db, rx_gain_q_db, the deck's EMF)."""
+    analysis.stack_post: (rx_gain_i_db, rx_gain_q_db, the deck's EMF, the run's ngspice CPU)."""
     vdd = float(decks.environment("SIGNOFF_VDD"))
     folder, _ = runner.deck("stack", code=code, params={"chain": "1"})
     for name in ("stack.dat", "chain.dat"):
@@ -494,7 +528,7 @@ def chain_transistors(runner, code=8):
             raise MeasureError(f"the stack run in {folder} wrote no {name}")
     front = stack_post.measure(folder / "stack.dat", vdd)
     chain = stack_post.measure_chain(folder / "chain.dat", front["emf_v"], front["power_uw"], vdd)
-    return chain["rx_gain_i_db"], chain["rx_gain_q_db"], front["emf_v"]
+    return chain["rx_gain_i_db"], chain["rx_gain_q_db"], front["emf_v"], runner.cpu_of[folder.name]
 
 
 def _main(argv=None):
@@ -503,13 +537,24 @@ def _main(argv=None):
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     runner = Runner(Path(decks.environment("SIGNOFF_DIR")).resolve())
     corner = os.environ.get("SIGNOFF_CORNER", "?") + (f" sample {os.environ['SIGNOFF_SEED']}" if sample else "")
-    table, emf, notes = characterise(runner, large=not sample)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        # the corner's stack run with the chain, the longest, starts first, beside the block benches
+        stack_run = None if sample else pool.submit(chain_transistors, runner)
+        table, emf, notes = characterise(runner, not sample, pool)
+        _model(runner, sample, corner, table, emf, notes, stack_run)
+    return 0
+
+
+def _model(runner, sample, corner, table, emf, notes, stack_run):
+    """Steps 2 to 5 on the characterised parameters; stack_run is the future of
+    chain_transistors (None for a sample)."""
     params = runner.work / "model.params"
     model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/model.py from "
                             "the block benches of this run (analysis/model_char.py)")
     for note in notes:
         print(f"# {note}")
-    print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s; parameters in {params}")
+    stack_cpu = runner.cpu_of.get("stack_chain1", 0.0)
+    print(f"# block benches at {corner}: ngspice CPU {runner.cpu - stack_cpu:.1f} s; parameters in {params}")
     table_gain = gains(runner, params, emf)
     print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{min(g):.3f}" for g in table_gain))
     code, trials = engine(runner, params, emf)
@@ -533,17 +578,15 @@ def _main(argv=None):
         print(f"# iip3 from {IIP3_DBM[1]:g} dBm a tone: {levels[1]:.3f} dBm (slope check against {IIP3_DBM[0]:g} dBm)")
         print(f"iip3_dbm = {levels[0]:.4f}")
         model_i, model_q = chain_gain(runner, emf)
-        start = runner.cpu
-        rx_i, rx_q, rx_emf = chain_transistors(runner)
+        rx_i, rx_q, rx_emf, rx_cpu = stack_run.result()
         if rx_emf != emf:
             raise MeasureError(f"the stack run's EMF {rx_emf:g} V is not its operating point's {emf:g} V")
         print(f"# the chain's output at code 8: model I {model_i:.3f} dB, Q {model_q:.3f} dB; transistors (stack, chain = 1, "
-              f"ngspice CPU {runner.cpu - start:.1f} s) I {rx_i:.3f} dB, Q {rx_q:.3f} dB")
+              f"ngspice CPU {rx_cpu:.1f} s) I {rx_i:.3f} dB, Q {rx_q:.3f} dB")
         print(f"model_chain_db = {min(model_i, model_q):.4f}")
         print(f"rx_chain_db = {min(rx_i, rx_q):.4f}")
         print(f"model_chain_err_db = {abs(min(model_i, model_q) - min(rx_i, rx_q)):.4f}")
     print(f"# ngspice CPU of this run: {runner.cpu:.1f} s")
-    return 0
 
 
 if __name__ == "__main__":

@@ -266,6 +266,20 @@ Each entry: what failed, its cause, and the fix. Figures name the bench and corn
 With the first two the whole `.ci/run` of commit 6e00af6 took 191 core-minutes (`/usr/bin/time`,
 alone on 8 cores), inside the plan's 200.
 
+4. **The fault cd_width_slip past signoff's 60 minutes.** In CI on d6bf3a9 the fault's run (one
+   job, iip3 at three corners) stopped at signoff's 60 minutes. The model command ran its decks
+   one after another, about 21 minutes a corner at tt: the stack run with the chain 10.6 minutes,
+   model_im3 4.2, model_if 3.0 and the common-mode model_rf runs 1.8, after the node current's
+   80 s (the fault's run in the `.ci/run` of 70926f3). Fix: the command runs its decks three at a
+   time, the stack run with the chain from the start and each block bench once the node current
+   is known. `signoff sim signoff/jamix.toml model --corner tt --samples 0`: 10.8 minutes, the
+   block benches done in 6.5, every figure as before (iip3 -9.8438 dBm, irr 8.0247 dB,
+   model_chain 0.2963 dB).
+5. **The wake decks started last.** Runs start in the order of the rows, the locked ones first.
+   In the `.ci/run` of 70926f3 the wake rows came last, so their three decks (about 1,100 to
+   1,220 s each) started 2,960 s in and ran alone with five cores idle for the last 1,220 s of
+   the rows. Fix: the wake rows first of the project's rows.
+
 ## Fourth stage: gain boost, tails and the IF chain
 
 1. **The gain boost costs noise (boost_nf, pending).** With the boost in, the balun-LNA's nf is
