@@ -282,7 +282,7 @@ core.
      - The model takes the IF nodes' nonlinearity from its block benches (the plan's fifth stage).
      - The transistor two-tone at tt and ss_cold (``make two-tone``) with the model's iip3
        beside it, within 1 dB at both.
-     - fixed: the model carries the IF nodes' common mode (the core's rectified current, the nodes' common-mode admittance, the slopes of the core's transfer and of g_L and g_c in it) with the core's own cubic and the load's at every code; the transistor two-tone at the model's codes reads -10.28 dBm at tt (code 3) and -11.28 dBm at ss_cold (code 5), the model -9.84 and -10.85 dBm: 0.44 and 0.43 dB (``make two-tone`` on 70926f3, the model in the ``.ci/run`` of 70926f3, whose model takes the nodes' own pole into the rectified current's lag; on 325ac5a and 6a6dd84 the same two-tone and -9.85 and -10.86 dBm).
+     - fixed: the model carries the IF nodes' common mode (the core's rectified current, the nodes' common-mode admittance, the slopes of the core's transfer and of g_L and g_c in it) with the core's own cubic and the load's at every code; the transistor two-tone at the model's codes reads -10.28 dBm at tt (code 3) and -11.28 dBm at ss_cold (code 5), the model -9.84 and -10.85 dBm: 0.44 and 0.43 dB (``make two-tone`` on 70926f3, the model in the ``.ci/run`` of 70926f3 and again of 3f305a2, whose model takes the nodes' own pole into the rectified current's lag; on 325ac5a and 6a6dd84 the same two-tone and -9.85 and -10.86 dBm).
    * - R5-4
      - minor
      - Power printed at tt alone; 794.7 uW at ff_hot at code 0.
@@ -341,7 +341,7 @@ core.
      - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
        each new bench's CPU measured.
      - ``rx_function`` at three corners; the README's CPU table.
-     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function, 22.8 dB at ss_cold in that stage, is met at every corner from the four-phase start (R7-1); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs; with the wake decks and the model's chain and IF nodes its rows alone take 3,453 s (``.ci/run`` of e1dab37), above the 60 minutes asked for the whole (pending ``ci_time``).
+     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function, 22.8 dB at ss_cold in that stage, is met at every corner from the four-phase start (R7-1); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs; with the wake decks and the model's chain and IF nodes the whole ``.ci/run`` alone took 83.1 minutes and 412 core-minutes (rows 2,880 s, faults 1,989 s; ``.ci/run`` of 3f305a2), above the 60 minutes asked (pending ``ci_time``).
    * - R6-6
      - major
      - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a
@@ -436,7 +436,7 @@ core.
      - The ramp deck and a wake deck side by side; faults aimed at short decks; the chain in the
        model characterised once a corner.
      - The whole ``.ci/run`` measured, rows and faults apart.
-     - in part: the ramp deck (1.3 us, 858 to 990 s) and the wake deck (1.6 us, 1,106 to 1,447 s on a shared machine) run side by side; the power-down fault is aimed at the 25 ns pd_current deck and the multiplier's at bias_wake; the chain in the model is characterised once a corner (a mismatch sample adds about 2.4 s of ngspice). The whole ``.ci/run`` alone: pending ``ci_time``; the rows alone took 3,453 s (``.ci/run`` of e1dab37) and the faults more than 35 minutes (``.ci/run`` of 70926f3, not ended in this stage), so the whole run alone is above 90 minutes.
+     - in part: the ramp deck (1.3 us, 858 to 990 s) and the wake deck (1.6 us, 1,106 to 1,447 s on a shared machine) run side by side; the power-down fault is aimed at the 25 ns pd_current deck and the multiplier's at bias_wake; the chain in the model is characterised once a corner (a mismatch sample adds about 2.4 s of ngspice). The whole ``.ci/run`` measured alone on a clean clone of 3f305a2 (``/usr/bin/time``): 4,985 s, 412 core-minutes, the rows 2,880 s and the faults 1,989 s (cd_width_slip runs the model command at three corners one after another, its ngspice runs three at a time); above the plan's 60 minutes, pending ``ci_time``.
    * - R8-3
      - major
      - Drawing cp_load multiplies its devices and the long decks' CPU.
