@@ -601,8 +601,9 @@ The whole `.ci/run` of commit 3f305a2 on a clean clone with an empty HOME, alone
 machine (`/usr/bin/time`): 4,985 s (83.1 minutes) and 412 core-minutes, exit 0; signoff's rows
 took 2,880 s and its planted faults 1,989 s, and everything before them (layout, extraction,
 lint, the 225 unit tests in 102 s and blixer_core.toml) about 2 minutes. The runs start in the
-order of the rows, the locked ones first: the start-up, stack, trim and model decks from the
-start, the wake decks 28 minutes in, and these end the rows (1,097 to 1,205 s each). The faults
+order of the rows, the locked ones first: the start-up, stack and trim decks from the start,
+the model's corners about 9 minutes in, the wake decks 28 minutes in, and these end the rows
+(1,097 to 1,205 s each). The faults
 run side by side, each as one job; cd_width_slip takes their whole time, running the model
 command at the three corners one after another (about 11 minutes each). The plan's 60 minutes
 are not met (pending `ci_time`). Before the model's runs went side by side, cd_width_slip ran
