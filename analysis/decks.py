@@ -13,7 +13,6 @@ time-step or abort message). No run has a time-out of its own: the bench's own l
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 from pathlib import Path

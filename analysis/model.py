@@ -75,6 +75,8 @@ CHAIN_STEADY = (5e-6, 8e-6)
 # the command's ngspice runs side by side, one thread each: the corner's stack run with the chain
 # (about 10 min at tt) beside the block benches (about 7 min)
 WORKERS = 3
+# the stack deck's parameters for its run with the chain (step 5)
+CHAIN_RUN = {"chain": "1"}
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
       "trim": ["rtl/trim_sar.sv", "model/jamix_rx.sv", "tb/rf_tone.sv", "tb/gain_meter.sv", "tb/model_trim.sv"]}
 
@@ -185,6 +187,15 @@ class Runner(Model):
         self.cpu_of = {}
         self._lock = threading.Lock()
 
+    def folder(self, name, params=None, tag=""):
+        """The run folder of deck(name, params=params, tag=tag)."""
+        return self.work / (name + tag + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
+
+    def cpu_but(self, folder):
+        """ngspice CPU of the runs ended so far, less that of the run in folder if it has ended."""
+        with self._lock:
+            return self.cpu - self.cpu_of.get(Path(folder).name, 0.0)
+
     def deck(self, name, code=8, control=None, params=None, tag=""):
         """Run bench/NAME.sp (its .control swapped for control, .param lines replaced by params)
         in work/NAME[tag]..., returning (folder, log text)."""
@@ -199,7 +210,7 @@ class Runner(Model):
                              for line in text.split("\n"))
         built = decks.build_deck(text, code, self.header, self.netlist, self.cells, self.root, self.held,
                                  what=f"bench/{name}.sp")
-        folder = self.work / (name + tag + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
+        folder = self.folder(name, params, tag)
         log, cpu = decks.run_deck(folder, built, self.spiceinit)
         with self._lock:
             self.cpu += cpu
@@ -522,7 +533,7 @@ def chain_transistors(runner, code=8):
     """The stack deck with the IF chain (chain = 1) at code, as rx_function runs it, read by
     analysis.stack_post: (rx_gain_i_db, rx_gain_q_db, the deck's EMF, the run's ngspice CPU)."""
     vdd = float(decks.environment("SIGNOFF_VDD"))
-    folder, _ = runner.deck("stack", code=code, params={"chain": "1"})
+    folder, _ = runner.deck("stack", code=code, params=CHAIN_RUN)
     for name in ("stack.dat", "chain.dat"):
         if not (folder / name).is_file():
             raise MeasureError(f"the stack run in {folder} wrote no {name}")
@@ -553,8 +564,8 @@ def _model(runner, sample, corner, table, emf, notes, stack_run):
                             "the block benches of this run (analysis/model_char.py)")
     for note in notes:
         print(f"# {note}")
-    stack_cpu = runner.cpu_of.get("stack_chain1", 0.0)
-    print(f"# block benches at {corner}: ngspice CPU {runner.cpu - stack_cpu:.1f} s; parameters in {params}")
+    print(f"# block benches at {corner}: ngspice CPU {runner.cpu_but(runner.folder('stack', CHAIN_RUN)):.1f} s; "
+          f"parameters in {params}")
     table_gain = gains(runner, params, emf)
     print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{min(g):.3f}" for g in table_gain))
     code, trials = engine(runner, params, emf)

@@ -50,7 +50,6 @@ def _main(argv=None):
     expected, _ = model.sar_search(lambda trial: gains[trial])
     if code != expected and not any(abs(gains[c] - target) < 0.01 for c, _, _ in trials):
         raise MeasureError(f"the engine chose code {code}, successive approximation over the model's gains {expected}")
-    start = runner.cpu
     folder, _ = runner.deck("stack", code=code, params={"chain": "0"})
     data = folder / "stack.dat"
     if not data.is_file():
@@ -58,7 +57,7 @@ def _main(argv=None):
     figures = stack_post.measure(data, vdd)
     if abs(figures["emf_v"] - emf) > 1e-12 * emf:
         raise MeasureError(f"the stack run's EMF {figures['emf_v']:g} V is not its operating point's {emf:g} V")
-    print(f"# stack at code {code} (ngspice CPU {runner.cpu - start:.1f} s): I {figures['gain_i_db']:.3f} dB, "
+    print(f"# stack at code {code} (ngspice CPU {runner.cpu_of[folder.name]:.1f} s): I {figures['gain_i_db']:.3f} dB, "
           f"Q {figures['gain_q_db']:.3f} dB, CM split {figures['cm_split_mv']:.3f} mV, "
           f"operating-point current off by {figures['op_current_err_pct']:.2f} %")
     print("\n".join(stack_post.lines(figures, ["gain_db", "power_uw"])))
