@@ -20,7 +20,7 @@ on those nets (circuit/core_wires.sp). 'pending' rows stand in signoff/pending w
 | nf | Balun-LNA noise figure at 2.44 GHz, an estimate from .noise with one LO phase held on, transistors with the extracted core (schematic until drawn) | <= 7 dB | 5.907 | 5.89 | 6.076 | code 8 | extracted layout | pass |
 | iip3 | Out-of-band IIP3, tones at LO+12 and LO+22 MHz, IM3 at the 2 MHz IF, model with block parameters simulated at the same corner | >= -15 dBm | -9.844 | -10.85 | -8.851 | after trim on the model (the engine's code) | model (block benches, core extracted) | pass |
 | irr | Image rejection at -2 MHz against +2 MHz after trim, worst of a fixed-seed mismatch run of the load, model | >= 6 dB | 6.982 | - | - | after trim on the model (the engine's code) | model (block benches, core extracted) | pass |
-| power | Supply power after trim, LO drive excluded, transistors at the trimmed code | <= 760 uW | 659.2 | - | - | after trim (trimmed code) | extracted layout | pass |
+| power | Supply power of the front end after trim (jamix_rx: vdd, the bias reference included), LO drive excluded, transistors at the trimmed code; the IF chain's own pin vdd_if is outside this row | <= 760 uW | 659.2 | - | - | after trim (trimmed code); vdd alone (jamix_rx); both pins 893.3 uW at code 8 | extracted layout | pass |
 | s11_bondwire | S11, worst over 2.40 to 2.48 GHz, bondwire 0.5 and 2.5 nH | <= -10 dB | -13.62 | -12.46 | -11.35 | code 8 | extracted layout | stretch: met |
 | nf_stretch | Balun-LNA noise figure at 2.44 GHz, .noise estimate with one LO phase held on | <= 5.5 dB | 5.907 | 5.89 | 6.076 | code 8 | extracted layout | stretch: missed |
 | model_agreement | Model conversion gain against the transistors' at the trimmed code, same corner, same window and fit | <= 1 dB | 0.3931 | 0.2767 | 0.4125 | after trim (trimmed code) | model against extracted layout | pass |
