@@ -1,6 +1,6 @@
 # jamix: make runs the main job (the whole stack at typical, printing the conversion gain);
-# make test draws the core, lints the trim engine, runs the unit tests and signoff run on each
-# configuration in signoff/;
+# make test draws the core, lints the trim engine, then runs the unit tests beside signoff run on
+# each configuration in signoff/;
 # make layout writes build/gds/blixer_core.gds, make layout-png its picture in doc/.
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
@@ -129,7 +129,9 @@ unit:
 signoff: $(GDS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-test: layout extract lint unit signoff
+# the unit tests run beside the sign-off runs, which take every core for most of an hour
+test: layout extract lint
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 # one bench at one corner while designing: make bench B=s11 C=ss_cold
 B ?= stack

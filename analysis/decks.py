@@ -9,12 +9,25 @@ them), its other relative .include lines made absolute from the project's root, 
 OSDI models). A run fails on a non-zero exit or a log line with "Error" or "error:" (or a
 time-step or abort message). No run has a time-out of its own: the bench's own limit in signoff
 (its minutes) holds the whole command.
+
+A run may go through a run cache (a folder, build/spice-cache under the project's root for the
+commands): its key is a hash of all that the run reads, the deck with every file that it
+includes or loads (.include, .lib and the files that those name, by content), the .spiceinit
+with its OSDI files, and ngspice's own version and binary. A run whose key is there is a copy of
+the folder that the first such run left, and costs no ngspice CPU; the first run holds the key's
+lock, so a command that needs the same run waits for it. Commands at one corner and seed share
+their block benches this way (trim, model, if_ac, stack), and a planted fault reruns only what it
+changed.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 from analysis.waves import MeasureError
@@ -25,6 +38,8 @@ _PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
 _ASSIGN = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)""")
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 _END = re.compile(r"^\s*\.end\s*$", re.I)
+# a file that a run reads: .include, .inc and .lib (with or without a section), osdi
+_READS = re.compile(r"""^\s*(?:\.inc(?:lude)?|\.lib|osdi)\s+(["']?)([^"'\s]+)\1""", re.I | re.M)
 _CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*$", re.I | re.M | re.S)
 _LOG_FAILURE = re.compile(r"Error|error:|FATAL|Fatal|Timestep too small|timestep too small|simulation\(s\) aborted|"
                           r"Unable to open|Undefined parameter|no such command|Too (?:few|many) parameters")
@@ -105,10 +120,99 @@ def log_failures(text):
     return [line.strip() for line in text.split("\n") if _LOG_FAILURE.search(line)]
 
 
-def run_deck(folder, deck, spiceinit, ngspice="ngspice"):
+def run_deck(folder, deck, spiceinit, ngspice="ngspice", cache=None):
     """Run one deck in a fresh folder; returns (its log's text (run.log), the run's CPU seconds),
-    or raises MeasureError. The CPU is this child's own, so runs side by side count apart."""
-    folder = Path(folder)
+    or raises MeasureError. The CPU is this child's own, so runs side by side count apart. With
+    cache (a folder), a run already made with the same key is copied in, at no CPU (0.0)."""
+    if cache is None:
+        return _run(Path(folder), deck, spiceinit, ngspice)
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = run_key(deck, spiceinit, ngspice)
+    kept = cache / key
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if whole(kept):
+            folder = Path(folder)
+            if folder.exists():
+                shutil.rmtree(folder)
+            shutil.copytree(kept, folder)
+            (folder / "run.json").unlink()
+            (folder / "deck.sp").write_text(deck)
+            (folder / "cached.txt").write_text(f"a copy of the run cache's {kept}: the same deck, files and ngspice\n")
+            return json.loads((kept / "run.json").read_text())["log"], 0.0
+        text, cpu = _run(Path(folder), deck, spiceinit, ngspice)
+        part = cache / f"{key}.part"
+        for old in (part, kept):
+            if old.exists():
+                shutil.rmtree(old)
+        shutil.copytree(folder, part)
+        files = {path.name: path.stat().st_size for path in part.iterdir() if path.is_file()}
+        (part / "run.json").write_text(json.dumps({"log": text, "cpu": cpu, "files": files}))
+        part.rename(kept)
+        return text, cpu
+
+
+def whole(kept):
+    """Whether a kept run has its record and every file that it lists, at its size (a copy of the
+    project that left large files out has not)."""
+    try:
+        files = json.loads((kept / "run.json").read_text())["files"]
+    except (OSError, ValueError, KeyError):
+        return False
+    return all((kept / name).is_file() and (kept / name).stat().st_size == size for name, size in files.items())
+
+
+def run_key(deck, spiceinit, ngspice="ngspice"):
+    """The run cache's key of a run: a hash of ngspice's version and binary, the .spiceinit and
+    the deck, each with the paths of the files that it reads replaced by their contents' hashes
+    (those with the files that they name in turn), so that a run keys alike from any folder."""
+    digest = hashlib.sha256()
+    digest.update(_ngspice_id(ngspice).encode())
+    for text in (spiceinit, deck):
+        digest.update(_contents(text, None).encode())
+    return digest.hexdigest()[:32]
+
+
+def _contents(text, where, depth=0):
+    """text with each file that it reads named by its contents' hash (relative paths from where)."""
+
+    def named(match):
+        path = Path(match[2])
+        if not path.is_absolute():
+            if where is None:
+                raise MeasureError(f"a run cache's key needs absolute paths: {match[2]}")
+            path = Path(where) / path
+        return match[0].replace(match[2], _file_id(str(path.resolve()), depth))
+
+    return _READS.sub(named, text)
+
+
+@lru_cache(maxsize=None)
+def _file_id(name, depth=0):
+    """The hash of a file's contents, the files that it names hashed in, or 'none' for no file."""
+    path = Path(name)
+    if not path.is_file():
+        return "none"
+    data = path.read_bytes()
+    if b"\0" in data[:4096] or depth >= 8:
+        return hashlib.sha256(data).hexdigest()
+    # a netlist's comment lines (signoff's names the bench that asked for it) are not read
+    text = "\n".join(line for line in data.decode(errors="replace").split("\n") if not line.lstrip().startswith("*"))
+    return hashlib.sha256(_contents(text, path.parent, depth + 1).encode()).hexdigest()
+
+
+@lru_cache(maxsize=None)
+def _ngspice_id(ngspice):
+    """ngspice's version line and its binary's hash."""
+    binary = shutil.which(ngspice)
+    if binary is None:
+        raise MeasureError(f"{ngspice} is not installed")
+    done = subprocess.run([binary, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return done.stdout + hashlib.sha256(Path(binary).read_bytes()).hexdigest()
+
+
+def _run(folder, deck, spiceinit, ngspice):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

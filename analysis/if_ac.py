@@ -56,7 +56,7 @@ def _main(argv=None):
           f"{g_o * 1e3:.4f} mS, cross {gc_o * 1e3:.4f} mS, {c_o * 1e12:.4f} pF a half-circuit")
     params = isink | {"gco": f"{g_o:.6e}", "gcc": f"{gc_o:.6e}", "cco": f"{c_o:.6e}"}
     folder, log = runner.deck("if_ac", params=params)
-    print(f"# ngspice CPU {runner.cpu:.1f} s; the deck's run in {folder}")
+    print(f"# ngspice CPU {runner.cpu:.1f} s ({runner.cached} runs copied from the run cache); the deck's run in {folder}")
     for name, value in figures_of(log).items():
         print(f"{name} = {value}")
     return 0

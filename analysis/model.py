@@ -23,22 +23,22 @@ SIGNOFF_SEED (empty for a corner's plain run).
    for LO-2 MHz, in steady state (1 to 3 us); iip3_dbm, tones at LO+12 and LO+22 MHz at -30 dBm
    each, IM3 at +2 MHz referred to the input through the +2 MHz gain, the lesser of I and Q
    (1.5 to 3.5 us), with the same at -25 dBm as a check of its slope;
-5. the IF chain (its sections from bench/model_chain.sp in step 1): chain_irr_db, irr_db at the
-   chain's outputs at that code in a steady window after the chain's coupling settles (5 to
-   8 us); model_chain_db, the gain at the chain's outputs at code 8 from step 2's run (lesser of
-   I and Q); rx_chain_db, the same on transistors from one stack run with the chain (chain = 1,
-   code 8, analysis.stack_post as rx_function reads it); model_chain_err_db = |model - stack|.
+5. the IF chain (its sections from bench/model_chain.sp in step 1), a corner's run alone:
+   chain_irr_db, irr_db at the chain's outputs at that code in a steady window after the chain's
+   coupling settles (5 to 8 us). The model's gain at the chain's output against the transistors'
+   (model_chain_err_db) is the stack command's (analysis.stack), on its own stack run and these
+   block benches.
 
 A mismatch sample (SIGNOFF_SEED set) serves the irr rows alone: it characterises at its seed
 without model_im3, model_if and the common-mode steps (the core's cubic g3, its own k_o, k_oc,
 the rectified current k_2 and the common-mode slopes set to 0; the load's cubic kept at codes 0,
-8 and 15) and prints no iip3_dbm; the chain's deck (a few seconds) runs at its seed, and the
-stack run is left out.
+8 and 15) and prints no iip3_dbm and no chain_irr_db; the chain's deck (a few seconds) runs at
+its seed, for the model's parameters.
 
-The ngspice runs go side by side, WORKERS at a time, one thread each: a corner's stack run with
-the chain (step 5) starts first, and each block bench as soon as the runs it needs have ended (the
-core's node current first; then model_im3, model_if and the rest). Each run's CPU is its own.
-Any failed simulation or unread figure exits 1.
+The ngspice runs go side by side, WORKERS at a time, one thread each: each block bench as soon
+as the runs it needs have ended (the core's node current first; then model_im3, model_if and the
+rest). Each run's CPU is its own; a run that the run cache (analysis.decks) already holds is
+copied, at no CPU. Any failed simulation or unread figure exits 1.
 """
 
 import argparse
@@ -52,7 +52,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import decks, gainfit, model_char, stack_post
+from analysis import decks, gainfit, model_char
 from analysis.waves import MeasureError, run_cli
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,11 +72,9 @@ IIP3_DBM = (-30.0, -25.0)
 F_IM = (12e6, 22e6)
 # the chain's steady window for its image rejection (s)
 CHAIN_STEADY = (5e-6, 8e-6)
-# the command's ngspice runs side by side, one thread each: the corner's stack run with the chain
-# (about 10 min at tt) beside the block benches (about 7 min)
+# the command's ngspice runs side by side, one thread each: model_im3 (the longest) beside the
+# other block benches
 WORKERS = 3
-# the stack deck's parameters for its run with the chain (step 5)
-CHAIN_RUN = {"chain": "1"}
 SV = {"model": ["model/jamix_rx.sv", "tb/rf_tone.sv", "tb/model_run.sv"],
       "trim": ["rtl/trim_sar.sv", "model/jamix_rx.sv", "tb/rf_tone.sv", "tb/gain_meter.sv", "tb/model_trim.sv"]}
 
@@ -183,18 +181,15 @@ class Runner(Model):
         self.cells = decks.cell_names(self.netlist.read_text())
         self.held = decks.header_params(self.header.read_text()) or {"vdd"}
         self.spiceinit = decks.spiceinit_text(decks.environment("PDK_ROOT"))
+        self.cache = self.root / "build" / "spice-cache"
         self.cpu = 0.0
         self.cpu_of = {}
+        self.cached = 0
         self._lock = threading.Lock()
 
     def folder(self, name, params=None, tag=""):
         """The run folder of deck(name, params=params, tag=tag)."""
         return self.work / (name + tag + "".join(f"_{key}{value}" for key, value in (params or {}).items()))
-
-    def cpu_but(self, folder):
-        """ngspice CPU of the runs ended so far, less that of the run in folder if it has ended."""
-        with self._lock:
-            return self.cpu - self.cpu_of.get(Path(folder).name, 0.0)
 
     def deck(self, name, code=8, control=None, params=None, tag=""):
         """Run bench/NAME.sp (its .control swapped for control, .param lines replaced by params)
@@ -211,10 +206,11 @@ class Runner(Model):
         built = decks.build_deck(text, code, self.header, self.netlist, self.cells, self.root, self.held,
                                  what=f"bench/{name}.sp")
         folder = self.folder(name, params, tag)
-        log, cpu = decks.run_deck(folder, built, self.spiceinit)
+        log, cpu = decks.run_deck(folder, built, self.spiceinit, cache=self.cache)
         with self._lock:
             self.cpu += cpu
             self.cpu_of[folder.name] = cpu
+            self.cached += (folder / "cached.txt").is_file()
         return folder, log
 
 
@@ -529,42 +525,25 @@ def chain_irr(runner, params, code, emf):
     return 20 * math.log10(min(abs(pi[f]) / abs(mi[f]), abs(pq[f]) / abs(mq[f])))
 
 
-def chain_transistors(runner, code=8):
-    """The stack deck with the IF chain (chain = 1) at code, as rx_function runs it, read by
-    analysis.stack_post: (rx_gain_i_db, rx_gain_q_db, the deck's EMF, the run's ngspice CPU)."""
-    vdd = float(decks.environment("SIGNOFF_VDD"))
-    folder, _ = runner.deck("stack", code=code, params=CHAIN_RUN)
-    for name in ("stack.dat", "chain.dat"):
-        if not (folder / name).is_file():
-            raise MeasureError(f"the stack run in {folder} wrote no {name}")
-    front = stack_post.measure(folder / "stack.dat", vdd)
-    chain = stack_post.measure_chain(folder / "chain.dat", front["emf_v"], front["power_uw"], vdd)
-    return chain["rx_gain_i_db"], chain["rx_gain_q_db"], front["emf_v"], runner.cpu_of[folder.name]
-
-
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m analysis.model", description=__doc__.split("\n")[0])
     parser.parse_args(argv)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     runner = Runner(Path(decks.environment("SIGNOFF_DIR")).resolve())
     corner = os.environ.get("SIGNOFF_CORNER", "?") + (f" sample {os.environ['SIGNOFF_SEED']}" if sample else "")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        # the corner's stack run with the chain, the longest, starts first, beside the block benches
-        stack_run = None if sample else pool.submit(chain_transistors, runner)
-        table, emf, notes = characterise(runner, not sample, pool)
-        _model(runner, sample, corner, table, emf, notes, stack_run)
+    table, emf, notes = characterise(runner, not sample)
+    _model(runner, sample, corner, table, emf, notes)
     return 0
 
 
-def _model(runner, sample, corner, table, emf, notes, stack_run):
-    """Steps 2 to 5 on the characterised parameters; stack_run is the future of
-    chain_transistors (None for a sample)."""
+def _model(runner, sample, corner, table, emf, notes):
+    """Steps 2 to 5 on the characterised parameters."""
     params = runner.work / "model.params"
     model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/model.py from "
                             "the block benches of this run (analysis/model_char.py)")
     for note in notes:
         print(f"# {note}")
-    print(f"# block benches at {corner}: ngspice CPU {runner.cpu_but(runner.folder('stack', CHAIN_RUN)):.1f} s; "
+    print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s ({runner.cached} runs copied from the run cache); "
           f"parameters in {params}")
     table_gain = gains(runner, params, emf)
     print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{min(g):.3f}" for g in table_gain))
@@ -583,21 +562,12 @@ def _model(runner, sample, corner, table, emf, notes, stack_run):
     print(f"# at code {code}: +2 MHz steady gain I {20 * math.log10(gain_lin[0]):.3f} dB, Q {20 * math.log10(gain_lin[1]):.3f} dB")
     print(f"model_code = {code}")
     print(f"irr_db = {irr_db:.4f}")
-    print(f"chain_irr_db = {chain_irr(runner, params, code, emf):.4f}")
     if not sample:
+        print(f"chain_irr_db = {chain_irr(runner, params, code, emf):.4f}")
         levels = [iip3(runner, params, code, dbm, gain_lin) for dbm in IIP3_DBM]
         print(f"# iip3 from {IIP3_DBM[1]:g} dBm a tone: {levels[1]:.3f} dBm (slope check against {IIP3_DBM[0]:g} dBm)")
         print(f"iip3_dbm = {levels[0]:.4f}")
-        model_i, model_q = chain_gain(runner, emf)
-        rx_i, rx_q, rx_emf, rx_cpu = stack_run.result()
-        if rx_emf != emf:
-            raise MeasureError(f"the stack run's EMF {rx_emf:g} V is not its operating point's {emf:g} V")
-        print(f"# the chain's output at code 8: model I {model_i:.3f} dB, Q {model_q:.3f} dB; transistors (stack, chain = 1, "
-              f"ngspice CPU {rx_cpu:.1f} s) I {rx_i:.3f} dB, Q {rx_q:.3f} dB")
-        print(f"model_chain_db = {min(model_i, model_q):.4f}")
-        print(f"rx_chain_db = {min(rx_i, rx_q):.4f}")
-        print(f"model_chain_err_db = {abs(min(model_i, model_q) - min(rx_i, rx_q)):.4f}")
-    print(f"# ngspice CPU of this run: {runner.cpu:.1f} s")
+    print(f"# ngspice CPU of this run: {runner.cpu:.1f} s; {runner.cached} runs copied from the run cache")
 
 
 if __name__ == "__main__":

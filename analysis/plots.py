@@ -10,7 +10,7 @@ plots runs them); the runs are found under it by their data files:
     nf_shares.png     each group's share of the output noise at 2.44 GHz, as the nf bench's post
                       prints them (post.log: share_G_pct, nf_db, nf_rx_db)
     startup.png       supply current and the I and Q common modes from the 100 ns supply ramp,
-                      each averaged over 4 LO periods (startup.dat; settle_ns from post.log)
+                      each averaged over 4 LO periods (startup.dat; settle_ns from the command's log)
 
 Each picture's caption names the command and the commit that drew it (never a path of the
 machine); the script prints one line per picture with its run folder. Matplotlib is not on the machine: the axes, curves and
@@ -167,7 +167,7 @@ def deck_param(deck, name):
 
 
 def post_figures(path):
-    """The 'name = number' lines of a post.log, as a dict; a garbled number fails."""
+    """The 'name = number' lines of a post.log or a command's log, as a dict; a garbled number fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (did the bench's post script run?)")
@@ -290,7 +290,7 @@ def plot_startup(folder, path, caption, periods=4):
     grid, current = moving_average(t, -waves.column("i(vsup)"), width, step)
     _, cm_i = moving_average(t, 0.5 * (ip + in_), width, step)
     _, cm_q = moving_average(t, 0.5 * (qp + qn), width, step)
-    settle_ns = post_figures(runs[0] / "post.log").get("settle_ns")
+    settle_ns = post_figures(runs[0] / "command.log").get("settle_ns")
     end = t[-1] * 1e9
     ticks = [value for value in range(0, int(end) + 1, 250)]
     canvas = Canvas(760, 560)

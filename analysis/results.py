@@ -48,7 +48,6 @@ TRIM_STATE = {
     "if_settle": "-",
     "if_settle_cm": "-",
     "pd_current": "code 8",
-    "wake": "code 8",
     "wake_chain": "code 8",
     "bias_wake": "code 8",
 }
@@ -75,7 +74,7 @@ ROW_SOURCE = {
 }
 # rows whose figure's conditions need a second figure beside it: (bench, log, name at tt, text)
 ROW_NOTE = {
-    "power": ("stack", "post.log", "rx_power_uw", "vdd alone (jamix_rx); both pins {:.1f} uW at code 8"),
+    "power": ("stack", "command.log", "rx_power_uw", "vdd alone (jamix_rx); both pins {:.1f} uW at code 8"),
 }
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 # the drawn core in a bench's simulated cells: Magic's extraction heads its netlist with this
@@ -329,7 +328,7 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long, pd_entry)
     power = [f"{corner} {p:.1f} uW at code {code:.0f}"
              for corner, (p, code) in corner_figures(run, "trim", "command.log", ["power_uw", "code"])]
     total = [f"{corner} {both:.1f} uW ({fe:.1f} on vdd, {chain:.1f} on vdd_if)"
-             for corner, (fe, chain, both) in corner_figures(run, "stack", "post.log", ["power_uw", "power_if_uw", "rx_power_uw"])]
+             for corner, (fe, chain, both) in corner_figures(run, "stack", "command.log", ["power_uw", "power_if_uw", "rx_power_uw"])]
     if power:
         lines += ["**Power after trim at every corner** (R5-4; a record: the power row binds at tt alone; the trim's "
                   "confirming stack run, vdd with the bias reference, LO drive excluded; the run above): "
@@ -350,15 +349,18 @@ def records(run, values, two_tone, boost, rx_noise, rx_chain, rx_long, pd_entry)
         lines += [f"**Receiver noise figure at the IF chain's output, an estimate:** {receiver_nf_db(nf[0], gain[0], both):.1f} dB "
                   f"at tt: the estimate at the load above with the chain's own input-referred noise ({chain_noise[0]:.2f} "
                   "nV/sqrt(Hz) differential at 2 MHz, if_noise, the run above) added to the load's at the chain's input.", ""]
-    chain_model = corner_figures(run, "model", "command.log", ["model_code", "model_chain_db", "rx_chain_db", "chain_irr_db"])
+    landing = dict(corner_figures(run, "model", "command.log", ["model_code", "chain_irr_db"]))
+    chain_model = [(corner, (*landing[corner], *figures))
+                   for corner, figures in corner_figures(run, "stack", "command.log", ["model_chain_db", "rx_chain_db"])
+                   if corner in landing]
     if chain_model:
         if_irr = {corner: at("if_irr", corner) for corner in CORNERS}
         rows = [f"| {corner} | {model_db:.2f} dB | {rx_db:.2f} dB | {chain_irr:.2f} dB (code {code:.0f}) | "
                 + (f"{if_irr[corner][0]:.2f} dB |" if if_irr[corner] else "- |")
-                for corner, (code, model_db, rx_db, chain_irr) in chain_model]
+                for corner, (code, chain_irr, model_db, rx_db) in chain_model]
         lines += ["**The receiver at the IF chain's output: model and transistors** (the run above; the model's gain at "
-                  "code 8 from the stack's start and fit, lesser of I and Q; the transistors' from one stack run with the "
-                  "chain at code 8 in the model command, extracted core; the model's image rejection at its trimmed code, "
+                  "code 8 from the stack's start and fit, lesser of I and Q; the transistors' from the stack bench's run with "
+                  "the chain at code 8, extracted core; the model's image rejection at its trimmed code, "
                   "no mismatch, beside if_irr, the load and chain on transistors (.ac, schematic with the core's IF "
                   "admittance) at code 8):", "",
                   "| corner | model gain | transistors' gain | model image rejection | if_irr |", "|---|---|---|---|---|",

@@ -42,7 +42,7 @@ def _main(argv=None):
                                   "from the block benches of this run (analysis/model_char.py)")
     for note in notes:
         print(f"# {note}")
-    print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s")
+    print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s ({runner.cached} runs copied from the run cache)")
     gains = [min(pair) for pair in model.gains(runner, params, emf)]
     print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{gain:.3f}" for gain in gains))
     code, trials = model.engine(runner, params, emf)

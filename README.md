@@ -273,12 +273,13 @@ the stack's next stage on its outputs, and an open copy of each biquad for its o
 `analysis/model_char.py` fits them by least squares over the relative error (10 kHz to 30 MHz),
 so that the sections' product is the bench's chain within 0.05 dB at +-2 MHz at the three
 corners. The model bench prints chain_irr_db (the image rejection at the chain's outputs at the
-landing code, 5 to 8 us, after the coupling's 1 us has settled) at every corner and sample, and
-at each corner its gain at the chain's outputs at code 8 beside one stack run with the chain
-(rx_function's deck and post): the row model_chain holds the difference to 1 dB. The command runs
-its ngspice decks three at a time, one thread each: that stack run starts first, and each block
-bench as soon as the core's node current is known (10.8 minutes at tt, against about 21 one
-after another; `doc/failures.md`, "Run time").
+landing code, 5 to 8 us, after the coupling's 1 us has settled) at every corner. The stack bench
+(`analysis/stack.py`) prints the model's gain at the chain's outputs at code 8 beside its own run
+with the chain (rx_function's): the row model_chain holds the difference to 1 dB. The model's
+parameters there are the model command's block benches at the corner, which both commands share
+through the run cache (`analysis/decks.py`: a run keyed by the contents of all that it reads is
+made once and copied where it is asked again). The commands run their ngspice decks three at a
+time, one thread each, each block bench as soon as the core's node current is known.
 
 | corner | model at the chain's output, code 8 (I / Q) | stack with the chain (I / Q) | model_chain_err_db | chain_irr_db (landing code) |
 |---|---|---|---|---|
@@ -533,13 +534,12 @@ wire loads.
 
 | bench | what it does | view | rows |
 |---|---|---|---|
-| `stack` | the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8, all four LO phases high for the first LO period (R7-1); `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function |
-| `startup` | 100 ns supply ramp in a 1.3 us run (the ramp alone, R8-2), LO running, after an operating point at full supply; the bench reference (a mirror from a bench rail, ramping with the supply); `analysis/startup_post.py`; vdd's current at the end as a record (R8-6) | extracted | startup, startup_cm_split, bias_start |
-| `wake` | the front end on a steady supply from a running operating point (the stack's four-phase start), pd high from 50 to 500 ns, 1.6 us; `analysis/startup_post.py` counted from pd's fall | extracted | wake_front, bias_start_wake |
+| `stack` | command (`analysis/stack.py`): `bench/stack.sp`, the whole receiver (jamix_top: front end and IF chain), 600 ns transient, code 8, all four LO phases high for the first LO period (R7-1); `analysis/stack_post.py` fits the IF tone at the load's pairs and at the chain's outputs, and prints both supply pins' power; at code 8 with the chain, the model's gain at the chain's outputs beside it (the model command's block benches at the corner, three ngspice runs at a time with the stack run) | extracted | function_typ, function_corners, stack_op_current, stack_cm_split, rx_function, model_chain |
+| `startup` | command (`analysis/startup.py`): two decks side by side. `bench/startup.sp`: 100 ns supply ramp in a 1.3 us run (the ramp alone, R8-2), LO running, after an operating point at full supply; the bench reference (a mirror from a bench rail, ramping with the supply); vdd's current at the end as a record (R8-6). `bench/wake.sp`: the front end on a steady supply from a running operating point (the stack's four-phase start), pd high from 50 to 500 ns, 1.6 us, counted from pd's fall (its figures under wake_). Both read by `analysis/startup_post.py` | extracted | startup, startup_cm_split, bias_start, wake_front, bias_start_wake |
 | `wake_chain` | bias_gen, the load, a stand-in of the mixer's current that pd turns off and the chain on the load's outputs, from an operating point in power-down, pd falling at 50 ns, 6 us; `analysis/if_settle_post.py` counted from pd's fall; vdd_if's current at the end against a running operating point (record) | none (bias, load and chain) | wake_chain |
 | `bias_wake` | bias_gen and the load released from the multiplier's held dead state (pb at vdd, nb and ncg at vss), the tails' bias after 2 us against the operating point | none (bias and load alone) | bias_wake |
 | `trim` | command (`analysis/trim.py`): the model's block benches at the corner, the engine (`rtl/trim_sar.sv`) on the model by a prompt tester, one stack run at its code | extracted | gain, power, model_agreement, sar_landing |
-| `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code, the image at the chain's output (model_chain's sections), and one stack run with the chain at code 8, three ngspice runs at a time; 30 samples | extracted (mixer_in: schematic) | iip3, irr, irr_corners, model_chain |
+| `model` | command (`analysis/model.py`): the block benches at the corner and seed (cp_ac and cp_dc with the core's own node current, mixer_in for g1, model_rf for the core's transfer and IF admittance, model_im3 for its IM3, the stack's t = 0 state at every code), the model in Icarus, the engine on it, then the image and the two-tone at its code, and at a corner the image at the chain's output (model_chain's sections), three ngspice runs at a time; 30 samples | extracted (mixer_in: schematic) | iip3, irr, irr_corners |
 | `sar` | command (`tb/sar.sh`): the engine around the model, every DR7 and R2-2 case on two parameter sets, and the Icarus reset test | RTL | sar_bench, sar_reset |
 | `flow` | command (`flow/run.sh`): the kit's stock OpenROAD flow on trim_sar, then each of its slow and fast corners alone in OpenSTA with a 5 % derate | routed layout | flow_route, flow_setup, flow_hold |
 | `s11` | .ac, LO 0 held, whole macro, bondwire parameter | extracted | s11, s11_bondwire |
@@ -555,7 +555,7 @@ wire loads.
 | `if_loop` | Tian's probe on the biquad's loops, its input AC-grounded through the coupling | none (biquad alone) | if_stability |
 | `if_settle` | the chain alone, 100 ns supply ramp, its inputs stepping as the load's outputs do at start-up, 8 us (`analysis/if_settle_post.py`) | none (chain alone) | if_settle |
 | `if_settle_cm` | the chain alone, supply and bias up, its inputs stepping by 0.45 V in common mode (down, then up: dv = 0.45 and -0.45) over 20 ns from the operating point, 8 us; the same post; the supply current at the end against the operating point's as a record | none (chain alone) | if_settle_cm |
-| `model_chain` | deck run inside the model command: the IF chain alone with bias_gen, inputs from ideal sources in the +IF and -IF sequences, the stack's next stage on its outputs, and an open copy of each biquad; .ac 10 kHz to 100 MHz, the pairs' transfers for `analysis/model_char.py` | none (chain alone) | model_chain (with one stack deck run) |
+| `model_chain` | deck run inside the model and stack commands: the IF chain alone with bias_gen, inputs from ideal sources in the +IF and -IF sequences, the stack's next stage on its outputs, and an open copy of each biquad; .ac 10 kHz to 100 MHz, the pairs' transfers for `analysis/model_char.py` | none (chain alone) | model_chain (with the stack bench's run) |
 | `pd_current` | jamix_top with pd high and the LO running: operating point in power-down, 25 ns transient, vdd and vdd_if summed over 40 LO periods; the outputs' power-down levels; `make pd-entry` runs it with pd rising at 50 ns over 5 us (`analysis/pd_entry_post.py`) | extracted | pd_current, pd_current_hot |
 | `ppf_ac` | (block bench) the polyphase filter and buffers driven from 20 kohm in both sequences, RC at 0.75, 1 and 1.25 of nominal | none | none |
 | `core_rc` | (blixer_core.toml) omega R_sw C of each LNA drain net from the impedance into the outputs, LO 0 held | extracted | drain_loss, drain_balance |

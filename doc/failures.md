@@ -279,6 +279,19 @@ alone on 8 cores), inside the plan's 200.
    In the `.ci/run` of 70926f3 the wake rows came last, so their three decks (about 1,100 to
    1,220 s each) started 2,960 s in and ran alone with five cores idle for the last 1,220 s of
    the rows. Fix: the wake rows first of the project's rows.
+6. **The `.ci/run` past CI's 120 minutes.** On a405ac9 the machine ran about 1.9 times slower
+   than before (the loop bench 16.6 s against 8.9 s), and the `.ci/run` of a clean clone took 182
+   minutes: the rows 115, then cd_width_slip stopped at signoff's 60 minutes; the wake deck at
+   ff_hot had stopped at its bench's 45. Causes: runs made twice (the model command's stack run
+   with the chain was the stack bench's own run, 2,339 s at tt; if_ac and trim repeated the
+   model's model_rf runs at every corner and sample, about 200 s each of if_ac's 33); the wake
+   decks started 71 minutes in, behind the locked rows' runs; and the fault's model command
+   carried that stack run at the three corners. Fix: a run cache for the commands' ngspice runs,
+   keyed by the contents of all that a run reads (`analysis/decks.py`), so that a run at a corner
+   and seed is made once for stack, trim, model and if_ac, and a planted fault reruns only what it
+   changed; the stack bench a command that holds model_chain beside its own run; the start-up
+   and wake decks side by side in the startup command; chain_irr_db at the corners alone.
+   RESULT_PLACEHOLDER
 
 ## Fourth stage: gain boost, tails and the IF chain
 
