@@ -38,6 +38,7 @@ _PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
 _ASSIGN = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)""")
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 _END = re.compile(r"^\s*\.end\s*$", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
 # a file that a run reads: .include, .inc and .lib (with or without a section), osdi
 _READS = re.compile(r"""^\s*(?:\.inc(?:lude)?|\.lib|osdi)\s+(["']?)([^"'\s]+)\1""", re.I | re.M)
 _CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*$", re.I | re.M | re.S)
@@ -164,14 +165,82 @@ def whole(kept):
 
 
 def run_key(deck, spiceinit, ngspice="ngspice"):
-    """The run cache's key of a run: a hash of ngspice's version and binary, the .spiceinit and
-    the deck, each with the paths of the files that it reads replaced by their contents' hashes
-    (those with the files that they name in turn), so that a run keys alike from any folder."""
+    """The run cache's key of a run: a hash of ngspice's version and binary, the .spiceinit (its
+    OSDI files named by their contents' hashes) and the circuit that the deck reads (_circuit),
+    so that a run keys alike from any folder."""
     digest = hashlib.sha256()
     digest.update(_ngspice_id(ngspice).encode())
-    for text in (spiceinit, deck):
-        digest.update(_contents(text, None).encode())
+    digest.update(_contents(spiceinit, None).encode())
+    digest.update(_circuit(deck).encode())
     return digest.hexdigest()[:32]
+
+
+def _circuit(deck):
+    """The deck as the key reads it: each .include'd text file inlined, comment lines dropped and
+    continuation lines joined; the other files that it reads (.lib, osdi) named by their contents'
+    hashes; and, of the subcircuits that it defines, only those that its instances reach, directly
+    or through others: a netlist's cell that the deck does not use does not change its run (a
+    fault planted in the load leaves the core's runs as they were). A name on an X line counts as
+    an instance of any subcircuit so named, so that no used cell is left out; with a nested or
+    repeated definition the whole text counts."""
+    lines = _inlined(deck, None, 0)
+    top, cells, name, body = [], {}, None, []
+    for line in lines:
+        if match := _SUBCKT.match(line):
+            if name is not None:
+                return "\n".join(lines)
+            name, body = match[1].lower(), [line]
+        elif name is not None:
+            body.append(line)
+            if _ENDS.match(line):
+                if name in cells:
+                    return "\n".join(lines)
+                cells[name], name = body, None
+        else:
+            top.append(line)
+    if name is not None:
+        return "\n".join(lines)
+    used, waiting = set(), [word for line in top for word in _named(line)]
+    while waiting:
+        word = waiting.pop()
+        if word in cells and word not in used:
+            used.add(word)
+            waiting += [inner for line in cells[word] for inner in _named(line)]
+    return "\n".join(top + [line for cell in sorted(used) for line in cells[cell]])
+
+
+def _named(line):
+    """Every word of an instance line (X...), lower case: the subcircuit's name among them."""
+    if not line.lstrip()[:1].lower() == "x":
+        return []
+    return [word.lower() for word in re.split(r"[\s=(),{}]+", line) if word]
+
+
+def _inlined(text, where, depth):
+    """text's lines with .include'd text files inlined (paths relative to where), comment lines
+    dropped and '+' continuation lines joined; other files read named by their contents' hashes."""
+    lines = []
+    for line in text.split("\n"):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        include = _INCLUDE.match(line)
+        if include and depth < 8:
+            path = Path(include[2])
+            if not path.is_absolute():
+                if where is None:
+                    raise MeasureError(f"a run cache's key needs absolute paths: {include[2]}")
+                path = Path(where) / path
+            path = path.resolve()
+            data = path.read_bytes() if path.is_file() else None
+            if data is not None and b"\0" not in data[:4096]:
+                lines += _inlined(data.decode(errors="replace"), path.parent, depth + 1)
+                continue
+        line = _contents(line, where, depth)
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def _contents(text, where, depth=0):

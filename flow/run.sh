@@ -16,8 +16,9 @@ fail() { echo "flow: $*" >&2; exit 1; }
 rm -rf "$WORK" "$OUT/sta"
 mkdir -p "$WORK" "$OUT/sta"
 
-# the stock flow, on two cores
-make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
+# the stock flow, on two cores; a calling make's flags (make test runs signoff beside the unit
+# tests, -j2) are dropped: the flow's own make breaks under an inherited -j
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
   FLOW_VARIANT=base NUM_CORES=2 finish > "$OUT/flow.log" 2>&1 \
   || { tail -40 "$OUT/flow.log" >&2; fail "the stock flow stopped, see $OUT/flow.log"; }
 for f in 6_final.odb 6_final.v 6_final.gds; do

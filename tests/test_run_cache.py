@@ -1,5 +1,6 @@
 """The run cache of the commands' ngspice runs (analysis.decks.run_deck with cache): a run keys by
-what it reads, not by where it stands; a kept run is copied at no CPU; a failed run is not kept."""
+what it reads, not by where it stands, and not by cells that it does not use; a kept run is copied
+at no CPU; a failed run is not kept."""
 
 import shutil
 import tempfile
@@ -10,10 +11,17 @@ from analysis import decks
 from analysis.waves import MeasureError
 
 NETLIST = """* The cells of bench {bench}
-.subckt divider a b
+.subckt leg a b
 R1 a b {ohms}
+.ends leg
+.subckt divider a b
+X1 a b
++ leg
 R2 b 0 1k
 .ends divider
+.subckt load a
+R1 a 0 {load}
+.ends load
 """
 
 DECK = """cache test: a divider
@@ -31,12 +39,12 @@ wrdata out.dat v(b)
 SPICEINIT = "set num_threads=1\n"
 
 
-def folder_with(root, name, bench="model", ohms="1k"):
+def folder_with(root, name, bench="model", ohms="1k", load="10k"):
     """A folder under root holding a netlist; returns the deck that includes it."""
     folder = Path(root) / name
     folder.mkdir(parents=True)
     netlist = folder / "cells.spice"
-    netlist.write_text(NETLIST.format(bench=bench, ohms=ohms))
+    netlist.write_text(NETLIST.format(bench=bench, ohms=ohms, load=load))
     return DECK.format(netlist=netlist)
 
 
@@ -60,6 +68,15 @@ class Key(unittest.TestCase):
         two = folder_with(self.root, "fault", ohms="2k")
         self.assertNotEqual(decks.run_key(one, SPICEINIT), decks.run_key(two, SPICEINIT))
         self.assertNotEqual(decks.run_key(one, SPICEINIT), decks.run_key(one, SPICEINIT + "set numdgt=10\n"))
+
+    def test_unused_cell_keys_alike(self):
+        # the deck never instantiates load: a fault planted there leaves this run as it was
+        one = folder_with(self.root, "clean")
+        two = folder_with(self.root, "fault", load="1")
+        self.assertEqual(decks.run_key(one, SPICEINIT), decks.run_key(two, SPICEINIT))
+        three = folder_with(self.root, "used").replace("X1 a b divider", "X1 a b divider\nX2 b load")
+        four = folder_with(self.root, "used_fault", load="1").replace("X1 a b divider", "X1 a b divider\nX2 b load")
+        self.assertNotEqual(decks.run_key(three, SPICEINIT), decks.run_key(four, SPICEINIT))
 
     def test_relative_path_fails(self):
         with self.assertRaises(MeasureError):

@@ -501,13 +501,16 @@ packages and fails when a tool is missing).
     make          # the main job: draws the core if its GDS is missing or older than its script,
                   # then the whole receiver at typical, code 8; prints the conversion gain at the
                   # load and at the IF chain's output, and both supply pins' power
-    make test     # draws the core, extracts it, lints trim_sar, runs the unit tests, then
+    make test     # draws the core, extracts it, lints trim_sar, then runs the unit tests beside
                   # `signoff run` on each configuration in signoff/
 
 `signoff run signoff/jamix.toml` simulates every bench at the three locked corners (tt,
 ss_cold, ff_hot), with 30 fixed-seed mismatch samples at tt where a row asks for them, runs the
 model, the trim engine's benches and its flow, plants the faults, and holds each figure to the
-specification's limits; `signoff run signoff/blixer_core.toml` checks the drawn core alone (DRC,
+specification's limits. The command benches (stack, startup, trim, model, if_ac) keep their
+ngspice runs in a run cache, build/spice-cache, keyed by the contents of all that a run reads: a
+run that two commands need at one corner and seed is made once, and a planted fault reruns only
+the runs that it changes; `signoff run signoff/blixer_core.toml` checks the drawn core alone (DRC,
 LVS, extraction, its drain-loss rows and a planted layout fault). The last line of each is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, which `.ci/run` prints first: every row not met yet, with its figure and
@@ -617,8 +620,8 @@ the picture's script; `bench/` ngspice decks (the rows' benches, the model's blo
 `model_rf`, `model_im3`, `cp_dc`, and the records' decks); `model/` the real-number model; `rtl/`
 the trim engine; `tb/` its benches and the model's SystemVerilog tops (tone, gain fit, runs);
 `flow/` the stock-flow script for the engine; `analysis/` the measurement code (gain fit, settle
-measure, noise groups, offset bound, the model's characterisation and command, the trim command,
-two-tone, gain-boost, crossings, plots, results) with its tests in `tests/` (planted faults in
+measure, noise groups, offset bound, the model's characterisation and command, the stack,
+start-up and trim commands, the commands' run cache, two-tone, gain-boost, crossings, plots, results) with its tests in `tests/` (planted faults in
 `tests/faults/`, test inputs in `tests/cases/`); `signoff/` the two configurations, the copy of
 the locked limits and the pending list; `crossings/` the configuration of the corner crossings
 (outside CI); `doc/` the datasheet and its plots, the design review's findings
