@@ -33,9 +33,10 @@ stack-codes: $(GDS)
 	$(SIGNOFF) sim crossings/jamix.toml stack --corner $(subst $(space),$(comma),$(strip $(SC))) --at code=0,8,15 -j $(SJ) --out build/stack-codes
 
 # each block's shortest bench, the trim (the engine on the model and its confirming stack run)
-# and start-up at each crossing, XJ runs at a time (start-up about 23 min of CPU a corner, so it
-# goes first); then build/crossings/summary.md. Narrow it with XB (benches), XC (corners) and
-# XS (start-up's corners): make crossings XS=ss_hot
+# and start-up at each crossing, XJ runs at a time (the startup command, the ramp and the wake
+# decks side by side, about 35 min of CPU a corner, so it goes first); then
+# build/crossings/summary.md. Narrow it with XB (benches), XC (corners) and XS (start-up's
+# corners): make crossings XS=ss_hot
 XB ?= s11 nf lna_pol lna_boost mixer_in cp_ac loop if_ac if_noise if_loop if_settle if_settle_cm trim
 XC ?= $(CROSSINGS)
 XS ?= $(CROSSINGS)
@@ -104,8 +105,9 @@ pd-entry: $(GDS)
 boost: $(GDS)
 	$(SIGNOFF) sim signoff/jamix.toml boost --corner tt --at boost=1,0 -j 2 --out build/boost
 
-# the datasheet's plots in doc/ from runs at tt kept in build/plots/ (each run once; start-up
-# about 23 min of CPU): S11 at three bondwires, the nf shares, start-up; drawn with KLayout
+# the datasheet's plots in doc/ from runs at tt kept in build/plots/ (each run once; the startup
+# command, with its wake deck, about 35 min of CPU): S11 at three bondwires, the nf shares,
+# start-up; drawn with KLayout
 plots: build/plots/s11.done build/plots/nf.done build/plots/startup.done
 	$(PYTHON_EXE) -m analysis.plots --s11 build/plots/s11 --nf build/plots/nf --startup build/plots/startup --out doc
 

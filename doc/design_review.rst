@@ -341,7 +341,7 @@ core.
      - The chain in the stack deck only (``rx_function``), its settling on a chain-only deck;
        each new bench's CPU measured.
      - ``rx_function`` at three corners; the README's CPU table.
-     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function, 22.8 dB at ss_cold in that stage, is met at every corner from the four-phase start (R7-1); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs; with the wake decks and the model's chain and IF nodes the whole ``.ci/run`` alone took 83.1 minutes and 412 core-minutes (rows 2,880 s, faults 1,989 s; ``.ci/run`` of 3f305a2), above the 60 minutes asked (pending ``ci_time``).
+     - open in part: the stack deck holds ``jamix_top`` at every corner; rx_function, 22.8 dB at ss_cold in that stage, is met at every corner from the four-phase start (R7-1); the CPU of each new bench is in the README; the whole ``.ci/run`` took 282 core-minutes, 74.9 minutes beside other runs; with the wake decks and the model's chain and IF nodes the whole ``.ci/run`` alone took 83.1 minutes and 412 core-minutes (rows 2,880 s, faults 1,989 s; ``.ci/run`` of 3f305a2); on a machine about 1.9 times slower, with the commands' run cache and the stack and startup commands, 85.0 minutes and 651 core-minutes (rows 4,862 s, faults 207 s; ``.ci/run`` of 28c17b3), above the 60 minutes asked (pending ``ci_time``).
    * - R6-6
      - major
      - A narrower M1 needs its own bias diode, which costs about 10 % of branch current a
@@ -436,7 +436,7 @@ core.
      - The ramp deck and a wake deck side by side; faults aimed at short decks; the chain in the
        model characterised once a corner.
      - The whole ``.ci/run`` measured, rows and faults apart.
-     - in part: the ramp deck (1.3 us, 858 to 990 s) and the wake deck (1.6 us, 1,106 to 1,447 s on a shared machine) run side by side; the power-down fault is aimed at the 25 ns pd_current deck and the multiplier's at bias_wake; the chain in the model is characterised once a corner (a mismatch sample adds about 2.4 s of ngspice). The whole ``.ci/run`` measured alone on a clean clone of 3f305a2 (``/usr/bin/time``): 4,985 s, 412 core-minutes, the rows 2,880 s and the faults 1,989 s (cd_width_slip runs the model command at three corners one after another, its ngspice runs three at a time); above the plan's 60 minutes, pending ``ci_time``.
+     - in part: the ramp deck (1.3 us, 858 to 990 s) and the wake deck (1.6 us, 1,106 to 1,447 s on a shared machine) run side by side; the power-down fault is aimed at the 25 ns pd_current deck and the multiplier's at bias_wake; the chain in the model is characterised once a corner (a mismatch sample adds about 2.4 s of ngspice). The whole ``.ci/run`` measured alone on a clean clone of 3f305a2 (``/usr/bin/time``): 4,985 s, 412 core-minutes, the rows 2,880 s and the faults 1,989 s (cd_width_slip runs the model command at three corners one after another, its ngspice runs three at a time). The two decks now run side by side in one command (startup), so that the wake starts with the first runs, and a fault reruns only the runs that use its cell (run cache): the ``.ci/run`` of 28c17b3 on a machine about 1.9 times slower, 5,097 s, the rows 4,862 s and the faults 207 s; above the plan's 60 minutes, pending ``ci_time``.
    * - R8-3
      - major
      - Drawing cp_load multiplies its devices and the long decks' CPU.

@@ -574,21 +574,21 @@ logic slip in trim_sar's restart, caught by sar_bench), and in blixer_core.toml
 `quad_lo_swapped` (a layout slip, caught by LVS).
 
 <!-- times:begin -->
-CPU time of one run of each bench at tt (single-thread ngspice). The stack with the IF chain, the
-chain's benches and boost_nf measured here (`/usr/bin/time` on `signoff sim`, or the ngspice CPU
+CPU time of one run of each bench at tt (single-thread ngspice), on the machine of the `.ci/run`
+of 3f305a2, about 1.9 times faster than the one of the run below. The stack with the IF chain, the
+chain's benches and boost_nf measured there (`/usr/bin/time` on `signoff sim`, or the ngspice CPU
 that a command prints); the trim and model from the `.ci/run` of 3f305a2; the start-up and wake
 decks as measured with their change; the short benches as measured before.
 
 | bench | view | CPU time of one run |
 |---|---|---|
-| stack | extracted, with the IF chain | about 450 s (600 ns); the chain adds little to the front end's 470 s |
-| startup | extracted | 858 to 964 s (1.3 us; ss_cold and ff_hot, `/usr/bin/time`), about 990 s at tt; 1,376 s with the 2 us run before |
-| wake | extracted | 1.6 us: 1,106 s at tt, 1,347 s at ss_cold, 1,447 s at ff_hot; 1.7 us: 1,242, 1,139 and 1,230 s (the machine shared; the same deck moved by up to 25 % from run to run) |
+| stack | extracted, with the IF chain | about 450 s (600 ns); the chain adds little to the front end's 470 s; the command also makes the model's block benches at the corner, which the model command then copies (run cache) |
+| startup | extracted | the ramp deck 858 to 964 s (1.3 us; ss_cold and ff_hot, `/usr/bin/time`), about 990 s at tt; 1,376 s with the 2 us run before. The wake deck beside it: 1.6 us, 1,106 s at tt, 1,347 s at ss_cold, 1,447 s at ff_hot; 1.7 us: 1,242, 1,139 and 1,230 s (the machine shared; the same deck moved by up to 25 % from run to run) |
 | wake_chain | bias, load and chain | 6 to 7 s |
 | trim | extracted | block benches 83 to 90 s, then one stack run (front end alone), 414 to 443 s; 504 to 786 s of wall (.ci/run of 3f305a2) |
-| model | extracted | block benches with the IF nodes' terms 602 to 670 s at the three corners, beside one stack run with the chain, 626 to 663 s: 1,229 to 1,332 s of ngspice a corner, three runs at a time, 875 to 911 s of wall among the rows' runs (.ci/run of 3f305a2; 646 s alone at tt); a mismatch sample 91 s of ngspice on average over the 30 at tt, 119 s of wall (the chain's deck 2.4 s, two 8 us Icarus runs about 7 s) |
+| model | extracted | block benches with the IF nodes' terms 602 to 670 s at the three corners (.ci/run of 3f305a2, where the command also ran the stack with the chain, 626 to 663 s, now the stack bench's own run); a mismatch sample 91 s of ngspice on average over the 30 at tt (the chain's deck 2.4 s); a corner's block benches are copied from the stack command's runs (run cache) |
 | pd_current | extracted | about 100 s (25 ns); `make pd-entry`, 5 us, about an hour a corner |
-| if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples |
+| if_ac | extracted core for its admittance, then load and chain | 74 to 82 s (cp_ac, model_rf, then the .ac deck), the same for each of its 30 samples; cp_ac and model_rf are the model command's runs at the corner or sample, copied (run cache) |
 | if_noise, if_settle, if_loop | chain alone | 1.4 s, 2.8 s and 1.3 s |
 | if_settle_cm | chain alone | about 3 s a step direction (two runs) |
 | boost_nf | schematic | 2.0 s (two boost runs) |
@@ -600,17 +600,22 @@ decks as measured with their change; the short benches as measured before.
 | flow | routed | about 75 s (the stock flow and two OpenSTA sessions) |
 | blixer_core.toml | extracted | 17 s for the whole configuration |
 
-The whole `.ci/run` of commit 3f305a2 on a clean clone with an empty HOME, alone on this 8-core
-machine (`/usr/bin/time`): 4,985 s (83.1 minutes) and 412 core-minutes, exit 0; signoff's rows
-took 2,880 s and its planted faults 1,989 s, and everything before them (layout, extraction,
-lint, the 225 unit tests in 102 s and blixer_core.toml) about 2 minutes. The runs start in the
-order of the rows, the locked ones first: the start-up, stack and trim decks from the start,
-the model's corners about 9 minutes in, the wake decks 28 minutes in, and these end the rows
-(1,097 to 1,205 s each). The faults
-run side by side, each as one job; cd_width_slip takes their whole time, running the model
-command at the three corners one after another (about 11 minutes each). The plan's 60 minutes
-are not met (pending `ci_time`). Before the model's runs went side by side, cd_width_slip ran
-past signoff's 60 minutes in CI on d6bf3a9 (`doc/failures.md`, "Run time").
+The whole `.ci/run` of commit 28c17b3 on a clean clone with an empty HOME, alone on this 8-core
+machine (`/usr/bin/time`): 5,097 s (85.0 minutes) and 651 core-minutes, exit 0, SIGNOFF OPEN
+(boost_nf pending). The machine runs about 1.9 times slower than the one of the table above (the
+loop bench 16.6 s against 8.9 s), where the `.ci/run` of 3f305a2 took 83.1 minutes and 412
+core-minutes. signoff's rows took 4,862 s and its planted faults 207 s; layout, extraction, lint
+and blixer_core.toml about 30 s before them, and the 238 unit tests ran beside the rows (326 s).
+Every row gave the figure of the table of results at each corner (the table generated from this
+run differs only in its heading). The runs start in the order of the rows, the locked ones
+first: the startup command (ramp and wake decks, 2,243 to 3,033 s of ngspice each), the stack
+command (its run with the chain, 1,590 to 1,675 s, beside the corner's block benches) and trim
+from the start; the model's corners then copy their block benches from the run cache (62 to 82 s
+each), and the if_ac runs copy the model's. The rows are CPU-bound to their end; the last run is
+the startup command at ff_hot (4,551 s of wall). cd_width_slip reruns only the runs that use
+cp_load (207 s for the faults). The `.ci/run` of a405ac9 on the same machine, before the run
+cache and the two commands, took 182 minutes (`doc/failures.md`, "Run time"). The plan's 60
+minutes are not met (pending `ci_time`).
 <!-- times:end -->
 
 ## Files

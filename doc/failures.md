@@ -291,7 +291,17 @@ alone on 8 cores), inside the plan's 200.
    and seed is made once for stack, trim, model and if_ac, and a planted fault reruns only what it
    changed; the stack bench a command that holds model_chain beside its own run; the start-up
    and wake decks side by side in the startup command; chain_irr_db at the corners alone.
-   RESULT_PLACEHOLDER
+   The `.ci/run` of 28c17b3 on the same machine: 85.0 minutes and 651 core-minutes (rows 4,862 s,
+   faults 207 s), every row at its former figure.
+7. **The stock flow broken under make -j2.** With the unit tests beside the sign-off runs (`make
+   test` runs `$(MAKE) -j2 unit signoff`), the flow's own make inherited -j2 and stopped at once
+   (no rule for 2_1_floorplan.sdc; the `.ci/run` of 60e3740), so flow_route, flow_setup and
+   flow_hold gave no value. Fix: `flow/run.sh` runs the flow's make without the calling make's
+   flags; `MAKEFLAGS=-j2 bash flow/run.sh`: setup slack 14.58 ns, hold 0.124 ns, as before.
+8. **A planted fault reran every run.** The run cache keyed a run by the whole netlist, whose
+   cells include the load, so under cd_width_slip the core's runs keyed apart and ran again, about
+   8 minutes a corner (the `.ci/run` of 60e3740). Fix: a deck keys by the cells that its instances
+   reach; in the `.ci/run` of 28c17b3 the faults took 207 s.
 
 ## Fourth stage: gain boost, tails and the IF chain
 
