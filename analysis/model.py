@@ -536,13 +536,20 @@ def _main(argv=None):
     return 0
 
 
-def _model(runner, sample, corner, table, emf, notes):
-    """Steps 2 to 5 on the characterised parameters."""
+def write_params(runner, table, notes, corner, script):
+    """The characterised table written to work/model.params (its heading naming script), and
+    characterise's notes printed as comment lines. Returns the file's path."""
     params = runner.work / "model.params"
-    model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/model.py from "
+    model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by {script} from "
                             "the block benches of this run (analysis/model_char.py)")
     for note in notes:
         print(f"# {note}")
+    return params
+
+
+def _model(runner, sample, corner, table, emf, notes):
+    """Steps 2 to 5 on the characterised parameters."""
+    params = write_params(runner, table, notes, corner, "analysis/model.py")
     print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s ({runner.cached} runs copied from the run cache); "
           f"parameters in {params}")
     table_gain = gains(runner, params, emf)

@@ -75,11 +75,7 @@ def _main(argv=None):
         table, emf, notes = built
         if front["emf_v"] != emf:
             raise MeasureError(f"the stack run's EMF {front['emf_v']:g} V is not its operating point's {emf:g} V")
-        params = runner.work / "model.params"
-        model.model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/stack.py "
-                                      "from the block benches of this run (analysis/model_char.py)")
-        for note in notes:
-            print(f"# {note}")
+        params = model.write_params(runner, table, notes, corner, "analysis/stack.py")
         model.gains(runner, params, emf)
         model_i, model_q = model.chain_gain(runner, emf, ROW_CODE)
         rx_i, rx_q = chain["rx_gain_i_db"], chain["rx_gain_q_db"]

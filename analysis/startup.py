@@ -69,20 +69,18 @@ def _main(argv=None):
         done = {name: run.result() for name, run in runs.items()}
     for name in FILES["startup"]:
         shutil.move(done["startup"][0] / name, runner.work / name)
-    figures, bias, notes = read(runner.work, "startup", 0.0)
-    print("\n".join(["# start-up from the supply ramp"] + notes))
-    print(f"settle_ns = {figures['settle_ns']:.2f}")
-    print(f"cm_split_mv = {figures['cm_split_mv']:.4f}")
-    print(f"bias_start_mv = {bias['bias_start_mv']:.4f}")
-    for key, value in records(done["startup"][1], RECORDS["startup"], done["startup"][0]).items():
-        print(f"{key} = {value:.6g}")
-    figures, bias, notes = read(done["wake"][0], "wake", WAKE_FROM)
-    print("\n".join([f"# wake from power-down, counted from {WAKE_FROM * 1e9:.4g} ns"] + notes))
-    print(f"wake_ns = {figures['settle_ns']:.2f}")
-    print(f"wake_cm_split_mv = {figures['cm_split_mv']:.4f}")
-    print(f"wake_bias_start_mv = {bias['bias_start_mv']:.4f}")
-    for key, value in records(done["wake"][1], RECORDS["wake"], done["wake"][0]).items():
-        print(f"wake_{key} = {value:.6g}")
+    # each deck's figures, the wake's under wake_ (its settle time wake_ns)
+    for name, prefix, settled, start, head in (
+            ("startup", "", "settle_ns", 0.0, "# start-up from the supply ramp"),
+            ("wake", "wake_", "wake_ns", WAKE_FROM, f"# wake from power-down, counted from {WAKE_FROM * 1e9:.4g} ns")):
+        folder, log = done[name]
+        figures, bias, notes = read(runner.work if name == "startup" else folder, name, start)
+        print("\n".join([head] + notes))
+        print(f"{settled} = {figures['settle_ns']:.2f}")
+        print(f"{prefix}cm_split_mv = {figures['cm_split_mv']:.4f}")
+        print(f"{prefix}bias_start_mv = {bias['bias_start_mv']:.4f}")
+        for key, value in records(log, RECORDS[name], folder).items():
+            print(f"{prefix}{key} = {value:.6g}")
     print(f"# ngspice CPU: start-up {runner.cpu_of['startup']:.1f} s, wake {runner.cpu_of['wake']:.1f} s")
     return 0
 

@@ -37,11 +37,7 @@ def _main(argv=None):
     runner = model.Runner(Path(decks.environment("SIGNOFF_DIR")).resolve())
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     table, emf, notes = model.characterise(runner, large=False)
-    params = runner.work / "model.params"
-    model.model_char.write_params(params, table, f"jamix_rx model parameters at {corner}: written by analysis/trim.py "
-                                  "from the block benches of this run (analysis/model_char.py)")
-    for note in notes:
-        print(f"# {note}")
+    params = model.write_params(runner, table, notes, corner, "analysis/trim.py")
     print(f"# block benches at {corner}: ngspice CPU {runner.cpu:.1f} s ({runner.cached} runs copied from the run cache)")
     gains = [min(pair) for pair in model.gains(runner, params, emf)]
     print("# model gain by code (lesser of I and Q), dB: " + " ".join(f"{gain:.3f}" for gain in gains))

@@ -1,4 +1,4 @@
-"""The stack, trim, model and if_ac commands simulate the same cells: every drawn cell of
+"""The stack, startup, trim, model and if_ac commands simulate the same cells: every drawn cell of
 signoff/jamix.toml (one with a layout key) is in their cell lists, so that SIGNOFF_NETLIST
 carries its extracted netlist and the decks' schematic includes are dropped; and every cell that
 their decks include (mixer_in's core cells and core_wires among them) is listed."""
@@ -18,9 +18,10 @@ def bench(config, name):
 
 
 # the commands that run the drawn core (boost_nf runs the core's cells as schematics)
-COMMANDS = ("stack", "trim", "model", "if_ac")
+COMMANDS = ("stack", "startup", "trim", "model", "if_ac")
 # the decks that each command runs through SIGNOFF_NETLIST
 DECKS = {"stack": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf", "model_im3"),
+         "startup": ("startup", "wake"),
          "trim": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf"),
          "model": ("stack", "cp_ac", "cp_dc", "mixer_in", "model_rf", "model_im3"),
          "if_ac": ("cp_ac", "model_rf", "if_ac"),
@@ -50,10 +51,8 @@ class CommandCells(unittest.TestCase):
                 text = (ROOT / "bench" / f"{deck}.sp").read_text()
                 included = set(re.findall(r"(?m)^\.include circuit/(\w+)\.sp", text)) & self.cells
                 self.assertEqual(included - listed, set(), f"bench/{deck}.sp includes cells the {name} bench does not list")
-
-
     def test_shared_cell_lists(self):
-        # one cell list, so that SIGNOFF_NETLIST is the same file and the run cache serves them all
+        # one cell list: every command that runs the core is given the same netlist
         lists = {name: bench(self.config, name)["cell"] for name in COMMANDS}
         self.assertEqual(len({tuple(cells) for cells in lists.values()}), 1, lists)
 
